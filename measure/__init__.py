@@ -1,0 +1,1 @@
+"""bukflash measurement code: waveforms written by the benches turned into figures."""

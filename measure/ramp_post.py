@@ -1,0 +1,49 @@
+"""adc_ramp post: transition levels of the whole ADC on a slow ramp.
+
+Reads ramp.dat from the run folder (time, v(vinps), v(vinns), v(clk), v(d0..2)).
+The sample of rising clock edge n is the source's differential voltage at
+that edge; its code is D read just before edge n+3 (two cycles of latency).
+Only the NRAMP samples of the ramp itself are used. Prints tr_err_lsb (worst
+magnitude) and the signed error of each transition, tr1_lsb .. tr7_lsb.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.adcwave import MeasureError, codes, crossings, env_float, load, run_dir, sample  # noqa: E402
+from measure.transitions import ramp_transitions, transition_errors_lsb, worst_abs  # noqa: E402
+
+LATENCY = 2
+NSET = 12       # settling cycles before the ramp starts (benches/adc_ramp.sp)
+NRAMP = 280     # cycles of ramp
+
+
+def analyse(cols, vdd, nset=NSET, nramp=NRAMP):
+    t = cols["time"]
+    edges = crossings(t, cols["v(clk)"], vdd / 2, rising=True)
+    if edges.size < nset + nramp + LATENCY + 1:
+        raise MeasureError(f"only {edges.size} clock edges, need {nset + nramp + LATENCY + 1}")
+    n = np.arange(nset, nset + nramp)
+    vin = sample(t, cols["v(vinps)"] - cols["v(vinns)"], edges[n])
+    code = codes(cols, edges[n + LATENCY + 1] - 0.1e-9, vdd)
+    errs = transition_errors_lsb(ramp_transitions(vin, code))
+    return worst_abs(errs), errs
+
+
+def main():
+    cols = load(os.path.join(run_dir(), "ramp.dat"),
+                needed=("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)"))
+    worst, errs = analyse(cols, env_float("SIGNOFF_VDD"))
+    print(f"tr_err_lsb = {worst:.4f}")
+    for j, e in enumerate(errs, start=1):
+        print(f"tr{j}_lsb = {e:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"ramp_post: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,59 @@
+"""adc_sine post: codes more than 1 LSB from ideal on a near-Nyquist sine.
+
+Reads sine.dat (time, v(vinps), v(vinns), v(clk), v(d0..2)). The sample of
+rising clock edge n has its code on D just before edge n+3 (two cycles of
+latency). The ADC samples a little after the clock pin's edge (clock driver
+less the preamplifier's delay): that aperture delay is found as the shift,
+within -1..+1 ns in 5 ps steps, that brings the fewest codes away from the
+ideal code of the source's differential voltage (ties: the smaller rms code
+error, then the shift nearest zero); it is printed, not judged. Prints
+big_errors and aperture_ps.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.adcwave import MeasureError, codes, crossings, env_float, load, run_dir, sample  # noqa: E402
+from measure.transitions import big_errors, ideal_code  # noqa: E402
+
+LATENCY = 2
+NSET = 16
+NSMP = 64
+SHIFTS = np.arange(-200, 201) * 5e-12
+
+
+def analyse(cols, vdd, nset=NSET, nsmp=NSMP):
+    t = cols["time"]
+    edges = crossings(t, cols["v(clk)"], vdd / 2, rising=True)
+    if edges.size < nset + nsmp + LATENCY + 1:
+        raise MeasureError(f"only {edges.size} clock edges, need {nset + nsmp + LATENCY + 1}")
+    n = np.arange(nset, nset + nsmp)
+    code = codes(cols, edges[n + LATENCY + 1] - 0.1e-9, vdd)
+    vd = cols["v(vinps)"] - cols["v(vinns)"]
+    best = None
+    for s in SHIFTS:
+        vin = sample(t, vd, edges[n] + s)
+        err = code - ideal_code(vin)
+        key = (int(np.sum(err != 0)), float(np.sqrt(np.mean(err ** 2))), abs(s))
+        if best is None or key < best[0]:
+            best = (key, s, vin)
+    _, shift, vin = best
+    return big_errors(vin, code), shift
+
+
+def main():
+    cols = load(os.path.join(run_dir(), "sine.dat"),
+                needed=("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)"))
+    n, shift = analyse(cols, env_float("SIGNOFF_VDD"))
+    print(f"big_errors = {n}")
+    print(f"aperture_ps = {shift * 1e12:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as e:
+        print(f"sine_post: {e}", file=sys.stderr)
+        sys.exit(1)

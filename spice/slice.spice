@@ -1,0 +1,14 @@
+* bukflash comparator slice: Cherry-Hooper preamplifier, StrongARM latch,
+* NAND SR latch. Q = 1 when (INP-INN) > (RP-RN); slice k takes RP = T(4+k),
+* RN = T(4-k) and fires above k x 100 mV. Hand-written.
+* The StrongARM's OUTP falls when its INP (= OP) is above its INN (= ON);
+* OUTP sets the SR latch (SB), OUTN resets it (RB).
+.subckt slice VDD VSS INP INN RP RN VBN CLKI Q QB
+XPRE VDD VSS INP INN RP RN VBN OP ON preamp
+XSA VDD VSS OP ON CLKI OUTP OUTN strongarm
+XSR VDD VSS OUTP OUTN Q QB srlatch
+* Estimated wire loads: OP/ON run from the preamp's loads to the latch's
+* input pair, about 20 um of metal each. X/XB carry theirs inside the preamp.
+CwOP OP VSS 5f
+CwON ON VSS 5f
+.ends slice
