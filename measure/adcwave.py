@@ -101,3 +101,17 @@ def run_dir():
     if not d or not os.path.isdir(d):
         raise MeasureError("SIGNOFF_DIR is not set or not a folder")
     return d
+
+
+def post(tag, filename, needed, figures):
+    """Run a bench's post: read `filename` from the run folder, print the
+    "name = value" lines that figures(cols, vdd) returns, and exit 1 with the
+    reason on any MeasureError (a figure is never printed from a bad run)."""
+    import sys
+    try:
+        cols = load(os.path.join(run_dir(), filename), needed=needed)
+        for name, value in figures(cols, env_float("SIGNOFF_VDD")):
+            print(f"{name} = {value}")
+    except MeasureError as e:
+        print(f"{tag}: {e}", file=sys.stderr)
+        sys.exit(1)

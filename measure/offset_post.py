@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.adcwave import MeasureError, crossings, env_float, load, logic, run_dir, sample  # noqa: E402
+from measure.adcwave import crossings, logic, MeasureError, post, sample  # noqa: E402
 from measure.transitions import offset  # noqa: E402
 
 NSET = 3       # decisions before the ramp starts, dropped (benches/comp_offset.sp)
@@ -39,16 +39,10 @@ def analyse(cols, vdd):
     return vos3, vos0
 
 
-def main():
-    cols = load(os.path.join(run_dir(), "offset.dat"), needed=NEEDED)
-    vos3, vos0 = analyse(cols, env_float("SIGNOFF_VDD"))
-    print(f"vos_mv = {vos3 * 1e3:.3f}")
-    print(f"vos0_mv = {vos0 * 1e3:.3f}")
+def figures(cols, vdd):
+    vos3, vos0 = analyse(cols, vdd)
+    return [("vos_mv", f"{vos3 * 1e3:.3f}"), ("vos0_mv", f"{vos0 * 1e3:.3f}")]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"offset_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    post("offset_post", "offset.dat", NEEDED, figures)

@@ -12,10 +12,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.adcwave import MeasureError, codes, crossings, env_float, load, run_dir, sample  # noqa: E402
+from measure.adcwave import codes, crossings, MeasureError, post, sample  # noqa: E402
 from measure.transitions import ramp_transitions, transition_errors_lsb, worst_abs  # noqa: E402
 
 LATENCY = 2
+NEEDED = ("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)")
 NSET = 12       # settling cycles before the ramp starts (benches/adc_ramp.sp)
 NRAMP = 280     # cycles of ramp
 
@@ -32,18 +33,10 @@ def analyse(cols, vdd, nset=NSET, nramp=NRAMP):
     return worst_abs(errs), errs
 
 
-def main():
-    cols = load(os.path.join(run_dir(), "ramp.dat"),
-                needed=("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)"))
-    worst, errs = analyse(cols, env_float("SIGNOFF_VDD"))
-    print(f"tr_err_lsb = {worst:.4f}")
-    for j, e in enumerate(errs, start=1):
-        print(f"tr{j}_lsb = {e:.4f}")
+def figures(cols, vdd):
+    worst, errs = analyse(cols, vdd)
+    return [("tr_err_lsb", f"{worst:.4f}")] + [(f"tr{j}_lsb", f"{e:.4f}") for j, e in enumerate(errs, start=1)]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"ramp_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    post("ramp_post", "ramp.dat", NEEDED, figures)

@@ -15,10 +15,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.adcwave import MeasureError, codes, crossings, env_float, load, run_dir, sample  # noqa: E402
+from measure.adcwave import codes, crossings, MeasureError, post, sample  # noqa: E402
 from measure.transitions import big_errors, ideal_code  # noqa: E402
 
 LATENCY = 2
+NEEDED = ("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)")
 NSET = 16
 NSMP = 64
 SHIFTS = np.arange(-200, 201) * 5e-12
@@ -43,17 +44,10 @@ def analyse(cols, vdd, nset=NSET, nsmp=NSMP):
     return big_errors(vin, code), shift
 
 
-def main():
-    cols = load(os.path.join(run_dir(), "sine.dat"),
-                needed=("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)"))
-    n, shift = analyse(cols, env_float("SIGNOFF_VDD"))
-    print(f"big_errors = {n}")
-    print(f"aperture_ps = {shift * 1e12:.0f}")
+def figures(cols, vdd):
+    n, shift = analyse(cols, vdd)
+    return [("big_errors", n), ("aperture_ps", f"{shift * 1e12:.0f}")]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"sine_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    post("sine_post", "sine.dat", NEEDED, figures)

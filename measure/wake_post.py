@@ -13,9 +13,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.adcwave import MeasureError, codes, crossings, env_float, load, run_dir  # noqa: E402
+from measure.adcwave import codes, crossings, MeasureError, post  # noqa: E402
 
 EXPECTED = 4
+NEEDED = ("time", "v(clk)", "v(pd)", "v(d0)", "v(d1)", "v(d2)", "v(xadc.vbn)")
 
 
 def wake_cycles(cols, vdd, expected=EXPECTED):
@@ -49,19 +50,11 @@ def settle_time(t, v, t0, band=0.02, tail=10e-9):
     return float(t[i + 1] - t0)
 
 
-def main():
-    cols = load(os.path.join(run_dir(), "wake.dat"),
-                needed=("time", "v(clk)", "v(pd)", "v(d0)", "v(d1)", "v(d2)", "v(xadc.vbn)"))
-    vdd = env_float("SIGNOFF_VDD")
+def figures(cols, vdd):
     k, t0 = wake_cycles(cols, vdd)
     ts = settle_time(cols["time"], cols["v(xadc.vbn)"], t0)
-    print(f"cycles = {k}")
-    print(f"vbn_settle_ns = {ts * 1e9:.2f}")
+    return [("cycles", k), ("vbn_settle_ns", f"{ts * 1e9:.2f}")]
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as e:
-        print(f"wake_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    post("wake_post", "wake.dat", NEEDED, figures)

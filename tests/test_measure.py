@@ -271,3 +271,16 @@ def test_settle_time_known():
     v = 0.7 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / 5e-9))
     ts = wake_post.settle_time(t, v, 10e-9)
     assert ts == pytest.approx(5e-9 * np.log(50), abs=0.2e-9)      # 2% band: 19.6 ns
+
+
+@pytest.mark.parametrize("script", ["ramp_post.py", "sine_post.py", "wake_post.py", "offset_post.py"])
+def test_post_without_its_waveform_fails(tmp_path, script):
+    """A post run in a folder with no waveform exits non-zero and prints no figure."""
+    import subprocess
+    import sys
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    r = subprocess.run([sys.executable, os.path.join(root, "measure", script)], env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert " = " not in r.stdout

@@ -25,3 +25,16 @@ each attempt and stays in signoff/pending.
   the same state through every reset, so both StrongARM outputs see the same
   load whatever Q holds. Hysteresis now under 0.1 mV at tt, ss_cold, ss_hot
   and ff_hot (sa_range, schematic); about 50 ps of decision time at tt.
+
+## Power-down current 9.9 uA at ff_hot against 5 uA (adc_pd, ff_hot, schematic)
+- Seen: i_ua = 9.92 at ff_hot in the first whole-ADC run.
+- Cause, found by giving each block its own supply ammeter in a copy of the
+  run: the blocks drew 2.3 uA in all (seven slices' tail leakage 1.3 uA, the
+  clock driver 0.9 uA, bias and encoder under 0.1 uA). The other 8 uA were the
+  bench's own flip-flop loads on D, clocked at 250 MHz from the macro's VDD.
+  The clock driver's 0.9 uA was its NAND: with CLK next to the output, the
+  inner node of the series pair was charged from VDD every cycle while PD held
+  the other input low.
+- Fix: the bench's load flip-flops get a supply of their own (they are the
+  next stage's), and the NAND's PDB device now sits next to its output, so a
+  clock running at the pin in PD swings only the inner node to VSS.

@@ -1,0 +1,39 @@
+# Design review: findings and the runs that answer them
+
+The findings R1-R8 of the plan's design review, each with the test or run
+that answers it and its result so far. Figures are from `signoff sim` or
+`signoff run` on the schematic (no layout is drawn yet), at the corner named.
+The second review's cases are in doc/design_review.rst.
+
+| # | finding | answered by | result so far |
+|---|---|---|---|
+| R1 | stage 1 had no DC load; V(X) and V(OP) ranges | preamp_ac prints vx_v, vop_v, vop_lo_v, vop_hi_v at every corner; sa_range runs the StrongARM and SR latch at latch-input common modes 1.05, 1.1, 1.3 and 1.5 V | RX loads carry the stage-1 current. vx_v = 1.19 V at tt (1.15 ss_cold, 1.03 ss_hot, 1.30 ff_hot, helper runs of preamp_ac); V(OP) 1.13-1.38 V over the four corners, inside 1.05-1.5 V, where sa_range decides right (sa_ok = 1 at tt, ss_cold, ss_hot, ff_hot; decision 0.43 ns at tt, 0.58 ns at ss_cold) |
+| R2 | wake-up with VBN charged by the bench current alone | bias 1:8 mirror into one VBN diode; adc_wake at every corner; vbn_settle_ns printed beside cycles; bias_tran | adc_wake tt: 5 cycles, VBN settled (2%) 12.9 ns after release; ss_cold: 4 cycles, 13.8 ns. See the signoff run for the other corners |
+| R3 | ladder switch at the 0.9 V end; 50 ohm sources against a 4 kohm ladder | one wide pfet at the VREFP end; 20 kohm ladder; ladder_dc prints each tap pair's error at every corner; adc_ramp at ss_cold | ladder_dc: tap_err3_lsb = -0.024 at tt, -0.024 at ss_cold (after the switch was widened, docs/failures.md) |
+| R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; tests/test_measure.py::test_offset_keeps_sign_of_known_draws feeds 30 known signed draws and fails on a folded result | test passes; comp_offset at tt, 30 samples: sigma 6.39 mV (k = +3), 7.02 mV (k = 0) |
+| R5 | encoder cannot finish in the half cycle | pipelined RTL (falling-edge raw register, full-cycle encode, rising-edge retime, two cycles of latency); enc_spice runs the kit-cell netlist at tt, ss_cold, ss_hot, ff_hot; adc_ramp and adc_sine run it inside the whole ADC. The flow's slack rows come with enc_flow (pending) | enc_spice: enc_ok = 1 at all four corners, clock to D 0.28 ns tt, 0.40 ns ss_cold; enc_bench: 0 failures, 128 patterns |
+| R6 | noise and offset budgeted at k = 0 without the tails | comp_noise at k = 0 and +3 at every corner (prints both and the worse), with the StrongARM's estimate added; contributors recorded below | comp_noise tt: vn_mv = 0.794 (preamp 0.789 at k = +3, latch 0.546 mV at its input over a gain of 6.3) |
+| R7 | CI time over budget | offset runs of 200 cycles of two slices; whole-ADC ramp of 296 cycles; core-minutes of each bench from CI's run below | see "Core-minutes" |
+| R8 | grounding IBIAS in PD passes only if the bench gates its source | the macro opens its IBIAS path in PD; every whole-ADC bench feeds IBIAS from its own pfet_01v8 source on a supply of its own that stays on, counted in adc_pd's i_ua | see adc_pd below |
+
+## Deviation from the plan: one tail per stage-1 pair
+
+The plan asks for split tails with source degeneration. The preamp has one
+tail per stage-1 pair with each source reaching it through its own R_S/2
+(1.35 kohm): the same differential transfer. In .noise the unit tail
+device shows about twice the usual thermal noise, and split tails turn it
+into input noise through R_S/2; a common tail makes it (and tail mismatch,
+the plan's largest offset term) common mode. From runs of the preamp at
+identical sizes, k = +3: 0.98 against 0.80 mV at tt, 1.14 against 0.97 mV at
+ff_hot. The cost is headroom: the tail node sits at 0.18 V at ss_cold (87 mV
+above its Vdsat; the plan's target was 0.2 V) and 0.21 V at ss_hot.
+
+## Noise contributors, k = +3, ss_hot (preamp .noise, estimate)
+
+From a copy of comp_noise's preamp run at ss_hot (total 0.78 mV): stage 2
+0.39, R_S 0.34, reference pair 0.30, input pair 0.28, RX 0.25, ladder and
+outside 0.23, tails 0.14 each pair, RL 0.10, RF 0.08 mV rms.
+
+## Core-minutes (R7)
+
+Filled in from CI's `signoff run` (see below).
