@@ -46,7 +46,31 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C),
 ff_hot (1.89 V, 85 C). The noise figure is a .noise estimate (ngspice has no
 periodic noise analysis) and is labelled as one.
 
-RESULTS_TABLE
+| row (limit) | tt | ss_cold | ss_hot | ff_hot | bench, netlist | status |
+|---|---|---|---|---|---|---|
+| preamp -3 dB bandwidth into its latch (>= 500 MHz; stretch 750) | 699 | 628 | 574 | 807 | preamp_ac, schematic | met; stretch missed at tt, ss_cold, ss_hot |
+| preamp gain, worse of k = 0 and +3 (>= 4 V/V) | 6.12 | 6.05 | 6.38 | 5.26 | preamp_ac, schematic | met |
+| preamp peaking (<= 1 dB) | 0 | 0 | 0 | 0 | preamp_ac, schematic | met (overdamped) |
+| step overshoot, feedback stability (<= 15 %) | 0.0004 | 0.001 | 0.0002 | 0.0006 | preamp_step, schematic | met |
+| comparator noise, .noise estimate (<= 0.8 mV rms) | 0.793 | 0.727 | 0.800 | 0.946 | comp_noise, schematic | missed at ss_hot and ff_hot (pending) |
+| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 6.46 | 6.60 | 6.63 | 6.50 | comp_offset, schematic | met |
+| worst transition error, slow ramp (<= 0.35 LSB) | 0.030 | 0.030 | 0.030 | 0.030 | adc_ramp, whole ADC, schematic | met (resolution 0.031 LSB a step) |
+| codes > 1 LSB off, 121 MHz full-scale sine (0) | 0 | | | | adc_sine, whole ADC, schematic | met |
+| active power (<= 8 mW) | 6.20 | | | | adc_sine, whole ADC, schematic | met |
+| wake-up, PD release to first correct code (<= 8 cycles) | 5 | 3 | 5 | 3 | adc_wake, whole ADC, schematic | met |
+| power-down current, VDD + IBIAS source + VREFP (<= 5 uA) | | | | 1.95 | adc_pd, whole ADC, schematic | met |
+| input capacitance, each input (reported) | 195 | 193 | 192 | 197 fF | adc_cin, whole ADC, schematic | reported |
+| encoder bench: failures (0), patterns (>= 128) | 0, 128 | | | | enc_bench, RTL in Icarus | met |
+| model agreement (<= 0.1 LSB), model ENOB (stretch) | | | | | model_tt, model_sine | not built (pending) |
+| encoder flow slack and violations | | | | | enc_flow | not built (pending) |
+
+Figures from CI's `signoff run signoff/bukflash.toml` (whole, in a fresh
+clone) on the schematic; the slice is not drawn yet, so nothing here is
+extracted. The ramp's transition levels are read at 3.14 mV (0.031 LSB) a
+sample: with no mismatch in the schematic every transition lands in the
+same sample at all four corners, so the four figures are equal. Also from
+that run: comp_offset's k = 0 slice (vos0_mv, for the record) has a sigma
+of 6.5-7.3 mV, and the k = +3 slice's mean offset is -2.2 to -2.5 mV.
 
 ## Commands
 

@@ -38,3 +38,22 @@ each attempt and stays in signoff/pending.
 - Fix: the bench's load flip-flops get a supply of their own (they are the
   next stage's), and the NAND's PDB device now sits next to its output, so a
   clock running at the pin in PD swings only the inner node to VSS.
+
+## Preamplifier gain 3.2 V/V in the first cut (preamp_ac, tt, schematic; helper run)
+- Cause: stage 2 wide at L = 0.15 um with a high output conductance, and RX small.
+- Fix: stage 2 w = 6 l = 0.25, a larger RF, RX set by V(X) headroom: gain 7.7 (k = 0) and 6.1 (k = +3) at tt.
+
+## Preamplifier bandwidth 15% low with narrow resistors (preamp_ac, tt, schematic; helper run)
+- Cause: resistors at w = 0.5 and 1 um carry more parasitic capacitance per ohm than needed, and those widths are not ones the kit's generator draws.
+- Fix: resistors at drawable widths (RF 0.35, RL 0.69, R_S and RX 1.41 um): bw 699 MHz at tt.
+
+## V(OP) under 1.1 V at ss_hot (preamp_ac, ss_hot, schematic; helper run)
+- Cause: RL centred on tt; res_high_po's spread and the supply corner move the output common mode by about 0.25 V.
+- Fix: RL = 14.2 kohm: V(OP) 1.13 V at ss_hot, 1.38 V at ff_hot, inside the StrongARM's working range (sa_range, 1.05-1.5 V).
+
+## Comparator noise over 0.8 mV at ss_hot and ff_hot (comp_noise, schematic, .noise estimate) - still missed
+Limit 0.8 mV rms. Attempts, each a run of comp_noise or of the preamp alone at k = +3:
+1. Split tails, 100 uA a stage-1 pair: 1.5 mV at tt. Cause: the split tails' noise reaches the input through R_S/2, and the unit tail device shows about twice the usual thermal noise in .noise.
+2. One tail per pair (tail noise and mismatch common mode) and 160 uA a pair: vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot (CI's signoff run). Kept.
+3. More preamp current (helper runs of the preamp alone): 0.48 mA a preamp gave 0.78 mV at tt, 0.56 mA gave 0.72 mV at tt, putting the preamps alone at 7.1 mW against the 8 mW row; not adopted. ff_hot stays the worst corner (gain 5.3 against 6.1 at tt, and more thermal noise).
+Best figure: 0.946 mV at ff_hot. Next step: more stage-1 gain (Gm1 x RF) so that stage 2, the largest contributor (0.39 mV), shrinks, and a look at the ladder's tap noise (0.23 mV), which a capacitor across each tap pair would filter at some cost in wake-up. Listed in signoff/pending.
