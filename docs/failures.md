@@ -57,3 +57,26 @@ Limit 0.8 mV rms. Attempts, each a run of comp_noise or of the preamp alone at k
 2. One tail per pair (tail noise and mismatch common mode) and 160 uA a pair: vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot (CI's signoff run). Kept.
 3. More preamp current (helper runs of the preamp alone): 0.48 mA a preamp gave 0.78 mV at tt, 0.56 mA gave 0.72 mV at tt, putting the preamps alone at 7.1 mW against the 8 mW row; not adopted. ff_hot stays the worst corner (gain 5.3 against 6.1 at tt, and more thermal noise).
 Best figure: 0.946 mV at ff_hot. Next step: more stage-1 gain (Gm1 x RF) so that stage 2, the largest contributor (0.39 mV), shrinks, and a look at the ladder's tap noise (0.23 mV), which a capacitor across each tap pair would filter at some cost in wake-up. Listed in signoff/pending.
+
+## enc_spice stopped with "Timestep too small" (enc_spice, tt and ff_hot, schematic; helper run)
+- Seen: the run stopped at 72 ns at the clock source's falling edge with a
+  10 ps step, so the last code check never ran and enc_ok read 0 although
+  every code was right.
+- Cause: an ngspice step failure at the clock source's edge with a 10 ps
+  step and pulse times computed from {1/fclk}; not fully explained.
+- Fix: literal clock times and a 20 ps step; the run finishes at all four corners.
+
+## enc_spice checked an edge past the end of its run (enc_spice, tt; helper run)
+- Cause: a 75 ns run caught a 16th clock edge whose check fell after the end.
+- Fix: the run ends at 73.8 ns and each edge is checked 3 ns after it.
+
+## Whole-ADC runs too slow for CI (adc_wake, tt, schematic)
+- Seen: adc_wake (110 ns) took 3 min 50 s on one core; the planned 444-cycle
+  ramp would have taken about an hour a corner.
+- Cause: a transient step of 10 ps caps ngspice's step (tmax = tstep) over
+  about 1,500 transistors; the encoder's kit cells are about 40% of them.
+- Fix: a 100 ps step in the whole-ADC decks (the simulator's error control
+  still takes fine steps on edges; adc_wake gave the same 5 cycles at tt), the
+  ramp cut to 296 cycles (0.031 LSB a sample), the bias block's repeated
+  mirror devices merged into fingered devices (one mismatch draw over the
+  whole area), and comp_offset reduced to the two slices it measures.
