@@ -85,6 +85,18 @@ def codes(cols, times, vdd, names=("v(d0)", "v(d1)", "v(d2)")):
     return bits[0] + 2 * bits[1] + 4 * bits[2]
 
 
+def clocked_codes(cols, vdd, first, count, latency):
+    """Rising clock edges of v(clk), the indices n of `count` samples from edge
+    `first` on, and the code of each: D read just before edge n + latency + 1."""
+    t = cols["time"]
+    edges = crossings(t, cols["v(clk)"], vdd / 2, rising=True)
+    need = first + count + latency + 1
+    if edges.size < need:
+        raise MeasureError(f"only {edges.size} clock edges, need {need}")
+    n = np.arange(first, first + count)
+    return edges, n, codes(cols, edges[n + latency + 1] - 0.1e-9, vdd)
+
+
 def env_float(name):
     """A number from the environment that signoff sets (SIGNOFF_VDD ...); missing or garbled raises."""
     raw = os.environ.get(name)

@@ -9,10 +9,9 @@ magnitude) and the signed error of each transition, tr1_lsb .. tr7_lsb.
 import os
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.adcwave import codes, crossings, MeasureError, post, sample  # noqa: E402
+from measure.adcwave import clocked_codes, post, sample  # noqa: E402
 from measure.transitions import ramp_transitions, transition_errors_lsb, worst_abs  # noqa: E402
 
 LATENCY = 2
@@ -22,13 +21,8 @@ NRAMP = 280     # cycles of ramp
 
 
 def analyse(cols, vdd, nset=NSET, nramp=NRAMP):
-    t = cols["time"]
-    edges = crossings(t, cols["v(clk)"], vdd / 2, rising=True)
-    if edges.size < nset + nramp + LATENCY + 1:
-        raise MeasureError(f"only {edges.size} clock edges, need {nset + nramp + LATENCY + 1}")
-    n = np.arange(nset, nset + nramp)
-    vin = sample(t, cols["v(vinps)"] - cols["v(vinns)"], edges[n])
-    code = codes(cols, edges[n + LATENCY + 1] - 0.1e-9, vdd)
+    edges, n, code = clocked_codes(cols, vdd, nset, nramp, LATENCY)
+    vin = sample(cols["time"], cols["v(vinps)"] - cols["v(vinns)"], edges[n])
     errs = transition_errors_lsb(ramp_transitions(vin, code))
     return worst_abs(errs), errs
 

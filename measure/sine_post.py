@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.adcwave import codes, crossings, MeasureError, post, sample  # noqa: E402
+from measure.adcwave import clocked_codes, post, sample  # noqa: E402
 from measure.transitions import big_errors, ideal_code  # noqa: E402
 
 LATENCY = 2
@@ -27,11 +27,7 @@ SHIFTS = np.arange(-200, 201) * 5e-12
 
 def analyse(cols, vdd, nset=NSET, nsmp=NSMP):
     t = cols["time"]
-    edges = crossings(t, cols["v(clk)"], vdd / 2, rising=True)
-    if edges.size < nset + nsmp + LATENCY + 1:
-        raise MeasureError(f"only {edges.size} clock edges, need {nset + nsmp + LATENCY + 1}")
-    n = np.arange(nset, nset + nsmp)
-    code = codes(cols, edges[n + LATENCY + 1] - 0.1e-9, vdd)
+    edges, n, code = clocked_codes(cols, vdd, nset, nsmp, LATENCY)
     vd = cols["v(vinps)"] - cols["v(vinns)"]
     best = None
     for s in SHIFTS:
