@@ -7,6 +7,7 @@ logic level at a sampling instant) raises MeasureError: a figure is never
 built on a waveform that could not be read.
 """
 import os
+import sys
 
 import numpy as np
 
@@ -119,7 +120,6 @@ def post(tag, filename, needed, figures):
     """Run a bench's post: read `filename` from the run folder, print the
     "name = value" lines that figures(cols, vdd) returns, and exit 1 with the
     reason on any MeasureError (a figure is never printed from a bad run)."""
-    import sys
     try:
         cols = load(os.path.join(run_dir(), filename), needed=needed)
         for name, value in figures(cols, env_float("SIGNOFF_VDD")):

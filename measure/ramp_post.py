@@ -9,7 +9,6 @@ magnitude) and the signed error of each transition, tr1_lsb .. tr7_lsb.
 import os
 import sys
 
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.adcwave import clocked_codes, post, sample  # noqa: E402
 from measure.transitions import ramp_transitions, transition_errors_lsb, worst_abs  # noqa: E402
