@@ -1,23 +1,28 @@
 # bukflash: 3-bit 250 MS/s flash ADC hard macro on SKY130.
 #   make ramp    the main job: the whole ADC at tt on a slow ramp, printing its transitions
-#   make test    the tests: measure/ unit tests, the generated-file check, then
-#                `signoff run signoff/bukflash.toml`, whole (only SIGNOFF PASS is signed off)
+#   make test    the tests: measure/ unit tests, the generated-file check, the slice's
+#                layout, then `signoff run` on each configuration in signoff/, whole
+#                (only SIGNOFF PASS is signed off)
+#   make layout  the drawn slice, build/layout/slice.gds, from layout/slice.tcl in headless Magic
 # Both start with `setup`, which installs the Python packages that measure/ imports.
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bukflash.toml
 STAMP := build/.setup
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_GDS := build/layout/slice.gds
 
-.PHONY: setup ramp test pytest check-generated signoff encoder-netlist enc-bench sim clean
+.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for t in signoff ngspice yosys iverilog vvp; do \
+	@for t in signoff ngspice yosys iverilog vvp magic klayout; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@mkdir -p build && touch $@
 
-ramp: setup
+ramp: setup layout
 	signoff sim $(CONFIG) adc_ramp --corner tt
 
 test: setup pytest check-generated signoff
@@ -31,8 +36,31 @@ check-generated: setup
 	bash scripts/gen_encoder_spice.sh
 	git diff --exit-code -- spice/encoder.spice
 
-signoff: setup
-	signoff run $(CONFIG)
+# Every configuration in signoff/, whole: bukflash.toml (the specification's
+# rows, whole ADC on the extracted slice), slice.toml (the drawn slice: DRC,
+# LVS, its extracted row) and crossings.toml (the slice's short benches at the
+# crossings of the ranges). Each runs to its verdict; a FAIL stops make.
+CONFIGS := $(CONFIG) signoff/slice.toml signoff/crossings.toml
+signoff: setup layout
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# The slice's layout: layout/slice.tcl sources layout/preamp.tcl and
+# layout/latch.tcl (the kit's device generators, straight metal) and writes
+# the GDS under build/; the GDS is never committed. Magic's log goes beside it.
+layout: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/slice.tcl layout/preamp.tcl layout/latch.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "layout: $@ was not written" >&2; exit 1; }
+	@grep '^slice:' build/layout/magic.log
+
+# The datasheet's picture of the slice, docs/slice_layout.png (committed),
+# drawn from the GDS by KLayout's Python module.
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(SLICE_GDS) docs/slice_layout.png
 
 encoder-netlist:
 	bash scripts/gen_encoder_spice.sh
@@ -43,7 +71,7 @@ enc-bench:
 # One bench at one corner while designing: make sim BENCH=preamp_ac CORNER=tt
 BENCH ?= preamp_ac
 CORNER ?= tt
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

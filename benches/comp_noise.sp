@@ -4,11 +4,15 @@
 * latch's input as load. Two slices, k = 0 and k = +3, inputs biased at their
 * thresholds, references from the real ladder (its tap noise included), VBN
 * from the real bias block fed 20 uA by a pfet current source.
-* The differential input is one source between the two legs' 50 ohm sources
-* (the common mode moves by half of it, which a differential output ignores).
+* The differential input drives both legs in antiphase (0.5 V on each, through
+* its 50 ohm), as preamp_ac does, so the common mode stands still and the gain
+* is the differential one (review of the first cut, C2: a source on one leg
+* moved the common mode with the signal and read the gain 3-6 % high).
 * Input-referred noise = output noise V(OP)-V(ON) integrated from 1 MHz to
-* 10 GHz, divided by the low-frequency gain (onoise/inoise at 1 MHz). Not
-* the integral of inoise, which grows without bound where the gain falls.
+* 10 GHz, divided by the differential gain at 1 MHz from an AC run of the
+* same circuit (printed as noise_gain0_vv and noise_gain3_vv; preamp_ac's
+* gain0_vv and gain3_vv at the same corner). Not the integral of inoise,
+* which grows without bound where the gain falls.
 * The band: the StrongARM samples the preamp output, so all of the preamp's
 * output noise counts; above 10 GHz the two-pole roll-off leaves nothing,
 * and below 1 MHz the noise acts as a slowly moving offset (flicker).
@@ -19,8 +23,8 @@
 * preamp gain. Its linearised estimate, in three steps:
 *
 * 1. Integration time. A transient of the whole latch as the slice uses it
-*    (inputs through 4 kohm with 20 fF, the preamp's estimated output
-*    impedance; clock through 50 ohm and a bench inverter; SR latch and Q
+*    (inputs through 6.3 kohm with 20 fF, the preamp's output resistance at
+*    its softest corner, as in benches/sa_range.sp (C7); clock through 50 ohm and a bench inverter; SR latch and Q
 *    load as in benches/sa_range.sp), with 1 mV at the input. T_int runs from
 *    CLKI 50% to the moment the output common mode (OUTP+OUTN)/2 has fallen
 *    by |Vtp|: the end of the two integrating phases (input-pair drains
@@ -50,6 +54,12 @@
 * vn_pre_mv (their worse), sa_vn_mv (latch, at its own input), and
 * vn_mv = the worse over k = 0 and +3 of sqrt(preamp^2 + (latch/gain)^2).
 * KLU is not used: it breaks .noise.
+* The latch's own subcircuits for its part of the estimate: the schematic
+* StrongARM and SR latch, without wire loads (the drawn slice carries those,
+* and the slices above are the extracted ones); a lighter latch integrates
+* faster, which reads its noise slightly high.
+.include spice/strongarm.spice
+.include spice/srlatch.spice
 .options sparse
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
@@ -66,20 +76,20 @@ xbias VDD 0 IBIAS PD VBN bias
 vck CKS 0 0
 rck CKS CLKI {rsrc}
 * k = 0
-vn0 N0S 0 dc {vcm}
-vd0 P0S N0S dc 0 ac 1
+vp0 P0S 0 dc {vcm} ac 0.5
+vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
 xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice
 * k = +3
-vn3 N3S 0 dc {vcm-0.15}
-vd3 P3S N3S dc 0.3 ac 1
+vp3 P3S 0 dc {vcm+0.15} ac 0.5
+vn3 N3S 0 dc {vcm-0.15} ac 0.5 180
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
 
 * ---- The StrongARM for its noise estimate ----
-.param vcmsa=1.1 rsa=4k
+.param vcmsa=1.1 rsa=6.3k
 * ---- Step 1: the whole latch, for T_int ----
 VSACK SA_CKS 0 PULSE({vdd} 0 1n 60p 60p {0.5/fclk-60p} {1/fclk})
 RSACK SA_CKS SA_CKG 50
@@ -120,11 +130,14 @@ let vn0 = 0
 let vn3 = 0
 let g0 = 0
 let g3 = 0
-noise v(xs0.op, xs0.on) vd0 dec 20 1e6 1e10
-let const.g0 = noise1.onoise_spectrum[0]/noise1.inoise_spectrum[0]
+* Differential gain at 1 MHz, antiphase drive (the noise below only needs
+* its output total, which does not depend on the source it is referred to).
+ac lin 1 1e6 1e6
+let const.g0 = vm(xs0.op, xs0.on)
+let const.g3 = vm(xs3.op, xs3.on)
+noise v(xs0.op, xs0.on) vp0 dec 20 1e6 1e10
 let const.vn0 = noise2.onoise_total/const.g0
-noise v(xs3.op, xs3.on) vd3 dec 20 1e6 1e10
-let const.g3 = noise3.onoise_spectrum[0]/noise3.inoise_spectrum[0]
+noise v(xs3.op, xs3.on) vp3 dec 20 1e6 1e10
 let const.vn3 = noise4.onoise_total/const.g3
 
 save v(sa_clki) v(sa_outp) v(sa_outn) v(sa_dv) v(vdd)

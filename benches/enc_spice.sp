@@ -9,7 +9,8 @@ enc_spice: the encoder's kit-cell netlist at transistor level, 250 MHz, with wak
 *
 * Timing (source clock rising at 2 ns + k x 4 ns):
 *   0-12.5 ns   PD high, CLKI held low, T = 0001111 (code 4, must not show)
-*   12.5 ns     PD released while CLK is low; CLKI edge 1 follows at 14 ns
+*   12.5 ns     PD released while CLK is low; CLKI edge 1 follows the source
+*               edge at 14 ns, after the clock driver's delay (0.5 ns at tt)
 *   edge 2      the synchroniser lets the first sample in (18 ns)
 *   edge 2+i    pattern i applied (0.8 ns later), on D after edge 4+i
 * Patterns i = 0..11 (T7..T1) and codes:

@@ -9,7 +9,12 @@
 * low-frequency gain), peak_db (higher peaking above the low-frequency gain,
 * 0 when there is none); and for design review R1: vx_v (lowest DC V(X) or
 * V(XB) of both slices), vop_v (output common mode at k = 0), vop_lo_v and
-* vop_hi_v (lowest and highest DC output node of either slice).
+* vop_hi_v (lowest and highest DC output node of either slice); and for the
+* review of the first cut, C3: the shunt feedback's low-frequency loop gain at
+* k = 0, loop_gain = RX (1 + A2)/RF with A2 = (OP-ON)/(X-XB) at 1 MHz, and
+* zx_kohm = RX/(1 + loop_gain), the impedance of X against RX alone (rx_kohm).
+* RX and RF are read at the corner from replicas of spice/preamp.spice's
+* resistors (same w and l, keep them equal) carrying a small bench current.
 vdd VDD 0 {vdd}
 * References through the bench's 50 ohm.
 vrp VRPS 0 {vrefp}
@@ -39,8 +44,13 @@ vn3 N3S 0 dc {vcm-0.15} ac 0.5 180
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
+* Replicas of RX (w=1.41 l=13.75) and RF (w=0.35 l=118.85), 1 uA each.
+irx 0 RXA 1u
+xrxr RXA 0 0 sky130_fd_pr__res_high_po w=1.41 l=13.75
+irf 0 RFA 1u
+xrfr RFA 0 0 sky130_fd_pr__res_high_po w=0.35 l=118.85
 .control
-save xs0.op xs0.on xs3.op xs3.on xs0.xpre.x xs0.xpre.xb xs3.xpre.x xs3.xpre.xb
+save v(rxa) v(rfa) xs0.op xs0.on xs3.op xs3.on xs0.xpre.x xs0.xpre.xb xs3.xpre.x xs3.xpre.xb
 op
 * lowest of two values: (a+b-|a-b|)/2; highest: (a+b+|a-b|)/2
 let xa = (v(xs0.xpre.x)+v(xs0.xpre.xb)-abs(v(xs0.xpre.x)-v(xs0.xpre.xb)))/2
@@ -57,6 +67,8 @@ echo "vx_v = $&vx_v"
 echo "vop_v = $&vop_v"
 echo "vop_lo_v = $&vop_lo_v"
 echo "vop_hi_v = $&vop_hi_v"
+let rxv = v(rxa)/1u
+let rfv = v(rfa)/1u
 ac dec 50 1e6 2e10
 let g0 = vm(xs0.op, xs0.on)
 let g3 = vm(xs3.op, xs3.on)
@@ -77,6 +89,15 @@ echo "bw_mhz = $&bw_mhz"
 echo "gain_vv = $&gain_vv"
 echo "peak_db = $&peak_db"
 echo "gain0_vv = $&a0"
+let a2 = vm(xs0.op, xs0.on)/vm(xs0.xpre.x, xs0.xpre.xb)
+meas ac a2lf find a2 at=1e6
+let loop_gain = op1.rxv*(1+a2lf)/op1.rfv
+let zx_kohm = op1.rxv/(1+loop_gain)/1e3
+let rx_kohm = op1.rxv/1e3
+echo "stage2_gain_vv = $&a2lf"
+echo "loop_gain = $&loop_gain"
+echo "zx_kohm = $&zx_kohm"
+echo "rx_kohm = $&rx_kohm"
 echo "gain3_vv = $&a3"
 .endc
 .end

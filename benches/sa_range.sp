@@ -7,10 +7,15 @@ sa_range: StrongARM latch and NAND SR latch over the preamplifier-output common-
 *                correctness and decision time),
 *   cycles 8-23  hysteresis probes: a full decision of +-20 mV, then a small
 *                input of the other sign (3, 1, 0.3, 0.1 mV), both polarities.
-* The inputs come from a source resistance of 4 kohm, about the preamp's
-* output resistance, with 20 fF at each input standing for the preamp's own
-* output capacitance (an estimate), so kickback is seen as the preamp would
-* see it. The clock comes from a 50 ohm source with 60 ps edges into an
+* The inputs come from a source resistance of 6.3 kohm, the preamp's
+* output resistance (each side, at low frequency) at its softest corner:
+* 5.3 kohm at tt, 5.8 ss_cold, 6.3 ss_hot, 4.8 ff_hot and 4.7-6.1 over the
+* crossings (AC runs of spice/preamp.spice alone with its ladder and bias,
+* schematic; review of the first cut, C7: the first cut's 4 kohm was 2.3
+* times stiffer than its preamp). One value at every corner, the softest,
+* since a softer source shows more kickback and a slower decision. 20 fF at
+* each input stands for the preamp's own output capacitance (an estimate),
+* so kickback is seen as the preamp would see it. The clock comes from a 50 ohm source with 60 ps edges into an
 * inverter of this bench, so CLKI has a real edge. Q is loaded as in the
 * slice: 5 fF of wire plus one inverter of a flip-flop's D-input size.
 * The schematic runs at nominal mismatch (none): the ideal decision is the
@@ -29,7 +34,7 @@ sa_range: StrongARM latch and NAND SR latch over the preamplifier-output common-
 .include spice/strongarm.spice
 .include spice/srlatch.spice
 
-.param vcmsa=1.1 rsa=4k
+.param vcmsa=1.1 rsa=6.3k
 
 VSUP VDD 0 {vdd}
 VGND VSS 0 0

@@ -1,23 +1,134 @@
-* bukflash clock driver: CLKI = CLK and not PD, through a NAND2 and a tapered
-* inverter chain (fan-out about 3 a stage) sized for seven StrongARM clock
-* inputs (tail and reset gates, about 25 fF each), the encoder's clock pins and
-* the clock wire: about 0.3 pF in all. In PD, CLKI stays low: every StrongARM
-* sits in reset (no current) and the encoder stops. CLKIB is the complement,
-* a small spare for falling-edge logic. Hand-written.
+* bukflash clock driver: CLKI = CKD and EN, where CKD is CLK delayed by D
+* (eight gate delays) and EN is PD's complement held in a static latch that
+* can change only while CLK and CKD are both low (a latch-based clock gate),
+* then a tapered inverter chain (fan-out about 3 a stage) into seven
+* StrongARM clock inputs (tail and reset gates, about 10 fF each), the
+* encoder's clock pins and the clock wire. In PD, CLKI stays low: every
+* StrongARM sits in reset (no current) and the encoder stops. CLKIB is the
+* complement, a small spare for falling-edge logic. Hand-written.
+*
+* Why: with a plain NAND of CLK and not-PD, PD falling while CLK is high
+* starts CLKI at once, a runt first pulse (design review C5), and PD rising
+* while CLK is high cuts a pulse short. Here every CLKI pulse is a whole high
+* phase of CLK: PD released while CLK is high gives its first pulse at the
+* next rising edge; PD asserted while CLK is high lets the running pulse end.
+*
+* The latch (X = EN's state, XB its complement) is set and cleared by
+*   S = not (PD or CKD or CLK)           set while PD is low
+*   R = not (XB2 or PDB or CKD or CLK)   clear while PD is high and X is set
+* S and R are never high together (S needs PD low, R needs PDB low).
+*
+* Timing. CLK's rising edge cuts S and R at once (their CLK devices), and the
+* gated clock CKD rises D later: a set or clear that was under way has D to
+* finish or fall back before the output NAND sees the clock. At CLK's falling
+* edge S and R stay off until CKD has fallen too, so EN never moves while
+* CKD is high. PD that changes at one instant before a rising edge can still
+* leave the latch part-way for longer than D (metastability, the window of
+* any asynchronous input). Sweeps of PD's phase across the edge where the
+* gate switches from catching a rising edge to missing it (the gate alone
+* into 200 fF, schematic), release and assertion: in 0.1 ps steps at tt and
+* 0.2 ps steps at ss_hot and ff_hot every phase gave a whole pulse or none;
+* in 0.1 ps steps at ss_cold one step in each direction gave a short pulse
+* (185 ps on assertion, 1.96 ns on release), every other a whole one or none.
+* That edge lies 110-210 ps before CLK's rising edge for a release and
+* 165-310 ps before it for an assertion (ff_hot to ss_cold).
+*
+* Power-down current. In PD: PD = 1, XB = XB2 = 1, X = EN = ACT = 0, S = R = 0,
+* G1 high and CKD low, N1 high. CLK still runs at the pin and drives only
+* gates whose stacks are blocked: G1's CLK nfet (its inner node below the off
+* ACT nfet swings to VSS only), G1's CLK pfet (both ends at VDD), and the CLK
+* devices of S and R (outputs held low; each pfet stack is cut off from VDD
+* by PD's or XB2's pfet next to VDD). No node swings from rail to rail, and
+* the block draws leakage only: 0.92 uA at ff_hot against 0.65 uA for the
+* plain NAND gate, 3 nA at tt (the block alone, CLK running, 200 fF load);
+* adc_pd at ff_hot (schematic) reads i_ua = 2.20 (limit 5; 1.95 before).
+*
+* CLK pin load: the CLK pairs of G1 (0.42 + 0.42 um), S and R (1.5 + 0.42 um
+* each), about 7 fF; CLK-to-CLKI delay 0.51 ns at tt (clkdrv_tran, 0.25 ns
+* with the plain NAND gate).
 .subckt clkdrv VDD VSS CLK PD CLKI CLKIB
 * Local PD inverter (PDB high when active): minimum size, it switches only on PD.
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* NAND2 (CLK, PDB): series nfets twice the width of one inverter nfet; this
-* is the only load on the 50 ohm clock source, about 5 fF. The PDB device
-* sits next to the output: in PD it is off, so the clock still running at
-* the pin only swings the inner node to VSS and draws nothing from VDD (with
-* CLK next to the output the inner node was charged from VDD every cycle:
-* 0.9 uA of the power-down current at ff_hot).
-XMNB N1 PDB NMID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNA NMID CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPA N1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB N1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ACT = NAND(PD, XB2): high while PD is low or X is still set; it runs the
+* delayed clock. Minimum devices: it switches only on PD and on X.
+XMTP1 ACT PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTP2 ACT XB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTN1 ACT PD TM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTN2 TM XB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Delayed clock CKD = CLK and ACT, through NAND2 G1 and seven inverters:
+* D = eight gate delays, about 0.28 ns at tt. CKD clocks the output NAND, so the
+* latch, closed by CLK itself, has D to settle before the gated clock rises.
+* Minimum devices (the CLK pair is pin load; the chain drives small gates);
+* the last inverter drives the output NAND and the S and R stacks (about
+* 5 um of gate). ACT's nfet sits next to G1's output: in PD it is off and
+* CLK swings only the inner node.
+XMGP1 G1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMGP2 G1 ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMGN1 G1 ACT GM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMGN2 GM CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDP1 G2 G1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDN1 G2 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDP2 G3 G2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDN2 G3 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDP3 G4 G3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDN3 G4 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDP4 G5 G4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDN4 G5 G4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDP5 G6 G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDN5 G6 G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDP6 G7 G6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMDN6 G7 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDP7 CKD G7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMDN7 CKD G7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* S = NOR(PD, CKD, CLK): set X while PD is low and both clocks are low.
+* Three series pfets at 1.5 um (0.5 um effective) charge S's two gates in
+* about 50 ps at tt; nfets minimum. PD's pfet sits next to VDD: in PD it
+* cuts the stack off from VDD; CLK's sits next to S.
+XMSP1 SM1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSP2 SM2 CKD SM1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSP3 S CLK SM2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMSN1 S PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN2 S CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN3 S CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* R = NOR(XB2, PDB, CKD, CLK): clear X while PD is high, X is set and both
+* clocks are low. Four series pfets at 1.5 um, for about S's speed. XB2's
+* pfet sits next to VDD: in PD (XB2 high) it cuts the stack off from VDD, so
+* R does not follow the clock.
+XMRP1 RM1 XB2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRP2 RM2 PDB RM1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRP3 RM3 CKD RM2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRP4 R CLK RM3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRN1 R PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRN2 R XB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRN3 R CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRN4 R CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The latch: two cross-coupled inverters (X -> XB, XB -> X), written by an
+* nfet on each side: S pulls XB low (sets X), R pulls X low (clears X).
+* Single devices on both edges make it regenerate fast, so a part-way state
+* left when CLK's rising edge cuts S or R settles well within D. Inverters
+* 0.84/0.42 um; write nfets 1.5 um, about four times the pfet they overpower.
+XMAP XB X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMAN XB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBP X XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMBN X XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMWS XB S VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMWR X R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* EN = not XB, the gate's enable (XB is the side that a set moves first),
+* and XB2 = not EN, a copy of XB for ACT and R's stack: the latch's node
+* carries one small inverter only. EN drives the output NAND's 1.4 um.
+XMEP EN XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMEN EN XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFP XB2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMFN XB2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Output NAND2 (CKD, EN): series nfets 1 um, twice an inverter nfet, to
+* drive stage 1. EN's pfet is minimum: N1 rises on CKD's pfet in normal
+* running, EN's only holds it in PD. EN's nfet sits next to the output: in
+* PD both inputs are low and nothing moves.
+XMNB N1 EN NMID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA NMID CKD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPA N1 CKD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB N1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Stage 1 (true phase): 1/2 um, fan-out about 3 from the NAND.
 XMN1 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

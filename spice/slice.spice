@@ -7,8 +7,7 @@
 XPRE VDD VSS INP INN RP RN VBN OP ON preamp
 XSA VDD VSS OP ON CLKI OUTP OUTN strongarm
 XSR VDD VSS OUTP OUTN Q QB srlatch
-* Estimated wire loads: OP/ON run from the preamp's loads to the latch's
-* input pair, about 20 um of metal each. X/XB carry theirs inside the preamp.
-CwOP OP VSS 5f
-CwON ON VSS 5f
+* Wire loads: none estimated here; the drawn slice (layout/slice.tcl)
+* carries them, and every bench runs the extracted slice. Its OP/ON wiring
+* came out at about 10.6-10.9 fF a net (slice extraction, with the preamp).
 .ends slice

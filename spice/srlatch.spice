@@ -39,11 +39,5 @@ XMPB1 QB RBI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMPB2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB1 QB Q NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB2 NB RBI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Estimated wire loads: the cross-coupling wires and buffer nets inside the latch.
-CwQ Q VSS 1f
-CwQB QB VSS 1f
-CwS S VSS 0.5f
-CwR R VSS 0.5f
-CwSBI SBI VSS 0.5f
-CwRBI RBI VSS 0.5f
+* Wire loads: none estimated; the drawn slice carries them (layout/latch.tcl).
 .ends srlatch

@@ -17,10 +17,11 @@
 
 * Input pair with its clocked tail: the devices that set the latch's noise
 * and offset at the sampling instant. A subcircuit of its own so that
-* benches/sa_noise.sp can bias exactly these devices for its .noise estimate.
+* benches/comp_noise.sp can bias exactly these devices for the latch part of
+* its .noise estimate.
 .subckt strongarm_pair XP XN INP INN CLKI VSS
 * Clocked tail: w=4 l=0.15, minimum length for speed: the outputs integrate
-* down by |Vtp| in 50-210 ps over the corners (benches/sa_noise.sp). Kept at
+* down by |Vtp| in 50-210 ps over the corners (comp_noise, sa_tint_ps). Kept at
 * w=4 so the clock driver sees a small gate.
 XMT TAIL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Input pair: w=4 l=0.2 in two fingers each (drain in the middle, so XP/XN
@@ -32,8 +33,6 @@ XMT TAIL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd
 * settled long before the next sample.
 XM1 XP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM2 XN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* Estimated wire load: the tail node joins the three devices.
-CwTAIL TAIL VSS 1f
 .ends strongarm_pair
 
 .subckt strongarm VDD VSS INP INN CLKI OUTP OUTN
@@ -54,9 +53,4 @@ XMR2 OUTN CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * every evaluation from the same state (no memory of the last decision).
 XMR3 XP CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR4 XN CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Estimated wire loads: short local nets inside the latch.
-CwXP XP VSS 1f
-CwXN XN VSS 1f
-CwOUTP OUTP VSS 2f
-CwOUTN OUTN VSS 2f
 .ends strongarm

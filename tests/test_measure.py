@@ -236,34 +236,115 @@ def test_sine_post_ideal_and_one_error():
     assert n == 1
 
 
-@pytest.mark.parametrize("seq,expect", [([0, 0, 0, 4, 4, 4, 4, 4], 4),
-                                        ([4, 0, 4, 4, 4, 4, 4, 4], 3),
-                                        ([0, 4, 4, 4, 4, 4, 3, 4], 8)])
-def test_wake_cycles(seq, expect):
-    ncyc = 30
-    t = np.arange(0, 0.5e-9 + ncyc * T, 10e-12)
+# ---------------------------------------------------------------- wake-up
+def wake_cols(segments, ncyc_pd=3, tstep=10e-12, vbn_tau=None):
+    """Waveforms of a wake-up run with one PD release a segment.
+
+    segments: [(offset, seq)], offset the release's time after a rising edge
+    (s), seq the codes after edges 1, 2, ... of that release (then 4 to the
+    end of its stretch, 12 edges in all). D changes 300 ps after each rising
+    edge; the stretch ends (PD rises) 1 ns before its 13th edge; PD stays high
+    ncyc_pd cycles before the next release. VBN: 0 in PD, after a release
+    0.7 V x (1 - exp(-t / vbn_tau[i])). Returns cols and the release times."""
+    per = 12 + ncyc_pd
+    ncyc = 2 + per * len(segments) + 1
+    t = np.arange(0, 0.5e-9 + ncyc * T, tstep)
     edges = 0.5e-9 + 35e-12 + np.arange(ncyc) * T
-    rel_edge = 10                        # release between edges 9 and 10
-    t_rel = edges[rel_edge] - T / 2
     shown = np.zeros(ncyc, int)
-    k_codes = seq + [4] * (ncyc - rel_edge - len(seq))
-    shown[rel_edge:] = k_codes[: ncyc - rel_edge]   # code after edge k = value taken at that edge
-    cols = {"time": t, "v(clk)": clock(t), "v(pd)": np.where(t < t_rel, VDD, 0.0)}
+    pd = np.full(t.shape, VDD)
+    vbn = np.zeros_like(t)
+    rels = []
+    for i, (off, seq) in enumerate(segments):
+        n0 = 2 + i * per                   # the rising edge the release follows
+        t_rel = edges[n0] + off
+        first = n0 + 1                     # edge 1 of this release
+        t_end = edges[first + 12] - 1e-9
+        k_codes = (list(seq) + [4] * 12)[:12]
+        shown[first:first + 12] = k_codes
+        pd[(t >= t_rel) & (t < t_end)] = 0.0
+        if vbn_tau is not None:
+            on = (t >= t_rel) & (t < t_end)
+            vbn[on] = 0.7 * (1 - np.exp(-(t[on] - t_rel) / vbn_tau[i]))
+        rels.append(t_rel)
+    cols = {"time": t, "v(clk)": clock(t), "v(pd)": pd, "v(xadc.vbn)": vbn}
     for b in range(3):
         cols[f"v(d{b})"] = bits_after(t, edges, (shown >> b) & 1)
-    k, _ = wake_post.wake_cycles(cols, VDD)
-    assert k == expect
+    return cols, rels
+
+
+@pytest.mark.parametrize("seq,expect", [([0, 0, 0, 4, 4, 4, 4, 4], 4),
+                                        ([4, 0, 4, 4, 4, 4, 4, 4], 3),
+                                        ([0, 4, 4, 4, 4, 4, 3, 4], 8),
+                                        ([4, 4, 4, 4], 1)])
+def test_wake_cycles(seq, expect):
+    """Known answer, exact: reading D at the wrong edge, or counting the edge
+    before the release, is off by one."""
+    cols, rels = wake_cols([(T / 2, seq)])
+    st = wake_post.stretches(cols, VDD)
+    assert len(st) == 1
+    assert wake_post.wake_cycles(cols, VDD, *st[0]) == expect
+
+
+@pytest.mark.parametrize("off", [50e-12, 1e-9, 2.05e-9, T - 50e-12])
+def test_wake_cycles_every_phase(off):
+    """The count starts at the first rising edge after the release, whatever
+    the phase, and the phase is read back."""
+    cols, rels = wake_cols([(off, [0, 0, 4])])
+    (t_rel, t_end), = wake_post.stretches(cols, VDD)
+    assert wake_post.wake_cycles(cols, VDD, t_rel, t_end) == 3
+    # the clock's 50% crossing is 35 ps after the edge's start
+    assert wake_post.phase(cols, VDD, t_rel) == pytest.approx(off, abs=2e-12)
+
+
+def multi(order):
+    segs = {3: [0, 0, 4], 4: [0, 0, 0, 4], 6: [0, 0, 0, 3, 0, 4], 5: [0, 0, 0, 0, 4]}
+    offs = [1e-9, 3e-9, T - 50e-12, 50e-12]
+    return wake_cols([(o, segs[k]) for o, k in zip(offs, order)],
+                     vbn_tau=[2e-9, 3e-9, 5e-9, 4e-9])
+
+
+@pytest.mark.parametrize("order", [(6, 3, 4, 5), (3, 4, 5, 6), (5, 4, 3, 6), (4, 6, 3, 5)])
+def test_wake_figures_worst_of_releases(order):
+    """cycles is the worst release's count wherever it stands; each release's
+    count and phase are printed in order."""
+    cols, rels = multi(order)
+    fig = dict(wake_post.figures(cols, VDD))
+    assert fig["cycles"] == 6
+    assert [fig[f"cycles_{i}"] for i in range(1, 5)] == list(order)
+    assert [float(fig[f"phase_{i}_ns"]) for i in range(1, 5)] == pytest.approx(
+        [1.0, 3.0, 3.95, 0.05], abs=0.005)
+    # VBN: the slowest release (tau 5 ns) settles into 2% in 5 ln 50 = 19.6 ns
+    assert float(fig["vbn_settle_ns"]) == pytest.approx(5 * np.log(50), abs=0.1)
+    assert float(fig["vbn_pd_mv"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_vbn_pd_level_is_the_highest():
+    cols, rels = multi((3, 4, 5, 6))
+    t = cols["time"]
+    cols["v(xadc.vbn)"] = np.where((t > rels[2] - 1e-9) & (t < rels[2]), 0.05, cols["v(xadc.vbn)"])
+    fig = dict(wake_post.figures(cols, VDD))
+    assert float(fig["vbn_pd_mv"]) == pytest.approx(50.0, abs=0.01)
+
+
+def test_wake_too_few_releases_fails():
+    cols, _ = wake_cols([(1e-9, [0, 4]), (1e-9, [0, 4]), (1e-9, [0, 4])], vbn_tau=[2e-9] * 3)
+    with pytest.raises(MeasureError):
+        wake_post.figures(cols, VDD)
 
 
 def test_wake_never_settles_fails():
-    ncyc = 20
-    t = np.arange(0, 0.5e-9 + ncyc * T, 10e-12)
-    edges = 0.5e-9 + 35e-12 + np.arange(ncyc) * T
-    cols = {"time": t, "v(clk)": clock(t), "v(pd)": np.where(t < edges[5] - 2e-9, VDD, 0.0)}
-    for b in range(3):
-        cols[f"v(d{b})"] = np.zeros_like(t)
+    cols, _ = wake_cols([(1e-9, [0] * 11 + [3])])
+    (t_rel, t_end), = wake_post.stretches(cols, VDD)
     with pytest.raises(MeasureError):
-        wake_post.wake_cycles(cols, VDD)
+        wake_post.wake_cycles(cols, VDD, t_rel, t_end)
+
+
+def test_wake_unknown_level_fails():
+    cols, _ = wake_cols([(1e-9, [0, 4])])
+    cols["v(d1)"] = np.full_like(cols["time"], 0.9)
+    (t_rel, t_end), = wake_post.stretches(cols, VDD)
+    with pytest.raises(MeasureError):
+        wake_post.wake_cycles(cols, VDD, t_rel, t_end)
 
 
 def test_settle_time_known():
@@ -271,6 +352,32 @@ def test_settle_time_known():
     v = 0.7 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / 5e-9))
     ts = wake_post.settle_time(t, v, 10e-9)
     assert ts == pytest.approx(5e-9 * np.log(50), abs=0.2e-9)      # 2% band: 19.6 ns
+    # the same, judged on a stretch that ends before a later disturbance
+    v2 = np.where(t > 80e-9, 0.0, v)
+    assert wake_post.settle_time(t, v2, 10e-9, 79e-9) == pytest.approx(ts, abs=1e-12)
+
+
+def test_settle_time_not_settled_fails():
+    t = np.arange(0, 60e-9, 0.1e-9)
+    v = 0.7 * (1 - np.exp(-t / 40e-9))
+    with pytest.raises(MeasureError):
+        wake_post.settle_time(t, v, 0.0)
+
+
+@pytest.mark.parametrize("name", ["wake_garbled.dat", "wake_one_release.dat", "wake_no_vbn.dat"])
+def test_wake_post_bad_input_fails(tmp_path, name):
+    """The post, run on a garbled file, on too few releases, or on a file
+    without VBN, exits non-zero and prints no figure."""
+    import shutil
+    import subprocess
+    import sys
+    shutil.copy(os.path.join(CASES, name), tmp_path / "wake.dat")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    r = subprocess.run([sys.executable, os.path.join(root, "measure", "wake_post.py")], env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert " = " not in r.stdout
 
 
 @pytest.mark.parametrize("script", ["ramp_post.py", "sine_post.py", "wake_post.py", "offset_post.py"])

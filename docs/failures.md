@@ -39,15 +39,15 @@ each attempt and stays in signoff/pending.
   next stage's), and the NAND's PDB device now sits next to its output, so a
   clock running at the pin in PD swings only the inner node to VSS.
 
-## Preamplifier gain 3.2 V/V in the first cut (preamp_ac, tt, schematic; helper run)
+## Preamplifier gain 3.2 V/V in the first cut (preamp_ac, tt, schematic)
 - Cause: stage 2 wide at L = 0.15 um with a high output conductance, and RX small.
 - Fix: stage 2 w = 6 l = 0.25, a larger RF, RX set by V(X) headroom: gain 7.7 (k = 0) and 6.1 (k = +3) at tt.
 
-## Preamplifier bandwidth 15% low with narrow resistors (preamp_ac, tt, schematic; helper run)
+## Preamplifier bandwidth 15% low with narrow resistors (preamp_ac, tt, schematic)
 - Cause: resistors at w = 0.5 and 1 um carry more parasitic capacitance per ohm than needed, and those widths are not ones the kit's generator draws.
 - Fix: resistors at drawable widths (RF 0.35, RL 0.69, R_S and RX 1.41 um): bw 699 MHz at tt.
 
-## V(OP) under 1.1 V at ss_hot (preamp_ac, ss_hot, schematic; helper run)
+## V(OP) under 1.1 V at ss_hot (preamp_ac, ss_hot, schematic)
 - Cause: RL centred on tt; res_high_po's spread and the supply corner move the output common mode by about 0.25 V.
 - Fix: RL = 14.2 kohm: V(OP) 1.13 V at ss_hot, 1.38 V at ff_hot, inside the StrongARM's working range (sa_range, 1.05-1.5 V).
 
@@ -55,10 +55,10 @@ each attempt and stays in signoff/pending.
 Limit 0.8 mV rms. Attempts, each a run of comp_noise or of the preamp alone at k = +3:
 1. Split tails, 100 uA a stage-1 pair: 1.5 mV at tt. Cause: the split tails' noise reaches the input through R_S/2, and the unit tail device shows about twice the usual thermal noise in .noise.
 2. One tail per pair (tail noise and mismatch common mode) and 160 uA a pair: vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot (CI's signoff run). Kept.
-3. More preamp current (helper runs of the preamp alone): 0.48 mA a preamp gave 0.78 mV at tt, 0.56 mA gave 0.72 mV at tt, putting the preamps alone at 7.1 mW against the 8 mW row; not adopted. ff_hot stays the worst corner (gain 5.3 against 6.1 at tt, and more thermal noise).
+3. More preamp current (runs of the preamp alone): 0.48 mA a preamp gave 0.78 mV at tt, 0.56 mA gave 0.72 mV at tt, putting the preamps alone at 7.1 mW against the 8 mW row; not adopted. ff_hot stays the worst corner (gain 5.3 against 6.1 at tt, and more thermal noise).
 Best figure: 0.946 mV at ff_hot. Next step: more stage-1 gain (Gm1 x RF) so that stage 2, the largest contributor (0.39 mV), shrinks, and a look at the ladder's tap noise (0.23 mV), which a capacitor across each tap pair would filter at some cost in wake-up. Listed in signoff/pending.
 
-## enc_spice stopped with "Timestep too small" (enc_spice, tt and ff_hot, schematic; helper run)
+## enc_spice stopped with "Timestep too small" (enc_spice, tt and ff_hot, schematic)
 - Seen: the run stopped at 72 ns at the clock source's falling edge with a
   10 ps step, so the last code check never ran and enc_ok read 0 although
   every code was right.
@@ -66,7 +66,7 @@ Best figure: 0.946 mV at ff_hot. Next step: more stage-1 gain (Gm1 x RF) so that
   step and pulse times computed from {1/fclk}; not fully explained.
 - Fix: literal clock times and a 20 ps step; the run finishes at all four corners.
 
-## enc_spice checked an edge past the end of its run (enc_spice, tt; helper run)
+## enc_spice checked an edge past the end of its run (enc_spice, tt)
 - Cause: a 75 ns run caught a 16th clock edge whose check fell after the end.
 - Fix: the run ends at 73.8 ns and each edge is checked 3 ns after it.
 
@@ -80,3 +80,115 @@ Best figure: 0.946 mV at ff_hot. Next step: more stage-1 gain (Gm1 x RF) so that
   ramp cut to 296 cycles (0.031 LSB a sample), the bias block's repeated
   mirror devices merged into fingered devices (one mismatch draw over the
   whole area), and comp_offset reduced to the two slices it measures.
+
+## Stage-1 pairs steered fully at the crossings (crossings, first cut, schematic)
+- Seen: at ss, -40 C, 1.71 V, res and cap low the preamp's gain at k = +3 was
+  3.12 V/V against 6.16 at k = 0 (preamp_ac), and comp_noise read 1.19 mV
+  (review of the first cut, C1).
+- Cause: with one tail per pair and legs of R_S/2 to it, a side starves at
+  about I x R_S/2; the first cut's 160 uA x 1.35 kohm = 0.22 V, lower still
+  with low resistors and the tail units' shortfall at low drain voltage
+  (7.2 uA a unit at ss_cold against the bias diode's 10 uA).
+- Fix: 22 units a tail (about 190 uA at tt) through 1.5 kohm legs, I x R_S/2
+  = 0.28 V: the pair keeps 0.77 of its gain at k = +3 at that crossing (gain
+  4.14 V/V, crossings.toml, extracted slice). More I x R_S would starve the
+  tail node (0.13 V at ss_cold against a unit Vdsat of 0.10 V).
+
+## Offset sigma 13-15 mV after the first re-centring (comp_offset, tt, extracted slice)
+- Seen: 15.2 mV sigma over 27 samples at k = +3 (limit 10); a DC mismatch
+  run of the preamp alone (100 samples, schematic) read 13.4 mV.
+- Cause: for bandwidth, RX had gone to 0.69 um wide and stage 2 to
+  L = 0.15 um (0.9 um2 of gate). Stage 2's Vt mismatch reaches the input about
+  one to one (G_X/Gm1 is near 1, spice/preamp.spice), and res_high_po matches
+  poorly: RX's mismatch moves the trip point by (dRX/RX) x 0.6 V.
+- Fix: stage 2 at w=8 l=0.25 and RX at 1.41 um (DC run 8.1-8.5 mV), then the
+  R_S legs at 2.85 um (DC run, 200 samples, schematic: 7.7 to 6.8 mV; the
+  legs' capacitance sits on the sources and cost no bandwidth on the
+  schematic, 18 MHz at ss_hot extracted through the longer X/XB risers).
+  RF was cut from 150 to 120 kohm to win back bandwidth.
+
+## Preamp output 1.047 V at the ff, 85 C, 1.71 V, res-high crossing (crossings.toml, schematic)
+- Seen: preamp_out_cm_lo 1.0475 V against the latch's tested 1.05 V.
+- Cause: RL 8.7 kohm at high resistors and 1.71 V.
+- Fix: RL 8.5 kohm: 1.07 V at that crossing (extracted slice).
+
+## comp_noise could not find the StrongARM with the extracted slice (comp_noise, tt, extracted)
+- Seen: "unknown subckt ... strongarm": the latch part of the estimate
+  instantiates the StrongARM on its own, and the extracted slice brings no
+  subcircuits.
+- Fix: the deck includes spice/strongarm.spice and spice/srlatch.spice, as
+  sa_range does.
+
+## A half-length RF is not caught by a row (preamp_ac, ff_hot, extracted)
+- Seen while choosing the layout fault: RF drawn at half its length (LVS does
+  not compare resistor bodies) leaves the gain at 4.34 V/V at ff_hot with
+  stage 2 at L = 0.25, inside the 4 V/V row; with the earlier L = 0.15 it
+  read 3.88. The planted layout fault is RX at twice its length instead,
+  which every row notices (gain 1.3 V/V at tt).
+- Not a design failure; noted because such a slip would pass sign-off.
+
+## Layout: slips met while drawing the slice (make layout, signoff drc and lvs)
+- Touching guard rings put contacts at two pitches on one edge (licon.2, 192
+  errors): only one ring keeps its contacts on each shared edge.
+- XM5's two fingers had separate gate nets at l = 0.25 and 0.15 (the
+  generator puts the gate contact on opposite sides): both straps are joined.
+- Snake resistors extract shorter than the sum of their segments: segment
+  lengths come from a measured formula and a 10 nm step.
+- A Magic script error left the previous GDS in place, and a check passed on
+  it: `make layout` deletes the GDS first and fails if none is written.
+- Stage-2 devices overlapped their load resistors when RL went straight and
+  narrower than the device (39 rule kinds): each column takes the wider pitch.
+- The 2.85 um R_S heads left 0.13 um to the X/XB risers between them (met1.2):
+  the risers are 0.2 um wide there.
+
+## Clock gate: runt first pulses (clkdrv_tran, tt and ss_cold, schematic)
+- Seen: the plain NAND gate cut CLKI's first pulse when PD fell while CLK was
+  high (review C5). A first latch-based gate, a NOR set-reset latch set and
+  cleared while CLK is low with the output NAND on CLK itself, still gave
+  1.879 and 1.975 ns pulses: PD reached the latch 280 ps after its edge.
+  A second one, with a heavily loaded XB node, let EN fall 43 ps after the
+  delayed clock rose at ss_cold (XB rising through series pfets).
+- Fix: the output gate takes a delayed clock CKD, set and clear are gated by
+  CLK and CKD, the enable is a cross-coupled inverter pair written by nfets,
+  and the delay is 8 gate delays. Every CLKI pulse is now a whole high phase
+  of CLK at twelve PD phases and four corners. Left: a metastability window
+  under 0.1 ps wide at ss_cold (sweeps of the gate alone in 0.1 ps steps).
+
+## ngspice traps met in the clock and wake benches (clkdrv_tran, adc_wake, schematic)
+- `tran 2p` stopped with "Timestep too small" at PD's rising PWL breakpoint:
+  a 5 ps step runs.
+- `.option interp` with a 20 ps step under a 100 ps maximum step wrote a
+  wrong waveform (tens of volts) with no ngspice error; the post refused it
+  ("unknown logic level"). adc_wake writes the simulator's own points.
+- A 20 ps maximum step read the clock delay 10 ps long: clkdrv_tran uses 10 ps.
+
+## Comparator noise over 0.8 mV at ff_hot, three more attempts (comp_noise, extracted slice, .noise estimate) - still missed
+With the C2 fix (antiphase drive, differential gain) the first cut read
+0.818 mV at tt and about 0.98 at ff_hot; the preamp alone at ff_hot, k = +3,
+0.96 mV (schematic), largest terms stage 2 0.50, reference pair 0.37, R_S
+0.36, input pair 0.35, tails 0.33, RX 0.31, ladder and sources 0.25 mV.
+4. Stage-1 current against degeneration (64 variants, random draw of tail
+   units 18-22, legs 1.5-2.1 kohm, stage-1 width, RX, RF; preamp_ac and the
+   preamp's .noise at tt, ss_hot, ff_hot and the ss, -40 C, res-low
+   crossing, schematic with 15-18 fF on X): none met noise and 600 MHz at
+   ss_hot together; the lowest noise, 0.79 mV, came at 480-520 MHz. Cause:
+   linearity fixes I x R_S, so Gm1 is about I/0.56 V and every stage-1 and
+   RX term falls only as the current rises.
+5. Stage-2 current and length, narrow loads (RL and RF at 0.35 um, more
+   stage-2 units, L = 0.15-0.25): adopted, with the offset fixes above:
+   0.72 mV tt, 0.63 ss_cold, 0.77 ss_hot, 0.84 ff_hot (comp_noise, extracted
+   slice before the R_S legs went to 2.85 um; CI's figures in docs/review.md).
+   Largest terms at ff_hot, k = +3, extracted: stage 2 0.40, R_S 0.37,
+   reference pair 0.33, input pair 0.31, RX 0.29, ladder and sources 0.24 mV.
+6. Band-limiting: nfet gate capacitors of 17 and 26 fF on OP and ON (preamp
+   .noise and preamp_ac, schematic with the C4 loads): ff_hot 0.89 ->
+   0.76 and 0.71 mV, but ss_hot's bandwidth 643 -> 491 and 436 MHz, under the
+   500 MHz row. Cause: the resistor corners spread the bandwidth by 1.39
+   between ss_hot and ff_hot, and the noise follows the bandwidth, so a
+   filter that brings ff_hot under 0.8 mV takes ss_hot under 500 MHz. Not
+   adopted.
+Analysis: at fixed linear range the input noise density falls as 1/sqrt(I);
+0.8 mV at ff_hot needs about 25 % more preamp current, about 0.65 mA a preamp,
+9.2 mW for the macro against the 8 mW row. Best figure: 0.84 mV at ff_hot
+(met at tt, ss_cold, ss_hot and six of seven crossings; the ff, 85 C, 1.71 V,
+res-low crossing reads 0.85). Listed in signoff/pending.

@@ -1,13 +1,16 @@
 # Design review: findings and the runs that answer them
 
 The findings R1-R8 of the plan's design review, each with the test or run
-that answers it and its result so far. Figures are from `signoff sim` or
-`signoff run` on the schematic (no layout is drawn yet), at the corner named.
-The second review's cases are in doc/design_review.rst.
+that answers it and its result at the first cut; then the findings C1-C7 of
+the review of the first cut (below), answered on the drawn slice. Figures in
+the R table are from `signoff sim` or `signoff run` on the first cut's
+schematic, at the corner named; the runs that answer them now are in the C
+table and in CI's run. The second review's cases are in
+docs/design_review.rst.
 
 | # | finding | answered by | result so far |
 |---|---|---|---|
-| R1 | stage 1 had no DC load; V(X) and V(OP) ranges | preamp_ac prints vx_v, vop_v, vop_lo_v, vop_hi_v at every corner; sa_range runs the StrongARM and SR latch at latch-input common modes 1.05, 1.1, 1.3 and 1.5 V | RX loads carry the stage-1 current. vx_v = 1.19 V at tt (1.15 ss_cold, 1.03 ss_hot, 1.30 ff_hot, helper runs of preamp_ac); V(OP) 1.13-1.38 V over the four corners, inside 1.05-1.5 V, where sa_range decides right (row latch_cm_range: sa_ok = 1 at all four corners in CI's run; decision 0.43 ns tt, 0.58 ss_cold, 0.55 ss_hot, 0.35 ff_hot, within the 0.8 ns budget) |
+| R1 | stage 1 had no DC load; V(X) and V(OP) ranges | preamp_ac prints vx_v, vop_v, vop_lo_v, vop_hi_v at every corner; sa_range runs the StrongARM and SR latch at latch-input common modes 1.05, 1.1, 1.3 and 1.5 V | RX loads carry the stage-1 current. vx_v = 1.19 V at tt (1.15 ss_cold, 1.03 ss_hot, 1.30 ff_hot, preamp_ac runs); V(OP) 1.13-1.38 V over the four corners, inside 1.05-1.5 V, where sa_range decides right (row latch_cm_range: sa_ok = 1 at all four corners in CI's run; decision 0.43 ns tt, 0.58 ss_cold, 0.55 ss_hot, 0.35 ff_hot, within the 0.8 ns budget) |
 | R2 | wake-up with VBN charged by the bench current alone | bias 1:8 mirror into one VBN diode; adc_wake at every corner; vbn_settle_ns printed beside cycles; bias_tran | adc_wake (CI's signoff run): 5 cycles tt, 3 ss_cold, 5 ss_hot, 3 ff_hot (limit 8). VBN within 2% after release (bias_tran, seven slices as load): 12.9 tt, 13.7 ss_cold, 13.3 ss_hot, 12.6 ff_hot ns, about 3.2-3.4 cycles against the 3-cycle budget; the limit is met all the same |
 | R3 | ladder switch at the 0.9 V end; 50 ohm sources against a 4 kohm ladder | one wide pfet at the VREFP end; 20 kohm ladder; ladder_dc prints each tap pair's error at every corner; adc_ramp at ss_cold | ladder_dc: tap_err3_lsb = -0.024 at tt, -0.024 at ss_cold, -0.021 at ss_hot (after the switch was widened, docs/failures.md); -0.025 at ff_hot (stretch row ladder_tap_error, CI's run). adc_ramp at ss_cold: 0.030 LSB worst transition |
 | R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; tests/test_measure.py::test_offset_keeps_sign_of_known_draws feeds 30 known signed draws and fails on a folded result | test passes; comp_offset, 30 samples a corner (CI's signoff run): sigma 6.46 tt, 6.60 ss_cold, 6.63 ss_hot, 6.50 ff_hot mV at k = +3 (limit 10); mean -2.2 to -2.5 mV; k = 0 sigma 6.5-7.3 mV |
@@ -16,58 +19,166 @@ The second review's cases are in doc/design_review.rst.
 | R7 | CI time over budget | offset runs of 200 cycles of two slices; whole-ADC ramp of 296 cycles; core-minutes of each bench from CI's run below | 166 core-minutes in all (budget 240), 23 minutes of wall time for the spec check on 8 cores |
 | R8 | grounding IBIAS in PD passes only if the bench gates its source | the macro opens its IBIAS path in PD; every whole-ADC bench feeds IBIAS from its own pfet_01v8 source on a supply of its own that stays on, counted in adc_pd's i_ua | adc_pd at ff_hot: i_ua = 1.95 uA (limit 5): macro VDD 1.95 uA, IBIAS source 0.3 nA once the path opens, VREFP 7 pA. The bench's flip-flop loads on D now have a supply of their own (docs/failures.md) |
 
+# Review of the first cut: C1-C7
+
+The findings of the review of the first cut (shared design review, second
+part), each with the run that answers it and its result. Figures marked CI
+are from the run of .ci/run in a fresh clone (commit named in the closing
+note, `signoff run` on each configuration); the whole ADC and the slice's
+benches ran on the extracted slice there.
+
+| # | finding | answered by | result |
+|---|---|---|---|
+| C1 | stage-1 pairs steer fully at the crossings | the crossings run (below) on the first cut and on the re-centred slice; signoff/crossings.toml keeps every failed case as a row at its crossing, in CI | first cut (schematic): gain at k = +3 3.12 V/V at ss, -40 C, 1.71 V, res low. Re-centred (legs 1.5 kohm, 22-unit tails, I x R_S/2 = 0.28 V): the gain at k = +3 keeps 0.77 of its k = 0 value at that crossing, 0.88-0.94 at the four corners; gain 4.14 V/V there (CI, extracted). Every crossing row is met but comp_noise at ff_hot_lo_rlo (pending) |
+| C2 | comp_noise moved the common mode with the signal and read about 3 % low | comp_noise drives both legs in antiphase and divides by the differential gain from an AC run of the same circuit; it prints noise_gain0_vv and noise_gain3_vv | the noise gains equal preamp_ac's gain0_vv and gain3_vv at the same corner to the fourth digit (tt: 7.6742 and 6.1209 on the first cut); the first cut reads 0.818 mV at tt with the fix. CI: vn_mv 0.707 tt, 0.616 ss_cold, 0.761 ss_hot, 0.820 ff_hot (extracted; ff_hot pending, docs/failures.md); noise_gain0_vv and noise_gain3_vv equal preamp_ac's gain0_vv and gain3_vv at every corner (tt 6.6238 and 6.0196) |
+| C3 | the shunt feedback barely sets Z_X | preamp_ac prints stage2_gain_vv (A2), loop_gain = RX (1 + A2)/RF and zx_kohm = RX/(1 + loop_gain), RX and RF read from replicas at the corner; spice/preamp.spice says, with figures, why the feedback cannot set Z_X here | loop gain 0.19-0.23, Z_X about 0.83 RX (extracted, four corners). Why not: RX must take the stage-1 current from 0.6 V and linearity fixes Gm1 near I/0.56 V, so GX/Gm1 is about 1; a feedback-set X needs RF under about 10 kohm (gain under 3 V/V), and a pfet source in place of part of RX is 2.5-3.5 times noisier than the resistor |
+| C4 | bandwidth margin thin for extraction; RF's capacitance comment wrong | 15 fF on X/XB and 10 fF on OP/ON of estimated wire before drawing; RF's comment from the kit's model; slice.toml's row on the extracted slice | before drawing: 643 MHz at ss_hot (schematic with those loads, first re-centring); after the offset fix (C6 below) the schematic read about 590 MHz there, under the 600 MHz aim, and the extracted slice 552 MHz (preamp_ac, ss_hot). CI: bw_mhz 653 tt, 596 ss_cold, 552 ss_hot, 732 ff_hot; gain 6.02, 6.31, 5.89, 5.28 V/V; no peaking; overshoot under 0.002 % (preamp_step). Extracted wiring: X/XB about 17.5 fF, OP/ON about 10.8 fF |
+| C5 | adc_wake released PD at one phase; the NAND gate gave runt pulses | latch-based clock gate in spice/clkdrv.spice; clkdrv_tran releases and asserts PD at six phases and prints the shortest CLKI pulses and their count (rows clki_no_runt_high, clki_no_runt_low, clki_pulse_count, clki_low_in_pd); adc_wake releases PD at four phases and prints the worst | CI: clkdrv_tran: 8 CLKI pulses at every corner, none cut; shortest high 2.025-2.034 ns, shortest low 1.958-1.970 ns (tt, ss_cold, ss_hot), CLKI under 0.4 mV in PD; CLK to CLKI 0.53 ns at tt, 0.69-0.70 ns at ss. adc_wake, worst of four PD phases: 6 cycles tt, 7 ss_cold, 6 ss_hot, 6 ff_hot (limit 8); VBN settles in 16.8-18.1 ns, 4.2-4.5 cycles against the 3-cycle budget (58 tail units on VBN now), which costs the extra cycle at ss_cold |
+| C6 | comp_offset judges the k = +3 slice alone | row comp_offset_k0 on comp_offset.vos0_mv, 30 samples, every corner | CI: k = +3 (comp_offset): 8.14 tt, 7.91 ss_cold, 8.18 ss_hot, 8.61 ff_hot mV sigma; k = 0 (comp_offset_k0): 7.59, 7.27, 7.79, 7.82 mV; 30 samples a corner, extracted slice (signoff simulates the drawn slice with mismatch; the specification names the schematic slice). Worst trip point within +-16.4 mV of threshold, inside the +-40 mV ramp |
+| C7 | the latch benches drove the StrongARM from 4 kohm | sa_range and comp_noise's latch part driven from 6.3 kohm, the preamp's output resistance (each side) at its softest corner (4.7-6.3 kohm over corners and crossings, AC runs of the preamp alone, schematic) | CI: sa_range: sa_ok = 1 at every corner and crossing, decision 0.38 ns tt, 0.52 ss_cold, 0.49 ss_hot, 0.31 ff_hot, hysteresis under 0.1 mV, differential kickback 21.6-21.8 mV at the latch input; comp_noise's latch part 0.58 mV at its input at tt, 0.73 at ff_hot |
+
+## Crossing runs (C1)
+
+Corners of signoff/crossings.toml: process, supply, temperature and the
+resistor and capacitor corner, named process_temperature_supply_resistors
+(lo = 1.71 V, hi = 1.89 V; rlo, rhi = res and cap low, high).
+
+First cut, before any change (preamp_ac and comp_noise, `signoff sim` on
+signoff/crossings.toml, schematic with the first cut's 5 fF wire loads;
+comp_noise still with its one-leg drive, C2):
+
+| crossing | gain, worse of k = 0, +3 (V/V) | bw (MHz) | V(X) min (V) | V(OP) (V) | comp_noise (mV) |
+|---|---|---|---|---|---|
+| ss_cold_lo_rlo (ss, -40 C, 1.71 V, low) | 3.12 | 897 | 1.28 | 1.34-1.35 | 1.19 |
+| ss_cold_hi_rlo (ss, -40 C, 1.89 V, low) | 4.30 | 913 | 1.41 | 1.46-1.48 | 0.93 |
+| ff_hot_lo_rlo (ff, 85 C, 1.71 V, low) | 4.87 | 801 | 1.14 | 1.22-1.23 | 0.98 |
+| ff_hot_lo_rhi (ff, 85 C, 1.71 V, high) | 7.29 | 570 | 0.97 | 1.09-1.10 | 0.77 |
+| ff_cold_lo_rhi (ff, -40 C, 1.71 V, high) | 8.03 | 621 | 1.06 | 1.15-1.16 | 0.63 |
+| tt_rhi (tt, 27 C, 1.8 V, high) | 7.38 | 601 | 1.11 | 1.21-1.22 | 0.71 |
+| tt_rlo (tt, 27 C, 1.8 V, low) | 4.66 | 847 | 1.28 | 1.34-1.35 | 0.94 |
+
+The cases that failed (gain at ss_cold_lo_rlo; noise at ss_cold_lo_rlo,
+ss_cold_hi_rlo, ff_hot_lo_rlo, tt_rlo; the output common mode near the
+latch's tested floor at ff_hot_lo_rhi) are rows of crossings.toml at every
+crossing: preamp_gain, comp_noise, preamp_out_cm_lo and preamp_out_cm_hi,
+with preamp_bw, preamp_peaking, preamp_stability and latch_cm_range.
+A first crossings run of the re-centred schematic (with the estimated loads,
+before the offset fix) missed preamp_gain at ss_cold_lo_rlo (3.63 V/V),
+preamp_out_cm_lo at ff_hot_lo_rhi (1.0475 V) and comp_noise at four
+crossings; the offset fix (stage 2 at L = 0.25) and RL at 8.5 kohm mended the
+first two.
+
+Re-centred, drawn slice (CI, `signoff run signoff/crossings.toml`, extracted
+slice, schematic ladder and bias):
+
+| row |ss_cold_lo_rlo|ss_cold_hi_rlo|ff_hot_lo_rlo|ff_hot_lo_rhi|ff_cold_lo_rhi|tt_rhi|tt_rlo| unit | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| preamp_bw | 806.7 | 811.3 | 724.4 | 540.5 | 586.7 | 573.4 | 765.8 | MHz | schematic |
+| preamp_gain | 4.138 | 4.95 | 4.971 | 6.783 | 7.868 | 6.95 | 4.923 | V/V | schematic |
+| preamp_peaking | 0 | 0 | 0 | 0 | 0 | 0 | 0 | dB | schematic |
+| preamp_stability | 0.005197 | 0.002728 | 0.0007042 | 6.913e-05 | 0.0001653 | 0.0002141 | 0.001239 | % | schematic |
+| comp_noise | 0.7651 | 0.6951 | 0.8342 | 0.7281 | 0.5718 | 0.6678 | 0.7725 | mV | schematic |
+| latch_cm_range | 1 | 1 | 1 | 1 | 1 | 1 | 1 | pass | configured |
+| preamp_out_cm_lo | 1.332 | 1.455 | 1.2 | 1.074 | 1.125 | 1.191 | 1.327 | V | schematic |
+| preamp_out_cm_hi | 1.346 | 1.472 | 1.212 | 1.086 | 1.142 | 1.206 | 1.341 | V | schematic |
+| vbn_settling | 17.98 | 16.53 | 17.38 | 17.68 | 17.35 | 17.25 | 17 | ns | schematic |
+| ladder_tap_error | -0.033 | -0.03436 | -0.02441 | -0.01837 | -0.02086 | -0.0208 | -0.02763 | LSB | schematic |
+
+The netlist column is signoff's word for a run with any schematic part: the
+slice in these runs is the extracted one. Every row is met but comp_noise
+at ff_hot_lo_rlo, 0.834 mV (pending, with bukflash's comp_noise).
+
 ## Deviation from the plan: one tail per stage-1 pair
 
 The plan asks for split tails with source degeneration. The preamp has one
 tail per stage-1 pair with each source reaching it through its own R_S/2
-(1.35 kohm): the same differential transfer. In .noise the unit tail
+(1.35 kohm at the first cut, 1.5 kohm now): the same differential transfer. In .noise the unit tail
 device shows about twice the usual thermal noise, and split tails turn it
 into input noise through R_S/2; a common tail makes it (and tail mismatch,
 the plan's largest offset term) common mode. From runs of the preamp at
 identical sizes, k = +3: 0.98 against 0.80 mV at tt, 1.14 against 0.97 mV at
-ff_hot. The cost is headroom: the tail node sits at 0.18 V at ss_cold (87 mV
-above its Vdsat; the plan's target was 0.2 V) and 0.21 V at ss_hot.
+ff_hot. The cost is headroom: at the first cut the tail node sat at 0.18 V at
+ss_cold (87 mV above its Vdsat; the plan's target was 0.2 V); with the
+re-centred I x R_S it sits at 0.13 V there (unit Vdsat 0.10 V).
 
-## Noise contributors, k = +3, ss_hot (preamp .noise, estimate)
+## Noise contributors at the worst corner, k = +3 (preamp .noise, estimate)
 
-From a copy of comp_noise's preamp run at ss_hot (total 0.78 mV): stage 2
-0.39, R_S 0.34, reference pair 0.30, input pair 0.28, RX 0.25, ladder and
-outside 0.23, tails 0.14 each pair, RL 0.10, RF 0.08 mV rms.
+The worst corner is ff_hot at both ends. Input-referred rms of each group of
+devices, from the preamp's .noise run of comp_noise (output noise of
+V(OP)-V(ON) from 1 MHz to 10 GHz over the differential gain, devices grouped
+by their nets):
 
-## Core-minutes (R7)
+| contributor | first cut (schematic, 5 fF wire loads, antiphase drive) | now (extracted slice) |
+|---|---|---|
+| stage 2 | 0.50 | 0.39 |
+| R_S legs | 0.36 | 0.36 |
+| reference pair | 0.37 | 0.32 |
+| input pair | 0.35 | 0.30 |
+| RX | 0.31 | 0.29 |
+| ladder taps, bias and sources | 0.25 | 0.23 |
+| stage-1 tails | 0.33 | 0.16 |
+| RL | 0.13 | 0.10 |
+| RF | 0.10 | 0.07 |
+| preamp total | 0.96 | 0.81 |
 
-From the run folders of the last whole `signoff run signoff/bukflash.toml`
-in a fresh clone (.ci/run, 8 cores, empty HOME): the time from each run's
-start to the end of its log or post, summed over its runs. Runs shared the 8
-cores, so each figure is an upper bound on one core's time. The spec check
-took 1384 s of wall time, .ci/run about 32 minutes in all. enc_bench (Icarus,
+With the latch's estimate added (0.73 mV at its input over a gain of 5.28),
+comp_noise reads 0.82 mV at ff_hot (CI). At the first cut's review the
+largest terms at ss_hot were stage 2 0.39, R_S 0.34, the pairs 0.30 and
+0.28, RX 0.25 and the ladder taps 0.23 mV (total 0.78).
+
+## Core-minutes (R7, and issue 6's CI aim)
+
+From the run folders of .ci/run in a fresh clone with an empty HOME (8
+cores): the time from each run's start to the end of its log or post,
+summed over its runs. Runs shared the 8 cores, so each figure is an upper
+bound on one core's time. bukflash.toml's spec check took 3836 s of wall
+time, slice.toml's checks under a minute. The crossings rows are from the
+crossings run of the same commit's clone (`signoff run
+signoff/crossings.toml -j 1`, one run at a time). enc_bench (Icarus,
 seconds) leaves no run log and is not counted.
 
-| bench | runs | core-minutes |
-|---|---|---|
-| preamp_ac | 4 | 0.0 |
-| preamp_step | 4 | 0.3 |
-| comp_noise | 4 | 0.3 |
-| comp_offset | 120 | 96.4 |
-| adc_ramp | 4 | 42.7 |
-| adc_sine | 1 | 4.1 |
-| adc_wake | 4 | 3.8 |
-| adc_pd | 1 | 5.3 |
-| adc_cin | 4 | 0.3 |
-| ladder_dc | 4 | 0.0 |
-| bias_tran | 4 | 1.8 |
-| clkdrv_tran | 4 | 8.3 |
-| sa_range | 4 | 0.3 |
-| enc_spice | 4 | 2.7 |
-| all | | 166.4 |
+| configuration | bench | runs | core-minutes |
+|---|---|---|---|
+| bukflash | comp_offset | 120 | 262.3 |
+| bukflash | adc_ramp | 4 | 119.4 |
+| bukflash | adc_wake | 4 | 29.2 |
+| bukflash | clkdrv_tran | 4 | 24.0 |
+| bukflash | adc_pd | 1 | 15.0 |
+| bukflash | adc_sine | 1 | 11.4 |
+| bukflash | enc_spice | 4 | 7.8 |
+| bukflash | bias_tran | 4 | 6.1 |
+| bukflash | preamp_step, comp_noise, adc_cin, sa_range, preamp_ac, ladder_dc | 24 | 4.1 |
+| slice | preamp_ac | 4 | 0.1 |
+| crossings | bias_tran | 7 | 23.3 |
+| crossings | preamp_step, comp_noise, ladder_dc, sa_range, preamp_ac | 35 | 12.6 |
+| all | | | 515.3 |
+
+.ci/run took 66.7 minutes of wall time against the 30-minute aim: the
+extracted slice and the latch-based clock driver made every transient of
+the slice and the whole ADC two to four times slower than at the first cut
+(comp_offset 2.2 core-minutes a run against 0.8, with a bench clock buffer
+in place of the macro's clock driver and a 164-cycle ramp already;
+adc_ramp about 30 minutes a corner against 11). Not mended here: a cheaper
+offset run (fewer samples cannot be: the row locks 30) or a shorter ramp
+(its resolution serves the model's 0.1 LSB comparison, issue 7) would be
+the places to look.
 
 ## Noted in the runs
 
-- The clock gate is a plain NAND: PD released while CLK is high gives CLKI a
-  shortened first pulse (1.45 ns in adc_wake, PD released 0.5 ns after a
-  rising edge). The StrongARM decides within 0.6 ns and the encoder's
-  release passes through a two-flop synchroniser, so adc_wake counts from
-  the pin's clock and the first correct code comes one cycle earlier than
-  the encoder's own four-edge count suggests (3 cycles at ss_cold, ff_hot).
-- At tt the code after edge 3 is right and after edge 4 wrong (3 for 4),
-  while VBN is still settling; from edge 5 on it stays right.
+- At the first cut the clock gate was a plain NAND: PD released while CLK
+  was high gave CLKI a shortened first pulse (1.45 ns in adc_wake, PD
+  released 0.5 ns after a rising edge). The latch-based gate (C5) gives only
+  whole high phases; sweeps of the gate alone in 0.1 ps steps found a
+  metastability window under 0.1 ps wide at ss_cold, where a PD edge lands
+  on the gate's own decision (runs of scratch decks, not committed).
+- The wake-up is now limited by VBN: 58 tail units on VBN settle in
+  4.2-4.5 cycles, and at ss_cold the CLK-low and just-before-edge releases
+  give 7 cycles (limit 8). A larger bias mirror ratio would buy this back at
+  some active power, which now stands at 7.78 mW at tt (limit 8).
+- comp_offset runs on the extracted slice with mismatch (signoff simulates
+  the drawn slice wherever it has a layout); the specification names the
+  schematic slice. DC mismatch runs of the preamp alone gave about the same
+  sigma on both netlists (200 samples: 7.7 mV schematic before the last leg
+  change, 7.7 mV extracted after it).
+- A half-length RF (a layout slip LVS does not see) leaves the preamp's gain
+  at 4.34 V/V at ff_hot, inside its row: no row catches it (docs/failures.md).
