@@ -1,18 +1,28 @@
 * comp_offset: signed input offset of the comparator slice at k = +3, one
 * value a run (a mismatch sample, fixed seed by signoff), untrimmed. Design
 * review R4: the k = +3 slice alone is judged; k = 0 is printed as vos0_mv
-* for the record. Two slices with their references from the real ladder, VBN
-* from the real bias block (bench pfet current source), CLKI from a bench
-* clock buffer (two inverters, 250 MHz, 70 ps edges through 50 ohm: the
-* macro's clock driver, with its gating latch and delay line, tripled the
-* run time and is judged by clkdrv_tran), Q loaded by a kit flip-flop input
-* as in the encoder. Each slice's input ramps up then down by 1 mV a cycle,
-* +-40 mV about its threshold (more than 4 sigma of the 8.5 mV that DC
-* mismatch runs of the preamp give): 2 settling cycles, 81 up, 81 down:
-* 164 cycles. A sample whose trip point falls outside the ramp fails the
-* post, so a wider spread cannot pass unseen. measure/offset_post.py finds the trip points and
-* prints vos_mv = mean of the up and down trip points less the slice's own
-* tap difference (so the ladder's error is not the comparator's).
+* and held by the project's row comp_offset_k0. Two slices with their
+* references from the real ladder, VBN from the real bias block (bench pfet
+* current source), CLKI from a bench clock buffer (two inverters, 250 MHz,
+* 70 ps edges through 50 ohm: the macro's clock driver, with its gating latch
+* and delay line, tripled the run time and is judged by clkdrv_tran), Q
+* loaded by a kit flip-flop input as in the encoder.
+*
+* Trip point by successive approximation (one run keeps its mismatch across
+* alter): each slice's input is a DC differential voltage through its 50 ohm
+* sources; a transient of three clock cycles from the operating point gives
+* the decision of the third rising edge (Q read 0.1 ns before the fourth),
+* and the window halves on it: Q = 1 means the input is above the trip
+* point. Eleven steps over +-60 mV about each slice's nominal threshold (7
+* sigma of the 8.5 mV that DC mismatch runs of the preamp give) leave a
+* 0.06 mV window; the trip point is its middle. vos_mv is the trip point
+* less the slice's own tap difference (mean of V(T7) - V(T1) over the last
+* step), so the ladder's error is not the comparator's. A trip point at
+* either end of the window is not a figure: the deck then prints no vos_mv
+* and stops on a failed measure, so a wider spread cannot pass unseen.
+* The up-and-down ramp of 164 cycles that this replaces gave the same
+* offsets within 0.4 mV on four tt samples (its step was 1 mV) at a
+* seventh of the run time (comp_offset, tt, extracted slice).
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}
@@ -33,13 +43,12 @@ xbc1n CKB CLK 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xbc1p CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbc2n CLKI CKB 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbc2p CLKI CKB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Ramps: 1 mV a cycle, from threshold - 40 mV (2 cycles), up 81 cycles, down 81.
-.param ta={0.5n + 2/fclk} tb={0.5n + 83/fclk} tc={0.5n + 164/fclk}
-.param a3={0.3-0.040} b3={0.3+0.040} a0={-0.040} b0={0.040}
-vip3 IP3S 0 pwl(0 {vcm+a3/2} {ta} {vcm+a3/2} {tb} {vcm+b3/2} {tc} {vcm+a3/2})
-vin3 IN3S 0 pwl(0 {vcm-a3/2} {ta} {vcm-a3/2} {tb} {vcm-b3/2} {tc} {vcm-a3/2})
-vip0 IP0S 0 pwl(0 {vcm+a0/2} {ta} {vcm+a0/2} {tb} {vcm+b0/2} {tc} {vcm+a0/2})
-vin0 IN0S 0 pwl(0 {vcm-a0/2} {ta} {vcm-a0/2} {tb} {vcm-b0/2} {tc} {vcm-a0/2})
+* Inputs: a common-mode source and one series source a side, set by alter.
+vcms VCM 0 {vcm}
+vip3 IP3S VCM dc 0.15
+vin3 IN3S VCM dc -0.15
+vip0 IP0S VCM dc 0
+vin0 IN0S VCM dc 0
 rip3 IP3S IP3 {rsrc}
 rin3 IN3S IN3 {rsrc}
 rip0 IP0S IP0 {rsrc}
@@ -50,12 +59,59 @@ xs0 VDD 0 IP0 IN0 T4 T4 VBN CLKI Q0 QB0 slice
 * Q loaded by the encoder's flip-flop input.
 xl3 CLKI Q3 0 0 VDD VDD LQ3 sky130_fd_sc_hd__dfxtp_1
 xl0 CLKI Q0 0 0 VDD VDD LQ0 sky130_fd_sc_hd__dfxtp_1
-.option interp
-.save v(clk) v(ip3s) v(in3s) v(ip0s) v(in0s) v(q3) v(q0) v(t7) v(t1) v(t4)
+.save v(vdd) v(q3) v(q0) v(t7) v(t1)
 .control
-tran 50p 657n
-set wr_singlescale
-set wr_vecnames
-wrdata offset.dat v(clk) v(ip3s) v(in3s) v(ip0s) v(in0s) v(q3) v(q0) v(t7) v(t1)
+* windows: k = +3 about its nominal 300 mV, k = 0 about 0
+set w3lo = 0.24
+set w3hi = 0.36
+set w0lo = -0.06
+set w0hi = 0.06
+set lo3 = $w3lo
+set hi3 = $w3hi
+set lo0 = $w0lo
+set hi0 = $w0hi
+repeat 11
+  let m3 = ($lo3 + $hi3)/2
+  let m0 = ($lo0 + $hi0)/2
+  set m3v = "$&m3"
+  set m0v = "$&m0"
+  let h3 = m3/2
+  let h0 = m0/2
+  alter vip3 dc = h3
+  alter vin3 dc = -h3
+  alter vip0 dc = h0
+  alter vin0 dc = -h0
+  tran 50p 12.4n
+  meas tran dq3 find v(q3) at=12.3n
+  meas tran dq0 find v(q0) at=12.3n
+  meas tran vh find v(vdd) at=12.3n
+  let tdif = v(t7) - v(t1)
+  meas tran thr3 avg tdif from=8n to=12.3n
+  set thr3v = "$&thr3"
+  if dq3 > vh/2
+    set hi3 = "$m3v"
+  else
+    set lo3 = "$m3v"
+  end
+  if dq0 > vh/2
+    set hi0 = "$m0v"
+  else
+    set lo0 = "$m0v"
+  end
+end
+let trip3 = ($lo3 + $hi3)/2
+let trip0 = ($lo0 + $hi0)/2
+* within 0.1 mV of an end of its window: the trip point lies outside it
+let out3 = (trip3 lt $w3lo + 1e-4) or (trip3 gt $w3hi - 1e-4)
+let out0 = (trip0 lt $w0lo + 1e-4) or (trip0 gt $w0hi - 1e-4)
+if out3 or out0
+  echo "comp_offset: a trip point lies at the end of its +-60 mV window"
+  meas tran window_end find v(nonexistent_node) at=1n
+else
+  let vos = (trip3 - $thr3v)*1e3
+  let vos0 = trip0*1e3
+  echo "vos_mv = $&vos"
+  echo "vos0_mv = $&vos0"
+end
 .endc
 .end

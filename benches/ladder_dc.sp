@@ -3,7 +3,10 @@
 * error of each tap pair k = 1..3 against k x 100 mV, in LSB. The slices'
 * reference gates draw no DC current, so the ladder alone gives the DC taps.
 * The PD current is taken from a transient (a failed operating point would
-* silently become a transient one).
+* silently become a transient one). tap_err_max_lsb is the largest of the
+* three errors in magnitude: the model takes its thresholds from these taps,
+* and the row ladder_taps holds it to 0.05 LSB (the systematic budget gives
+* the ladder divider 0.02 LSB of 0.1).
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}
@@ -27,11 +30,19 @@ meas tran ioff avg i(vrp) from=40n to=60n
 let e1 = (d1 - 0.1)/0.1
 let e2 = (d2 - 0.2)/0.1
 let e3 = (d3 - 0.3)/0.1
+let em = abs(e1)
+if abs(e2) > em
+  let em = abs(e2)
+end
+if abs(e3) > em
+  let em = abs(e3)
+end
 let ilad = -ion*1e6
 let ilad_pd = abs(ioff)*1e9
 echo "tap_err1_lsb = $&e1"
 echo "tap_err2_lsb = $&e2"
 echo "tap_err3_lsb = $&e3"
+echo "tap_err_max_lsb = $&em"
 echo "tap_mid_v = $&mid"
 echo "ladder_ua = $&ilad"
 echo "ladder_pd_na = $&ilad_pd"

@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from measure import adcwave, offset_post, ramp_post, sine_post, transitions, wake_post
+from measure import adcwave, ramp_post, sine_post, transitions, wake_post
 from measure.adcwave import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -166,31 +166,6 @@ def test_offset_no_trip_fails():
     vin = np.concatenate([up, up[::-1][1:]])
     with pytest.raises(MeasureError):
         transitions.offset(vin, np.zeros(vin.size, int), 0.0)
-
-
-def test_offset_post_end_to_end_sign():
-    """The whole post on synthetic waves: vos of -7 mV stays -7, +5 mV stays +5."""
-    ncyc = 200
-    t = np.arange(0, 0.5e-9 + ncyc * T + 1e-9, 10e-12)
-    edges = 0.5e-9 + 35e-12 + np.arange(ncyc + 1) * T
-    ta, tb, tc = 0.5e-9 + 2 * T, 0.5e-9 + 101 * T, 0.5e-9 + 200 * T
-
-    def tri(c, tt):
-        return np.interp(tt, [0, ta, tb, tc], [c - 0.049, c - 0.049, c + 0.049, c - 0.049])
-    cols = {"time": t, "v(clk)": clock(t)}
-    thr3 = 0.2977
-    for name, c, vos in (("3", 0.3, -0.007), ("0", 0.0, 0.005)):
-        vd = tri(c, t)
-        cols[f"v(ip{name}s)"] = 1.1 + vd / 2
-        cols[f"v(in{name}s)"] = 1.1 - vd / 2
-        thr = thr3 if name == "3" else 0.0
-        q = comparator(tri(c, edges), thr + vos, 0.002)
-        cols[f"v(q{name})"] = bits_after(t, edges, q, delay=500e-12)
-    cols["v(t7)"] = np.full_like(t, 1.1 + thr3 / 2)
-    cols["v(t1)"] = np.full_like(t, 1.1 - thr3 / 2)
-    vos3, vos0 = offset_post.analyse(cols, VDD)
-    assert vos3 == pytest.approx(-0.007, abs=0.0006)
-    assert vos0 == pytest.approx(0.005, abs=0.0006)
 
 
 # ---------------------------------------------------------------- whole-ADC posts
@@ -380,7 +355,7 @@ def test_wake_post_bad_input_fails(tmp_path, name):
     assert " = " not in r.stdout
 
 
-@pytest.mark.parametrize("script", ["ramp_post.py", "sine_post.py", "wake_post.py", "offset_post.py"])
+@pytest.mark.parametrize("script", ["ramp_post.py", "sine_post.py", "wake_post.py"])
 def test_post_without_its_waveform_fails(tmp_path, script):
     """A post run in a folder with no waveform exits non-zero and prints no figure."""
     import subprocess
