@@ -3,7 +3,11 @@
 * released at 20 ns (design review R2). Prints VBN settled (mean of 90-100 ns),
 * VBN in power-down, the time from the release until VBN last crosses 98% of
 * its settled value (vbn_t98_ns: the budget is 3 cycles, 12 ns) and VBN's
-* peak after the release over its settled value (vbn_peak_pct).
+* peak after the release over its settled value (vbn_peak_pct), and for the
+* datasheet's power breakdown idd_rest_ma: the VDD current at rest (90-100 ns,
+* clock low) of the bias block, the seven slices' preamps (the StrongARM and
+* SR latch draw none at rest) and the bench's IBIAS source, which is on VDD
+* here.
 vdd VDD 0 {vdd}
 vddr VDDR 0 {vdd}
 iref VBP 0 20u
@@ -21,7 +25,7 @@ xs4 VDD 0 IN IN IN IN VBN 0 Q4 QB4 slice
 xs5 VDD 0 IN IN IN IN VBN 0 Q5 QB5 slice
 xs6 VDD 0 IN IN IN IN VBN 0 Q6 QB6 slice
 xs7 VDD 0 IN IN IN IN VBN 0 Q7 QB7 slice
-.save v(vbn)
+.save v(vbn) i(vdd)
 .control
 tran 20p 100n
 meas tran vbn_pd avg v(vbn) from=15n to=19n
@@ -31,9 +35,12 @@ let vlo = 0.98*vbn_v
 meas tran tlo when v(vbn)=$&vlo cross=LAST
 let vbn_t98_ns = (tlo - 20.1n)*1e9
 let vbn_peak_pct = (vbn_max/vbn_v - 1)*100
+meas tran idd_rest avg i(vdd) from=90n to=100n
+let idd_rest_ma = -idd_rest*1e3
 echo "vbn_v = $&vbn_v"
 echo "vbn_pd_v = $&vbn_pd"
 echo "vbn_t98_ns = $&vbn_t98_ns"
 echo "vbn_peak_pct = $&vbn_peak_pct"
+echo "idd_rest_ma = $&idd_rest_ma"
 .endc
 .end
