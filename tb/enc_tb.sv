@@ -8,6 +8,11 @@
 //     CLKI running, D must be known at every check and equal to 0 until the
 //     first sample that the synchroniser lets in.
 //
+// The reset test fails on any unknown output: in PD, D is compared with
+// !== 3'b000 (x or z is a mismatch); after each release, every check tests
+// $isunknown(D) before its value; and from the first reset on, a monitor
+// flags D the moment it holds an x or z bit, between checks too.
+//
 // CLKI is made here as the clock driver makes it, CLK and not PD, so it sits
 // low in PD and its first rising edge after release comes from CLK. T changes
 // 0.8 ns after each rising edge (the SR latches' ss_cold decision delay) and D
@@ -107,6 +112,15 @@ module enc_tb;
         end
     endtask
 
+    // ---- D is never unknown once PD has first reset it, at any time ----
+    bit armed = 1'b0;
+    always @(D) begin
+        if (armed && $isunknown(D)) begin
+            $display("FAIL unknown output at %0t ps: D = %b", $time, D);
+            failures++;
+        end
+    end
+
     task automatic check_pd_zero(input string when);
         checks++;
         if (D !== 3'b000) begin
@@ -136,6 +150,7 @@ module enc_tb;
         T  = 'x;
         #(3 * TCLK);
         check_pd_zero("power-up, T unknown");
+        armed = 1'b1;
 
         // ---- (a) all 128 patterns, ascending then descending ----
         n = 0;

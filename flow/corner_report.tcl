@@ -1,0 +1,29 @@
+# corner_report.tcl: sourced by the stock flow's final report step
+# (POST_FINAL_REPORT_TCL in flow/config.mk), after the routed design has been
+# extracted and its SPEF read, with the SDC's derate and both corners loaded.
+# Writes $REPORTS_DIR/6_corners.rpt: for each corner, the worst setup and
+# hold slack of every check (recovery and removal included) and the worst
+# path of each, one corner at a time.
+# Recovery and removal (the reset release) count among the checks.
+set ::sta_recovery_removal_checks_enabled 1
+set rpt $::env(REPORTS_DIR)/6_corners.rpt
+set f [open $rpt w]
+puts $f "# encoder: worst slack at each corner, routed and extracted (6_final.spef), set_timing_derate -early 0.95 -late 1.05"
+close $f
+foreach corner $::env(CORNERS) {
+    set setup [sta::worst_slack -max -corner $corner]
+    set hold  [sta::worst_slack -min -corner $corner]
+    set f [open $rpt a]
+    puts $f "corner $corner setup_slack_ns [format %.4f $setup]"
+    puts $f "corner $corner hold_slack_ns [format %.4f $hold]"
+    puts $f "== corner $corner worst setup path"
+    close $f
+    report_checks -corner $corner -path_delay max -format full_clock_expanded >> $rpt
+    set f [open $rpt a]
+    puts $f "== corner $corner worst hold path"
+    close $f
+    report_checks -corner $corner -path_delay min -format full_clock_expanded >> $rpt
+}
+set f [open $rpt a]
+puts $f "end"
+close $f

@@ -6,3 +6,14 @@ wake_one_release.dat, wake_garbled.dat, wake_no_vbn.dat: adc_wake-style
 files (0.5 ns rows) that measure/wake_post.py must refuse: a single PD
 release where the bench makes four or more, a non-numeric level, and a
 file without the VBN column.
+
+flow_corners_good.rpt, flow_corners_no_fast_hold.rpt, flow_corners_garbled.rpt:
+6_corners.rpt-style reports (flow/corner_report.tcl's format) for
+measure/flow_report.py, typed out by flow_corners_cases.py (committed beside
+them; its docstring lists the known answers); the second lacks the fast
+corner's hold section, the third prints one path slack as 0.8.8.
+flow_drc_clean.rpt (empty), flow_drc_two.rpt (two violations),
+flow_drc_garbled.rpt (a bbox line in no known form): detailed-router DRC
+reports. flow_antenna_clean.log (empty): a clean check_antennas report.
+flow_route.json, flow_final.json: the route and final steps' metrics, only
+the keys that measure/flow_report.py reads (and one it does not).
