@@ -3,7 +3,7 @@
 # extracted and its SPEF read, with the SDC's derate and both corners loaded.
 # Writes $REPORTS_DIR/6_corners.rpt: for each corner, the worst setup and
 # hold slack of every check (recovery and removal included) and the worst
-# path of each, one corner at a time.
+# path of each path group (CLKI, asynchronous), one corner at a time.
 # Recovery and removal (the reset release) count among the checks.
 set ::sta_recovery_removal_checks_enabled 1
 set rpt $::env(REPORTS_DIR)/6_corners.rpt
