@@ -13,12 +13,12 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench sim clean
+.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for t in signoff ngspice yosys iverilog vvp magic klayout; do \
+	@for t in signoff ngspice yosys iverilog vvp magic klayout openroad; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@mkdir -p build && touch $@
 
@@ -67,6 +67,11 @@ encoder-netlist:
 
 enc-bench:
 	bash scripts/enc_bench.sh
+
+# The encoder through the stock OpenROAD flow (sky130hd, slow and fast corners
+# in one session, 5% derate): flow/enc_flow.sh, everything under build/flow.
+flow: setup
+	bash flow/enc_flow.sh
 
 # One bench at one corner while designing: make sim BENCH=preamp_ac CORNER=tt
 BENCH ?= preamp_ac
