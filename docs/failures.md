@@ -192,3 +192,28 @@ Analysis: at fixed linear range the input noise density falls as 1/sqrt(I);
 9.2 mW for the macro against the 8 mW row. Best figure: 0.84 mV at ff_hot
 (met at tt, ss_cold, ss_hot and six of seven crossings; the ff, 85 C, 1.71 V,
 res-low crossing reads 0.85). Listed in signoff/pending.
+
+## Encoder flow: setup slack -1.06 ns at the slow corner (enc_flow, ss_100C_1v60, routed and extracted)
+The platform's default ADDER_MAP_FILE mapped the ones count onto the kit's
+full- and half-adder cells (fa_2 alone is 0.97 ns at ss), and timing repair
+could not recover them. Fix: ADDER_MAP_FILE left empty (flow/config.mk), so
+ABC maps the majority and the count as one cone: +0.009 ns. Synthesis
+against the ss Liberty (with the PD fix below) gave +0.012 ns. Two further
+tries changed nothing: larger clock-tree clusters (the tree stays a root and
+two leaves, about 60 ps of skew on this path) and MAX_REPAIR_TIMING_ITER =
+100. The margin is thin but repeatable (the same figures on every run) and
+includes a 0.10 ns setup uncertainty beyond the 5% derate.
+
+## Encoder flow: hold repair put two 1.17 ns delay cells on PD (enc_flow)
+A removal check from PD into the synchroniser with a minimum input delay of
+0 asked for hold repair on the power-down input. PD's release is
+asynchronous by design and the synchroniser's second stage cannot go
+metastable (its D is still 0 when it leaves reset). Fix: set_false_path
+-hold -from PD (flow/encoder.sdc); recovery from PD and removal on the data
+registers from rs2 stay timed.
+
+## Encoder flow: no slack of each corner in the flow's metrics (enc_flow)
+OpenROAD's final metrics carry only the worst slack over all corners. Fix:
+flow/corner_report.tcl, a hook in the flow's last step, writes each
+corner's worst setup and hold slack and worst path (6_corners.rpt), which
+measure/flow_report.py reads and checks against the metrics.
