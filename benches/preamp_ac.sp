@@ -13,6 +13,7 @@
 * review of the first cut, C3: the shunt feedback's low-frequency loop gain at
 * k = 0, loop_gain = RX (1 + A2)/RF with A2 = (OP-ON)/(X-XB) at 1 MHz, and
 * zx_kohm = RX/(1 + loop_gain), the impedance of X against RX alone (rx_kohm).
+* Writes preamp_ac.dat (frequency, gain0_db, gain3_db) for the datasheet's plot.
 * RX and RF are read at the corner from replicas of spice/preamp.spice's
 * resistors (same w and l, keep them equal) carrying a small bench current.
 vdd VDD 0 {vdd}
@@ -72,6 +73,13 @@ let rfv = v(rfa)/1u
 ac dec 50 1e6 2e10
 let g0 = vm(xs0.op, xs0.on)
 let g3 = vm(xs3.op, xs3.on)
+* The curves for the datasheet (scripts/datasheet.py), data only: frequency
+* and each slice's differential gain in dB, one row a point of the sweep.
+let gain0_db = db(g0)
+let gain3_db = db(g3)
+set wr_singlescale
+set wr_vecnames
+wrdata preamp_ac.dat gain0_db gain3_db
 meas ac a0 find g0 at=1e6
 meas ac a3 find g3 at=1e6
 meas ac m0 max g0

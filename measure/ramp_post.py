@@ -19,9 +19,15 @@ NSET = 12       # settling cycles before the ramp starts (benches/adc_ramp.sp)
 NRAMP = 280     # cycles of ramp
 
 
-def analyse(cols, vdd, nset=NSET, nramp=NRAMP):
+def samples(cols, vdd, nset=NSET, nramp=NRAMP):
+    """The ramp's samples: the differential input at each clock edge, and its code."""
     edges, n, code = clocked_codes(cols, vdd, nset, nramp, LATENCY)
     vin = sample(cols["time"], cols["v(vinps)"] - cols["v(vinns)"], edges[n])
+    return vin, code
+
+
+def analyse(cols, vdd, nset=NSET, nramp=NRAMP):
+    vin, code = samples(cols, vdd, nset, nramp)
     errs = transition_errors_lsb(ramp_transitions(vin, code))
     return worst_abs(errs), errs
 
