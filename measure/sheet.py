@@ -19,7 +19,7 @@ import tomllib
 import numpy as np
 
 from measure.adcwave import MeasureError
-from measure.datasheet import netlist_of_run
+from measure.datasheet import SAMPLE, netlist_of_run
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = {"pass": "met", "fail": "missed"}
@@ -90,7 +90,8 @@ def read_report(path):
     try:
         name, verdict = rep["name"], rep["verdict"]
         spec = rep["checks"]["spec"]
-        items = {it["name"]: it["status"] for it in spec["items"]}
+        # An item NAME/QUALIFIER (ROW/schematic) qualifies a row; it is no row of its own.
+        items = {it["name"]: it["status"] for it in spec["items"] if "/" not in it["name"]}
     except (KeyError, TypeError) as e:
         raise MeasureError(f"{path}: no {e} in the report's name, verdict or checks.spec.items")
     return name, verdict, items
@@ -152,7 +153,8 @@ def row_netlist(name, spec, config, run_roots, said):
             runs = sorted(os.path.join(d, n) for n in os.listdir(d)
                           if os.path.isfile(os.path.join(d, n, "cells.spice")))
             if runs:
-                return netlist_of_run(runs[0])
+                sampled = SAMPLE.match(os.path.basename(runs[0])) is not None
+                return netlist_of_run(runs[0]) + ("; mismatch samples" if sampled else "")
     b = config["bench"].get(bench, {})
     if "command" in b:
         return f"command bench ({b['command']})"

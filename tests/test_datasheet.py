@@ -236,6 +236,7 @@ def test_table_rows_from_a_report():
     assert bw["netlist"] == "extracted slice; schematic ladder" and bw["verdict"] == "met"
     assert (rows["pulses"]["worst"], rows["pulses"]["where"], rows["pulses"]["verdict"]) == (6.0, "ff_hot", "missed")
     assert rows["offset"]["typical"] == 8.14 and rows["offset"]["limit"] == "sigma <= 10"
+    assert rows["offset"]["netlist"] == "extracted slice; schematic ladder; mismatch samples"
     assert rows["area"]["verdict"] == "reported" and rows["area"]["netlist"] == "drawn layout of slice"
     assert rows["failures"]["netlist"] == "command bench (make -s enc-bench)"
     assert rows["agreement"]["netlist"] == "model" and rows["agreement"]["worst"] is None

@@ -13,7 +13,7 @@ with a tone at bin 61 (119.14 MHz), written with a fixed seed for
 tests/test_datasheet.py; model_spectrum_garbled.csv (a non-numeric level)
 and model_spectrum_no_dbfs.csv (a wrong header) must be refused.
 
-sheet.toml, sheet_run/ (report.json, spec/values.csv, one run folder's
+sheet.toml, sheet_run/ (report.json, spec/values.csv, two run folders'
 cells.spice): a small configuration and a signoff-style report with a row
 of each kind of limit, for measure/sheet.py; sheet_values_garbled.csv has a
 non-numeric value and must be refused.
