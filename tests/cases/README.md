@@ -17,3 +17,14 @@ flow_drc_garbled.rpt (a bbox line in no known form): detailed-router DRC
 reports. flow_antenna_clean.log (empty): a clean check_antennas report.
 flow_route.json, flow_final.json: the route and final steps' metrics, only
 the keys that measure/flow_report.py reads (and one it does not).
+
+model_spectrum_small.csv: a model_spectrum.csv of the form model_sine
+writes (freq_hz,dbfs, one row a bin from 0 to fs/2), 65 bins at 250 MS/s
+with a tone at bin 61 (119.14 MHz), written with a fixed seed for
+tests/test_datasheet.py; model_spectrum_garbled.csv (a non-numeric level)
+and model_spectrum_no_dbfs.csv (a wrong header) must be refused.
+
+sheet.toml, sheet_run/ (report.json, spec/values.csv, two run folders'
+cells.spice): a small configuration and a signoff-style report with a row
+of each kind of limit, for measure/sheet.py; sheet_values_garbled.csv has a
+non-numeric value and must be refused.
