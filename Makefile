@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow sim clean
+.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -61,6 +61,17 @@ $(SLICE_GDS): layout/slice.tcl layout/preamp.tcl layout/latch.tcl
 # drawn from the GDS by KLayout's Python module.
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(SLICE_GDS) docs/slice_layout.png
+
+# The datasheet's plots (docs/preamp_ac.png, adc_ramp.png, comp_offset.png,
+# model_spectrum.png, adc_wake.png) and its table (docs/datasheet_table.md),
+# from the run folders and reports that `make signoff` leaves under
+# build/signoff/ (bukflash's spec/ folder; the report.json of bukflash, slice
+# and crossings), with the slice's picture from layout-png. It fails, with
+# the reason, on a missing or garbled run. DATASHEET_ARGS can point it at
+# other runs (scripts/datasheet.py --help).
+DATASHEET_ARGS ?=
+datasheet: setup layout-png
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_ARGS)
 
 encoder-netlist:
 	bash scripts/gen_encoder_spice.sh
