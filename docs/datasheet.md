@@ -1,0 +1,133 @@
+# bukflash datasheet
+
+3-bit, 250 MS/s flash ADC hard macro on SKY130 (1.8 V core devices,
+sky130_fd_sc_hd logic) for the wideband receive path of a baseband data
+chip.
+
+Every figure here names the run that made it: the bench, the corner and the
+netlist. "Extracted" is the drawn comparator slice (layout/slice.tcl,
+extracted by signoff, capacitance only) placed seven times into the whole ADC,
+with the ladder, bias, clock driver and encoder from their schematics (the
+encoder as its kit-cell netlist); "schematic" is a run with no drawn part;
+"model" is the real-number SystemVerilog model (model/bukflash_model.sv)
+with its parameters from the same bench's slice runs. Unless a line says
+otherwise, figures are from CI's `signoff run` of the three configurations
+in signoff/ (bukflash, slice, crossings). The comparator noise is a .noise
+estimate (ngspice has no periodic noise analysis; its devices are silent in
+transient) and is labelled as one. The offset is untrimmed: the macro has no
+trim.
+
+## What it is
+
+Seven comparator slices, each a differential Cherry-Hooper preamplifier (a
+transadmittance stage of two NMOS pairs, input and reference, summed on
+X/XB, into a shunt-feedback transimpedance stage), a StrongARM latch and a
+NAND SR latch, compare the input with seven tap pairs of a res_high_po
+ladder. A bubble-correcting thermometer-to-binary encoder (majority of each
+bit and its neighbours, then a ones count) gives D[2:0], registered, two
+cycles after the sample. A mirror bias multiplies the bench current into the
+tails; PD cuts every static current, the ladder's included, and holds the
+clock inside low.
+
+## Pins
+
+| pin | direction | level | notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71-1.89 V | one supply for the analog blocks and the encoder |
+| VINP, VINN | analog in | 1.1 V common mode, 0.8 V peak-to-peak differential full scale | designed for 50 ohm sources; Cin below |
+| VREFP, VREFN | reference in | 1.3 V and 0.9 V | 20 uA through the ladder (20 kohm) when active, leakage in PD |
+| IBIAS | current in | 20 uA into the bias diode, about 0.76 V | opened by a series switch in PD |
+| CLK | digital in | 0 / VDD, 250 MHz | sample at the rising edge |
+| PD | digital in | 0 / VDD | 1 = power-down: static currents off, CLKI low, encoder reset (D = 0) |
+| D0, D1, D2 | digital out | 0 / VDD, sky130_fd_sc_hd drive | offset binary: 0 below -300 mV, 7 above +300 mV; each benched into one kit flip-flop input |
+
+D counts how many of the seven thresholds, the tap differences -300, -200,
+..., +300 mV, the input VINP - VINN exceeds: the code changes from k - 1 to k
+at (k - 4) x 100 mV, one LSB = 100 mV.
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| supply | 1.71-1.89 V |
+| temperature | -40 to 85 C |
+| process | tt, ss and ff with matching res_high_po corners; crossings of devices against passives in signoff/crossings.toml |
+| clock | 250 MHz, 70 ps edges through 50 ohm in every bench |
+| sources | 50 ohm on each input, each reference and the clock |
+| corners of the sign-off | tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_hot (1.89 V, 85 C) |
+
+## Timing
+
+- Latency: the sample taken at rising CLK edge n is on D after rising edge
+  n + 2 (two cycles; rtl/encoder.sv, enc_bench in Icarus and enc_spice on the
+  kit-cell netlist).
+- CLK to CLKI (the clock driver): 0.53 ns at tt, 0.69-0.70 ns at ss
+  (clkdrv_tran, schematic).
+- Latch decision, CLKI to Q: 0.38 ns tt, 0.52 ns ss_cold, 0.49 ns ss_hot,
+  0.31 ns ff_hot (sa_range, extracted slice).
+- CLKI to D settled: 0.28 ns tt, 0.40 ns ss_cold (enc_spice, kit-cell
+  netlist), so CLK to D is about 0.8 ns at tt and 1.1 ns at ss_cold.
+- Encoder, routed in the stock OpenROAD flow with a 5% derate: setup slack
+  0.012 ns at ss_100C_1v60 and 1.06 ns at ff_n40C_1v95, hold slack 0.150 and
+  0.071 ns, no routing or antenna violation (enc_flow).
+- Wake-up, PD release to the first right code with a mid-scale input, worst
+  of four release phases: 6 cycles tt, 7 ss_cold, 6 ss_hot, 6 ff_hot (adc_wake,
+  whole ADC, extracted); limit 8.
+
+## Power
+
+Active power at tt (adc_sine, whole ADC, extracted, 121 MHz full-scale
+sine): 7.78 mW against the 8 mW limit, of which the macro's VDD 7.70 mW, the
+IBIAS source 0.036 mW and the two references 0.045 mW. The VDD part splits
+into 6.73 mW at rest (the seven preamplifiers and the bias block with the
+clock low, bias_tran at tt: 3.74 mA, the bench's IBIAS source included) and
+about 1.0 mW of clocked power (clock driver, StrongARM and SR latches,
+encoder), the difference of the two runs.
+
+Power-down current (VDD, IBIAS source and VREFP): 2.20 uA at ff_hot against
+5 uA (adc_pd, whole ADC, extracted).
+
+## Main figures
+
+| figure | typical (tt) | worst | limit | run |
+|---|---|---|---|---|
+| preamp -3 dB bandwidth into its latch | 653 MHz | 552 MHz ss_hot | >= 500 MHz | preamp_ac, extracted |
+| preamp gain | 6.02 V/V | 5.28 V/V ff_hot | >= 4 V/V | preamp_ac, extracted |
+| comparator noise (.noise estimate) | 0.71 mV | 0.82 mV ff_hot | <= 0.8 mV | comp_noise, extracted: missed at ff_hot |
+| comparator offset sigma, untrimmed | 8.15 mV | 8.6 mV ff_hot | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slice with mismatch |
+| worst transition error, slow ramp | 0.036 LSB | 0.062 LSB ff_hot | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
+| model against transistors | see table | | <= 0.1 LSB | model_tt, model and whole ADC (extracted) |
+| model ENOB, 120 MHz full-scale | see table | | >= 2.7 bits (stretch) | model_sine, model |
+| input capacitance, each input | 186 fF | 187 fF | reported | adc_cin, whole ADC, extracted |
+| slice area | 3666 um2 (79.45 x 46.14 um) | | reported | slice.area_um2, drawn layout |
+
+The full table of every row, with its worst and typical figure over the
+corners and the crossings, its netlist and its verdict, is
+docs/datasheet_table.md, generated by scripts/datasheet.py (`make datasheet`)
+from CI's run.
+
+## Linearity over mismatch (model)
+
+## Plots
+
+Made by `make datasheet` (scripts/datasheet.py) from the run folders of
+CI's `signoff run`; each caption names its run.
+
+- docs/preamp_ac.png: the preamplifier's differential gain into its latch at
+  the four corners, -3 dB points marked (preamp_ac, extracted).
+- docs/adc_ramp.png: the code transfer of the slow ramp with the ideal
+  staircase (adc_ramp, tt, whole ADC, extracted).
+- docs/comp_offset.png: the offset histogram of the 30 mismatch samples at tt
+  (comp_offset, extracted slice with mismatch).
+- docs/model_spectrum.png: the model's output spectrum with a 120 MHz
+  full-scale input (model_sine, tt, model).
+- docs/adc_wake.png: the wake-up at the worst release phase (adc_wake, tt,
+  whole ADC, extracted).
+- docs/slice_layout.png: the drawn slice (layout/slice.tcl, rendered by
+  scripts/layout_png.py through KLayout's Python module).
+
+## What is not met
+
+Listed in signoff/pending with its best figure and its attempts
+(docs/failures.md): the comparator noise at ff_hot (0.82 mV against 0.8) and
+at the ff, 85 C, 1.71 V, res-low crossing (0.83 mV).
