@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+"""Command benches of the real-number model (model/bukflash_model.sv).
+
+    python3 scripts/model_bench.py tt-ramp [--jobs N]   model_tt: prints dev_lsb
+    python3 scripts/model_bench.py sine [--jobs N]      model_sine: prints enob, sinad_db
+
+Run by signoff with SIGNOFF_DIR (the run folder, where everything is
+written), SIGNOFF_HEADER (models, corner, parameters) and SIGNOFF_NETLIST
+(the slice extracted from the drawn layout; ladder, bias and clock driver
+from their schematics). Each ngspice deck below is that header and netlist
+followed by a deck of the project's own, in a folder of its own under
+SIGNOFF_DIR, one thread a run, at most --jobs runs at once (default 1).
+
+The model's parameters, all simulated here at the corner of the run:
+  ladder_dc        benches/ladder_dc.sp: the ladder's DC tap differences
+  slice_trip       benches/model/slice_trip.sp: the seven slices' trip points
+                   at their own tap pairs (two rounds of an eight-way search,
+                   resolution 0.63 mV: +-0.31 mV), clock and decision delays,
+                   each preamp's gain, -3 dB frequency, phase there, peaking
+  comp_noise       benches/comp_noise.sp: the comparator noise (.noise estimate)
+  bias_tran        benches/bias_tran.sp: VBN settling after PD release
+tt-ramp adds adc_ramp (benches/adc_ramp.sp: the whole ADC on transistors on
+the slow ramp) and runs the model on the same ramp; sine adds SEEDS
+mismatch samples of slice_trip (seven slices each) for the sigma of the
+thresholds, and runs the model on a coherent full-scale sine.
+
+Any failed simulation, measure or compile, or a figure that cannot be
+parsed, exits 1 with the reason on stderr.
+"""
+import argparse
+import concurrent.futures as cf
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import numpy as np  # noqa: E402
+
+from measure import model_post as mp  # noqa: E402
+from measure import ramp_post  # noqa: E402
+from measure import spectrum  # noqa: E402
+from measure.adcwave import MeasureError, load  # noqa: E402
+from measure.transitions import IDEAL, LSB, transition_errors_lsb, worst_abs  # noqa: E402
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+# Nominal search: +-20 mV about each tap difference (nine levels 5 mV apart),
+# two rounds; a trip point outside it is searched again over +-80 mV, three rounds.
+NOMINAL = (0.020, 2)
+WIDE = (0.080, 3)
+# Mismatch samples (sine): +-40 mV about the nominal trip point, two rounds
+# (resolution 1.25 mV, +-0.63 mV, against a sigma of about 8 mV).
+SEEDS = (101, 102, 103)
+MISMATCH = (0.040, 2)
+# The sine (model_sine): N samples, M cycles (prime), full scale 0.4 V peak.
+NSMP, MCYC, AMP, NSET_SINE = 1024, 491, 0.4, 8
+TIMEOUT = 3600
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"{name} is not set")
+    return v
+
+
+def deck_body(path):
+    """A deck of the project's, without its title line (the composed deck has its own)."""
+    with open(os.path.join(ROOT, path)) as f:
+        lines = f.read().splitlines()
+    return "\n".join(lines[1:]) + "\n"
+
+
+def run_deck(name, body, params=(), header=None):
+    """Compose header + netlist + params + body in SIGNOFF_DIR/name, run ngspice,
+    return (log text, folder). Fails on a non-zero exit, an error or a failed measure."""
+    d = os.path.join(env("SIGNOFF_DIR"), name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT.format(root=ROOT))
+    text = [f"* {name}: composed by scripts/model_bench.py",
+            f".include {header or env('SIGNOFF_HEADER')}",
+            f".include {env('SIGNOFF_NETLIST')}"]
+    text += [f".param {k}={v!r}" if isinstance(v, float) else f".param {k}={v}" for k, v in params]
+    with open(os.path.join(d, "run.sp"), "w") as f:
+        f.write("\n".join(text) + "\n" + body)
+    t0 = time.time()
+    with open(os.path.join(d, "run.log"), "w") as log:
+        try:
+            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT).returncode
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice timed out")
+    with open(os.path.join(d, "run.log")) as f:
+        out = f.read()
+    bad = [l for l in out.splitlines() if re.search(r"\bfailed\b|^\s*error\b|\berror:", l, re.I)]
+    if rc != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {rc}; " + "; ".join(bad[:3]))
+    print(f"note: {name} ran {time.time() - t0:.0f} s", file=sys.stderr)
+    return out, d
+
+
+# ---------------------------------------------------------------- slice runs
+def trip_run(name, centres, half, nround, full, header=None):
+    """slice_trip about the given centres (V, slices 1..7); returns its figures."""
+    w = half / 4.0
+    params = [("nround", nround), ("full", 1 if full else 0)]
+    params += [(f"lo{j}", float(centres[j - 1] - half)) for j in range(1, 8)]
+    params += [(f"w{j}", float(w)) for j in range(1, 8)]
+    out, _ = run_deck(name, deck_body("benches/model/slice_trip.sp"), params, header)
+    figs = mp.figures(out)
+    if mp.last(figs, "slice_trip_done") != 1:
+        raise BenchError(f"{name}: did not finish")
+    rounds = [v for n, v in figs if n == "round"]
+    if len(rounds) != nround:
+        raise BenchError(f"{name}: {len(rounds)} rounds printed, {nround} run")
+    res = {"trip": np.array([mp.last(figs, f"trip{j}") for j in range(1, 8)])}
+    # zeros of the first round: 0 or 9 means the trip point lies outside the levels
+    z1 = [v for n, v in figs if n.startswith("zeros")][:7]
+    res["outside"] = [j + 1 for j, z in enumerate(z1) if z in (0, 9)]
+    zl = [v for n, v in figs if n.startswith("zeros")][-7:]
+    res["edge_last"] = [j + 1 for j, z in enumerate(zl) if z in (0, 9)]
+    taps = np.array([[v for n, v in figs if n == f"tap{j}"] for j in range(1, 8)])
+    if taps.shape != (7, nround):
+        raise BenchError(f"{name}: tap differences missing")
+    if np.max(np.ptp(taps, axis=1)) > 20e-6:
+        raise BenchError(f"{name}: tap differences change between rounds: not one mismatch draw")
+    res["taps"] = taps[:, -1]
+    if full:
+        res["tclk_ps"] = mp.last(figs, "tclk_ps")
+        for key in ("tdec5_ps", "tdec05_ps", "gain", "f3db", "lag3_deg", "peak_db"):
+            res[key] = np.array([mp.last(figs, f"{key}{j}") for j in range(1, 8)])
+    return res
+
+
+def search(name, centres, first, second, full, header=None):
+    r = trip_run(name, centres, *first, full, header)
+    if r["outside"] or r["edge_last"]:
+        print(f"note: {name}: slices {r['outside'] + r['edge_last']} outside +-{first[0] * 1e3:.0f} mV, "
+              f"searched again over +-{second[0] * 1e3:.0f} mV", file=sys.stderr)
+        r = trip_run(name + "_wide", centres, *second, full, header)
+        if r["outside"] or r["edge_last"]:
+            raise BenchError(f"{name}: slices {r['outside'] + r['edge_last']} trip outside "
+                             f"+-{second[0] * 1e3:.0f} mV of their thresholds")
+    return r
+
+
+def mismatch_header(seed):
+    """A copy of SIGNOFF_HEADER with mismatch on and .option seed = seed."""
+    with open(env("SIGNOFF_HEADER")) as f:
+        h = f.read()
+    h2, n1 = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", h)
+    h2, n2 = re.subn(r"(?m)^\.option seed=\d+\s*$", f".option seed={seed}", h2)
+    if n1 != 1 or n2 != 1:
+        raise BenchError("SIGNOFF_HEADER has no MC_MM_SWITCH=0 or .option seed line to change")
+    path = os.path.join(env("SIGNOFF_DIR"), f"header_mm{seed}.spice")
+    with open(path, "w") as f:
+        f.write(h2)
+    return path
+
+
+def slice_params(pool, extra=()):
+    """Run the slice decks (and the extra jobs alongside); return the figures."""
+    lad = pool.submit(run_deck, "ladder_dc", deck_body("benches/ladder_dc.sp"))
+    noi = pool.submit(run_deck, "comp_noise", deck_body("benches/comp_noise.sp"))
+    bia = pool.submit(run_deck, "bias_tran", deck_body("benches/bias_tran.sp"))
+    lf = mp.figures(lad.result()[0])
+    # ladder_dc prints tap_errk_lsb = (dk - k x 100 mV) / 100 mV for the pair k
+    tap = mp.ladder_taps(*[LSB * (k + mp.last(lf, f"tap_err{k}_lsb")) for k in (1, 2, 3)])
+    trip = pool.submit(search, "slice_trip", tap, NOMINAL, WIDE, True).result()
+    nf = mp.figures(noi.result()[0])
+    bf = mp.figures(bia.result()[0])
+    f0, qp = zip(*[mp.pole_pair(f, g) for f, g in zip(trip["f3db"], trip["lag3_deg"])])
+    tdec5 = trip["tdec5_ps"] / 1e3
+    tau = np.array([mp.regeneration_tau(a, b) for a, b in zip(trip["tdec5_ps"], trip["tdec05_ps"])]) / 1e3
+    return {
+        "fclk": float(env("SIGNOFF_FCLK")),
+        "tap": tap, "trip": trip["trip"], "vos": trip["trip"] - tap, "trip_taps": trip["taps"],
+        "gain": trip["gain"], "f3db": trip["f3db"], "lag3_deg": trip["lag3_deg"], "peak_db": trip["peak_db"],
+        "f0": np.array(f0), "qp": np.array(qp),
+        "tdec5_ns": tdec5, "tau_ns": tau, "tclk_ns": trip["tclk_ps"] / 1e3,
+        "vn": mp.last(nf, "vn_mv") * 1e-3, "tbias_ns": mp.last(bf, "vbn_t98_ns"),
+        "vos_sigma": 0.0,
+    }
+
+
+def print_params(p):
+    for j in range(1, 8):
+        print(f"tap{j}_mv = {p['tap'][j - 1] * 1e3:.4f}")
+        print(f"vos{j}_mv = {p['vos'][j - 1] * 1e3:.4f}")
+        print(f"gain{j}_vv = {p['gain'][j - 1]:.4f}")
+        print(f"f3db{j}_mhz = {p['f3db'][j - 1] / 1e6:.2f}")
+        print(f"lag3_{j}_deg = {p['lag3_deg'][j - 1]:.2f}")
+        print(f"f0{j}_mhz = {p['f0'][j - 1] / 1e6:.2f}")
+        print(f"qp{j} = {p['qp'][j - 1]:.4f}")
+        print(f"peak{j}_db = {p['peak_db'][j - 1]:.4f}")
+        print(f"tdec5_{j}_ps = {p['tdec5_ns'][j - 1] * 1e3:.1f}")
+        print(f"tau{j}_ps = {p['tau_ns'][j - 1] * 1e3:.2f}")
+    print(f"vn_mv = {p['vn'] * 1e3:.4f}")
+    print(f"tclk_ps = {p['tclk_ns'] * 1e3:.1f}")
+    print(f"tbias_ns = {p['tbias_ns']:.3f}")
+    print(f"vos_sigma_used_mv = {p['vos_sigma'] * 1e3:.4f}")
+
+
+# ---------------------------------------------------------------- the model
+def run_model(p, bench, args, tag, offset_seed=1, noise_seed=1, tstep=0.005):
+    """Write bukflash_params.svh, compile the model with the encoder's RTL, run
+    the testbench with args; return the rows file."""
+    d = os.path.join(env("SIGNOFF_DIR"), "model")
+    os.makedirs(d, exist_ok=True)
+    mp.write_params(os.path.join(d, "bukflash_params.svh"), p, [
+        f"GENERATED by scripts/model_bench.py, bench {bench}, corner {os.environ.get('SIGNOFF_CORNER', '?')},",
+        "from the ladder_dc, slice_trip, comp_noise and bias_tran runs in this run folder",
+        "(slice extracted from the drawn layout). Do not edit."])
+    vvp = os.path.join(d, f"model_{tag}.vvp")
+    cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", d, "-o", vvp,
+           "-P", f"bukflash_model_tb.OFFSET_SEED={offset_seed}",
+           "-P", f"bukflash_model_tb.NOISE_SEED={noise_seed}",
+           "-P", f"bukflash_model_tb.TSTEP={tstep}",
+           "-s", "bukflash_model_tb",
+           os.path.join(ROOT, "model/bukflash_model.sv"), os.path.join(ROOT, "rtl/encoder.sv"),
+           os.path.join(ROOT, "model/bukflash_model_tb.sv")]
+    c = subprocess.run(cmd, capture_output=True, text=True)
+    if c.returncode != 0:
+        raise BenchError(f"model compile failed: {c.stderr.strip()[:400]}")
+    rows = os.path.join(d, f"rows_{tag}.txt")
+    r = subprocess.run(["vvp", "-n", vvp, f"+out={rows}"] + args, capture_output=True, text=True,
+                       timeout=TIMEOUT)
+    if r.returncode != 0 or "model_rows = " not in r.stdout:
+        raise BenchError(f"model run failed (vvp exit {r.returncode}): {(r.stdout + r.stderr).strip()[-400:]}")
+    return rows
+
+
+def ramp_settings():
+    """nset, nramp, ntail, vd0, vd1 as benches/adc_ramp.sp sets them."""
+    with open(os.path.join(ROOT, "benches/adc_ramp.sp")) as f:
+        text = f.read()
+    got = {}
+    for key in ("nset", "nramp", "ntail", "vd0", "vd1"):
+        m = re.search(rf"(?m)^\.param\b.*\b{key}=([-0-9.eE+]+)", text)
+        if not m:
+            raise BenchError(f"benches/adc_ramp.sp sets no {key}")
+        got[key] = float(m.group(1))
+    if (got["nset"], got["nramp"]) != (ramp_post.NSET, ramp_post.NRAMP):
+        raise BenchError("benches/adc_ramp.sp and measure/ramp_post.py disagree on nset/nramp")
+    return got
+
+
+# ---------------------------------------------------------------- benches
+def bench_tt_ramp(jobs):
+    rs = ramp_settings()
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        ramp = pool.submit(run_deck, "adc_ramp", deck_body("benches/adc_ramp.sp"))
+        p = slice_params(pool)
+        _, rdir = ramp.result()
+    cols = load(os.path.join(rdir, "ramp.dat"), needed=ramp_post.NEEDED)
+    tr_worst, tr_errs = ramp_post.analyse(cols, float(env("SIGNOFF_VDD")))
+    tr_levels = IDEAL + np.asarray(tr_errs) * LSB
+    args = ["+mode=ramp", f"+vd0={rs['vd0']}", f"+vd1={rs['vd1']}", f"+nset={int(rs['nset'])}",
+            f"+nramp={int(rs['nramp'])}", f"+ntail={int(rs['ntail'])}"]
+    rows = mp.read_rows(run_model(p, "model_tt", args, "ramp"))
+    m_levels = mp.ramp_levels(rows, int(rs["nset"]), int(rs["nramp"]))
+    m_errs = transition_errors_lsb(m_levels)
+    wrows = mp.read_rows(run_model(p, "model_tt", ["+mode=wake", "+vd0=0.05", "+ncyc=20"], "wake"))
+    print(f"dev_lsb = {mp.dev_lsb(m_levels, tr_levels):.4f}")
+    print(f"model_tr_err_lsb = {worst_abs(m_errs):.4f}")
+    print(f"tr_err_lsb = {tr_worst:.4f}")
+    for j in range(7):
+        print(f"tr{j + 1}_model_lsb = {m_errs[j]:.4f}")
+        print(f"tr{j + 1}_xtor_lsb = {tr_errs[j]:.4f}")
+    print(f"model_wake_cycles = {mp.wake_cycles(wrows, 4)}")
+    print_params(p)
+
+
+def bench_sine(jobs):
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        p = slice_params(pool)
+        futs = [pool.submit(search, f"slice_mm{s}", p["trip"], MISMATCH, WIDE, False, mismatch_header(s))
+                for s in SEEDS]
+        mm = [f.result() for f in futs]
+    dthr = np.concatenate([m["trip"] - p["trip"] for m in mm])        # threshold moved by mismatch
+    vos = np.concatenate([m["trip"] - m["taps"] for m in mm])          # comparator alone, own taps
+    p["vos_sigma"] = mp.sigma(dthr)
+    args = ["+mode=sine", f"+amp={AMP}", f"+mcyc={MCYC}", f"+nsmp={NSMP}", f"+nset={NSET_SINE}"]
+    rows = mp.read_rows(run_model(p, "model_sine", args, "sine"))
+    _, code = mp.sampled_codes(rows, NSET_SINE, NSMP)
+    sinad = spectrum.sinad_db(code, MCYC)
+    d = env("SIGNOFF_DIR")
+    with open(os.path.join(d, "model_codes.csv"), "w") as f:
+        f.write("n,code\n" + "".join(f"{i},{c}\n" for i, c in enumerate(code)))
+    with open(os.path.join(d, "model_spectrum.csv"), "w") as f:
+        f.write("freq_hz,dbfs\n" + "".join(f"{fr:.1f},{db:.3f}\n"
+                                           for fr, db in spectrum.spectrum_dbfs(code, MCYC, p["fclk"])))
+    print(f"enob = {spectrum.enob(sinad):.4f}")
+    print(f"sinad_db = {sinad:.3f}")
+    print(f"fin_mhz = {MCYC * p['fclk'] / NSMP / 1e6:.3f}")
+    print(f"thr_sigma_mv = {p['vos_sigma'] * 1e3:.4f}")
+    print(f"vos_mm_sigma_mv = {mp.sigma(vos) * 1e3:.4f}")
+    print(f"vos_mm_mean_mv = {float(np.mean(vos)) * 1e3:.4f}")
+    print(f"mm_draws = {dthr.size}")
+    print_params(p)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("bench", choices=["tt-ramp", "sine"])
+    ap.add_argument("--jobs", type=int, default=1, choices=[1, 2])
+    a = ap.parse_args()
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"model_bench: missing tool {tool}", file=sys.stderr)
+            return 1
+    try:
+        (bench_tt_ramp if a.bench == "tt-ramp" else bench_sine)(a.jobs)
+    except (BenchError, MeasureError) as e:
+        print(f"model_bench: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

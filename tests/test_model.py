@@ -1,0 +1,199 @@
+"""Short tests of the model's measurement code (measure/spectrum.py,
+measure/model_post.py) and of the model itself in Icarus: known answers,
+both orders where a worst is picked, and missing or garbled input."""
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from measure import model_post as mp
+from measure import spectrum, transitions
+from measure.adcwave import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+N, M = 1024, 491
+
+
+# ---------------------------------------------------------------- ENOB, spectrum
+def quantised_sine(amp, phase=0.1):
+    n = np.arange(N)
+    return transitions.ideal_code(amp * np.sin(2 * np.pi * M * n / N + phase))
+
+
+def test_enob_ideal_3bit_full_scale():
+    """An ideal 3-bit quantiser on a full-scale coherent sine: ENOB near the
+    textbook 3 bits (2.95 with a 3-bit quantiser's coarse noise)."""
+    e = spectrum.enob(spectrum.sinad_db(quantised_sine(0.4), M))
+    assert e == pytest.approx(3.0, abs=0.1)
+
+
+def test_enob_half_scale_loses_a_bit():
+    """Half the amplitude: one bit less (catches a factor of 2 in power or amplitude)."""
+    e = spectrum.enob(spectrum.sinad_db(quantised_sine(0.2), M))
+    assert e == pytest.approx(1.92, abs=0.1)
+
+
+def test_spectrum_rows_and_full_scale():
+    rows = spectrum.spectrum_dbfs(quantised_sine(0.4), M, 250e6)
+    assert len(rows) == N // 2 + 1
+    assert rows[0][0] == 0 and rows[-1][0] == pytest.approx(125e6)
+    f, db = zip(*rows)
+    assert int(np.argmax(db[1:])) + 1 == M
+    assert db[M] == pytest.approx(0.0, abs=0.5)          # full scale is 0 dBFS
+
+
+def test_enob_one_wrong_code_costs():
+    c = quantised_sine(0.4)
+    good = spectrum.sinad_db(c, M)
+    c[100] = (c[100] + 4) % 8
+    assert spectrum.sinad_db(c, M) < good - 0.5
+
+
+@pytest.mark.parametrize("codes,m", [(np.zeros(1000, int), M),         # wrong length
+                                     (quantised_sine(0.4), 512),       # not coherent (shares a factor)
+                                     (quantised_sine(0.4) + 0.5, M),   # not integers
+                                     (quantised_sine(0.4) + 1, M)])    # code 8
+def test_spectrum_bad_records_fail(codes, m):
+    with pytest.raises(MeasureError):
+        spectrum.sinad_db(codes, m) if len(codes) == N else spectrum._record(codes, N, m)
+
+
+# ---------------------------------------------------------------- parameters
+def test_pole_pair_known_answers():
+    # two equal real poles at fp: f3 = fp sqrt(sqrt(2) - 1), lag 2 atan(sqrt(sqrt(2) - 1))
+    fp = 1e9
+    x = math.sqrt(math.sqrt(2) - 1)
+    f0, q = mp.pole_pair(fp * x, math.degrees(2 * math.atan(x)))
+    assert f0 == pytest.approx(fp, rel=1e-6) and q == pytest.approx(0.5, rel=1e-6)
+    # Butterworth: f3 = f0, lag 90 degrees, Q = 1/sqrt(2), no peaking
+    f0, q = mp.pole_pair(700e6, 90.0)
+    assert f0 == pytest.approx(700e6) and q == pytest.approx(1 / math.sqrt(2))
+    assert mp.peaking_db(q) == pytest.approx(0.0, abs=1e-9)
+    # a single pole (45 degrees) is reported as Q = 0
+    assert mp.pole_pair(500e6, 45.0) == (500e6, 0.0)
+    assert mp.peaking_db(1.0) == pytest.approx(1.249, abs=0.01)
+
+
+def test_ladder_taps_order_and_sign():
+    t = mp.ladder_taps(0.099, 0.198, 0.297)
+    assert t.tolist() == [-0.297, -0.198, -0.099, 0.0, 0.099, 0.198, 0.297]
+    with pytest.raises(MeasureError):
+        mp.ladder_taps(0.198, 0.099, 0.297)        # d1 and d2 swapped
+
+
+def test_regeneration_tau():
+    assert mp.regeneration_tau(0.30, 0.30 + 0.02 * math.log(10)) == pytest.approx(0.02)
+    with pytest.raises(MeasureError):
+        mp.regeneration_tau(0.35, 0.30)             # 0.5 mV faster than 5 mV: edges swapped
+
+
+def test_figures_garbled_fails():
+    with open(os.path.join(CASES, "trip_log_failed.txt")) as f:
+        text = f.read()
+    with pytest.raises(MeasureError):
+        mp.figures(text)
+    figs = mp.figures("a = 1\nb = 2.5\na = 3\n")
+    assert mp.last(figs, "a") == 3
+    with pytest.raises(MeasureError):
+        mp.last(figs, "c")
+
+
+# ---------------------------------------------------------------- rows, dev, wake
+@pytest.mark.parametrize("a,b,worst", [([0, 0, 0.02, 0, 0, 0, -0.05], [0, 0, 0, 0, 0, 0, 0], 0.5),
+                                       ([0, 0, 0, 0, 0, 0, 0], [0, 0, 0.02, 0, 0, 0, -0.05], 0.5),
+                                       ([-0.05, 0, 0, 0, 0, 0, 0.02], [0] * 7, 0.5),
+                                       ([0.03, 0, 0, 0, 0, 0, -0.01], [0] * 7, 0.3)])
+def test_dev_lsb_worst_both_orders(a, b, worst):
+    assert mp.dev_lsb(np.array(a) + transitions.IDEAL, np.array(b) + transitions.IDEAL) == pytest.approx(worst)
+
+
+def test_dev_lsb_needs_seven():
+    with pytest.raises(MeasureError):
+        mp.dev_lsb(transitions.IDEAL[:6], transitions.IDEAL)
+
+
+@pytest.mark.parametrize("name", ["rows_garbled.txt", "rows_skipped_edge.txt", "no_such_rows.txt"])
+def test_read_rows_bad_files_fail(name):
+    with pytest.raises(MeasureError):
+        mp.read_rows(os.path.join(CASES, name))
+
+
+def synthetic_rows(codes_after, pd=None):
+    """Rows whose D before edge n is codes_after[n]."""
+    n = len(codes_after)
+    return {"n": np.arange(n), "t_ns": 0.535 + 4 * np.arange(n), "vin": np.arange(n) * 0.01,
+            "pd": np.zeros(n, int) if pd is None else np.asarray(pd), "d": np.asarray(codes_after)}
+
+
+def test_sampled_codes_latency():
+    """Sample n's code is D before edge n + 3: reading one edge early or late differs."""
+    d = np.array([-1, -1, -1, 0, 1, 2, 3, 4, 5, 6, 7, 7])
+    vin, code = mp.sampled_codes(synthetic_rows(d), 0, 8)
+    assert code.tolist() == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert vin[0] == 0.0 and vin[7] == pytest.approx(0.07)
+    with pytest.raises(MeasureError):
+        mp.sampled_codes(synthetic_rows(d), 0, 10)     # runs past the record
+
+
+@pytest.mark.parametrize("seq,expect", [([0, 0, 0, 4, 4, 4, 4, 4], 4), ([4, 0, 4, 4, 4, 4, 4, 4], 3),
+                                        ([4, 4, 4, 4, 4, 4], 1)])
+def test_wake_cycles_known(seq, expect):
+    # edges 0..2 in PD (D 0), release between edges 2 and 3: edge 3 is edge 1 after it
+    d = [0, 0, 0, 0] + seq
+    pd = [1, 1, 1] + [0] * (len(d) - 3)
+    assert mp.wake_cycles(synthetic_rows(d, pd), 4) == expect
+
+
+def test_wake_never_settles_fails():
+    d = [0, 0, 0, 0, 0, 0, 0, 4, 3]
+    with pytest.raises(MeasureError):
+        mp.wake_cycles(synthetic_rows(d, [1, 1, 1] + [0] * 6), 4)
+
+
+# ---------------------------------------------------------------- the model in Icarus
+def run_model(tmp_path, params_dir, args):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is missing: the model test cannot run")
+    vvp = str(tmp_path / "m.vvp")
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", params_dir, "-o", vvp,
+                    "-s", "bukflash_model_tb", os.path.join(ROOT, "model/bukflash_model.sv"),
+                    os.path.join(ROOT, "rtl/encoder.sv"), os.path.join(ROOT, "model/bukflash_model_tb.sv")],
+                   check=True)
+    out = str(tmp_path / "rows.txt")
+    subprocess.run(["vvp", "-n", vvp, f"+out={out}"] + args, check=True, capture_output=True)
+    return mp.read_rows(out)
+
+
+def test_model_ramp_offset_moves_its_transition(tmp_path):
+    """tests/cases/model: ideal taps, +25 mV offset on slice 3 alone. On
+    adc_ramp's ramp (3.14 mV a sample) transition 3 (code 2 to 3, -100 mV) moves
+    by +0.25 LSB and the others stay, within half a step; a swapped threshold
+    sign or tap order, or a wrong latency, lands elsewhere."""
+    rows = run_model(tmp_path, CASES, ["+mode=ramp", "+vd0=-0.44", "+vd1=0.44", "+nset=12",
+                                       "+nramp=280", "+ntail=4"])
+    err = transitions.transition_errors_lsb(mp.ramp_levels(rows, 12, 280))
+    want = np.array([0, 0, 0.25, 0, 0, 0, 0])
+    assert err == pytest.approx(want, abs=0.0157 + 0.002)
+
+
+def test_model_missing_params_fails(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is missing")
+    r = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "m.vvp"),
+                        "-s", "bukflash_model_tb", os.path.join(ROOT, "model/bukflash_model.sv"),
+                        os.path.join(ROOT, "rtl/encoder.sv"), os.path.join(ROOT, "model/bukflash_model_tb.sv")],
+                       capture_output=True)
+    assert r.returncode != 0
+
+
+def test_model_power_down_and_wake(tmp_path):
+    """D is 0 while PD is high; after the release the bias settles in BK_TBIAS
+    (10 ns) and the encoder adds its synchroniser and two cycles of latency."""
+    rows = run_model(tmp_path, CASES, ["+mode=wake", "+vd0=0.05", "+ncyc=20"])
+    inpd = (rows["pd"] == 1) & (rows["d"] >= 0)
+    assert np.all(rows["d"][inpd] == 0)
+    assert mp.wake_cycles(rows, 4) == 5
