@@ -124,6 +124,7 @@ endmodule
 module bukflash_model #(
     parameter integer OFFSET_SEED = 1,   // mismatch draws of the thresholds
     parameter integer NOISE_SEED  = 1,   // comparator noise
+    parameter real    NOISE_SCALE = 1.0, // 1: the measured noise; 0: none (a record's noiseless twin)
     parameter real    TSTEP       = 0.005 // ns
 ) (
     input  real        VINP,
@@ -158,31 +159,31 @@ module bukflash_model #(
     // Slice j takes RP = Tj, RN = T(8-j) (spice/bukflash.spice) and drives T[j].
     logic [7:1] th;
     bukflash_slice_model #(.TAP(`BK_TAP1), .VOS(`BK_VOS1), .GAIN(`BK_GAIN1), .F0(`BK_F01), .QP(`BK_QP1),
-        .TDEC5(`BK_TDEC51), .TAU(`BK_TAU1), .VN(`BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC51), .TAU(`BK_TAU1), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 1 * 7777771), .TSTEP(TSTEP))
         xs1 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[1]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[1]));
     bukflash_slice_model #(.TAP(`BK_TAP2), .VOS(`BK_VOS2), .GAIN(`BK_GAIN2), .F0(`BK_F02), .QP(`BK_QP2),
-        .TDEC5(`BK_TDEC52), .TAU(`BK_TAU2), .VN(`BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC52), .TAU(`BK_TAU2), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 2 * 7777771), .TSTEP(TSTEP))
         xs2 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[2]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[2]));
     bukflash_slice_model #(.TAP(`BK_TAP3), .VOS(`BK_VOS3), .GAIN(`BK_GAIN3), .F0(`BK_F03), .QP(`BK_QP3),
-        .TDEC5(`BK_TDEC53), .TAU(`BK_TAU3), .VN(`BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC53), .TAU(`BK_TAU3), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 3 * 7777771), .TSTEP(TSTEP))
         xs3 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[3]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[3]));
     bukflash_slice_model #(.TAP(`BK_TAP4), .VOS(`BK_VOS4), .GAIN(`BK_GAIN4), .F0(`BK_F04), .QP(`BK_QP4),
-        .TDEC5(`BK_TDEC54), .TAU(`BK_TAU4), .VN(`BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC54), .TAU(`BK_TAU4), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 4 * 7777771), .TSTEP(TSTEP))
         xs4 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[4]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[4]));
     bukflash_slice_model #(.TAP(`BK_TAP5), .VOS(`BK_VOS5), .GAIN(`BK_GAIN5), .F0(`BK_F05), .QP(`BK_QP5),
-        .TDEC5(`BK_TDEC55), .TAU(`BK_TAU5), .VN(`BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC55), .TAU(`BK_TAU5), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 5 * 7777771), .TSTEP(TSTEP))
         xs5 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[5]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[5]));
     bukflash_slice_model #(.TAP(`BK_TAP6), .VOS(`BK_VOS6), .GAIN(`BK_GAIN6), .F0(`BK_F06), .QP(`BK_QP6),
-        .TDEC5(`BK_TDEC56), .TAU(`BK_TAU6), .VN(`BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC56), .TAU(`BK_TAU6), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 6 * 7777771), .TSTEP(TSTEP))
         xs6 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[6]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[6]));
     bukflash_slice_model #(.TAP(`BK_TAP7), .VOS(`BK_VOS7), .GAIN(`BK_GAIN7), .F0(`BK_F07), .QP(`BK_QP7),
-        .TDEC5(`BK_TDEC57), .TAU(`BK_TAU7), .VN(`BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC57), .TAU(`BK_TAU7), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 7 * 7777771), .TSTEP(TSTEP))
         xs7 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[7]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[7]));
 

@@ -16,13 +16,15 @@
 // Each mode takes +out=FILE. Every row: n (edge index), t_ns (the edge's 50%
 // crossing), vin (VINP - VINN at that instant, V), pd, d (D read 0.1 ns before
 // the edge, as measure/adcwave.clocked_codes reads it; x when unknown).
-// Parameter OFFSET_SEED and NOISE_SEED (iverilog -P) pick the draws.
+// Parameters OFFSET_SEED and NOISE_SEED (iverilog -P) pick the draws;
+// NOISE_SCALE = 0 turns the comparator noise off.
 
 `timescale 1ns/1fs
 
 module bukflash_model_tb;
     parameter integer OFFSET_SEED = 1;
     parameter integer NOISE_SEED  = 1;
+    parameter real    NOISE_SCALE = 1.0;
     parameter real    TSTEP       = 0.005;
 
     localparam real VCM = 1.1;                    // input common mode, V
@@ -33,7 +35,8 @@ module bukflash_model_tb;
     logic       clk, pd;
     logic [2:0] d;
 
-    bukflash_model #(.OFFSET_SEED(OFFSET_SEED), .NOISE_SEED(NOISE_SEED), .TSTEP(TSTEP))
+    bukflash_model #(.OFFSET_SEED(OFFSET_SEED), .NOISE_SEED(NOISE_SEED), .NOISE_SCALE(NOISE_SCALE),
+                     .TSTEP(TSTEP))
         dut (.VINP(vinp), .VINN(vinn), .CLK(clk), .PD(pd), .D(d));
 
     // stimulus settings

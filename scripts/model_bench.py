@@ -14,8 +14,8 @@ SIGNOFF_DIR, one thread a run, at most --jobs runs at once (default 1).
 The model's parameters, all simulated here at the corner of the run:
   ladder_dc        benches/ladder_dc.sp: the ladder's DC tap differences
   slice_trip       benches/model/slice_trip.sp: the seven slices' trip points
-                   at their own tap pairs (two rounds of an eight-way search,
-                   resolution 0.63 mV: +-0.31 mV), clock and decision delays,
+                   at their own tap pairs (three rounds of an eight-way search,
+                   resolution 0.08 mV: +-0.04 mV), clock and decision delays,
                    each preamp's gain, -3 dB frequency, phase there, peaking
   comp_noise       benches/comp_noise.sp: the comparator noise (.noise estimate)
   bias_tran        benches/bias_tran.sp: VBN settling after PD release
@@ -55,8 +55,9 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 # Nominal search: +-20 mV about each tap difference (nine levels 5 mV apart),
-# two rounds; a trip point outside it is searched again over +-80 mV, three rounds.
-NOMINAL = (0.020, 2)
+# three rounds (resolution 0.08 mV: +-0.04 mV); a trip point outside it is
+# searched again over +-80 mV, three rounds (0.31 mV: +-0.16 mV).
+NOMINAL = (0.020, 3)
 WIDE = (0.080, 3)
 # Mismatch samples (sine): +-40 mV about the nominal trip point, two rounds
 # (resolution 1.25 mV, +-0.63 mV, against a sigma of about 8 mV).
@@ -217,7 +218,7 @@ def print_params(p):
 
 
 # ---------------------------------------------------------------- the model
-def run_model(p, bench, args, tag, offset_seed=1, noise_seed=1, tstep=0.005):
+def run_model(p, bench, args, tag, offset_seed=1, noise_seed=1, tstep=0.005, noise_scale=1.0):
     """Write bukflash_params.svh, compile the model with the encoder's RTL, run
     the testbench with args; return the rows file."""
     d = os.path.join(env("SIGNOFF_DIR"), "model")
@@ -230,6 +231,7 @@ def run_model(p, bench, args, tag, offset_seed=1, noise_seed=1, tstep=0.005):
     cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", d, "-o", vvp,
            "-P", f"bukflash_model_tb.OFFSET_SEED={offset_seed}",
            "-P", f"bukflash_model_tb.NOISE_SEED={noise_seed}",
+           "-P", f"bukflash_model_tb.NOISE_SCALE={noise_scale}",
            "-P", f"bukflash_model_tb.TSTEP={tstep}",
            "-s", "bukflash_model_tb",
            os.path.join(ROOT, "model/bukflash_model.sv"), os.path.join(ROOT, "rtl/encoder.sv"),
@@ -275,8 +277,12 @@ def bench_tt_ramp(jobs):
     rows = mp.read_rows(run_model(p, "model_tt", args, "ramp"))
     m_levels = mp.ramp_levels(rows, int(rs["nset"]), int(rs["nramp"]))
     m_errs = transition_errors_lsb(m_levels)
+    # the same model without its comparator noise (ngspice's transient devices are silent)
+    q_levels = mp.ramp_levels(mp.read_rows(run_model(p, "model_tt", args, "ramp_quiet", noise_scale=0.0)),
+                              int(rs["nset"]), int(rs["nramp"]))
     wrows = mp.read_rows(run_model(p, "model_tt", ["+mode=wake", "+vd0=0.05", "+ncyc=20"], "wake"))
     print(f"dev_lsb = {mp.dev_lsb(m_levels, tr_levels):.4f}")
+    print(f"dev_quiet_lsb = {mp.dev_lsb(q_levels, tr_levels):.4f}")
     print(f"model_tr_err_lsb = {worst_abs(m_errs):.4f}")
     print(f"tr_err_lsb = {tr_worst:.4f}")
     for j in range(7):

@@ -30,13 +30,15 @@ project's, in a folder of its own under `$SIGNOFF_DIR`.
 
 - **model_tt** (tt): ladder_dc, slice_trip (benches/model/slice_trip.sp:
   the seven slices at their own tap pairs in the ADC's ladder, bias and
-  clock driver, an eight-way search of two rounds to 0.63 mV, then a delay
+  clock driver, an eight-way search of three rounds to 0.08 mV, then a delay
   run and an AC run), comp_noise and bias_tran give the parameters;
   adc_ramp runs the whole ADC on transistors on its slow ramp, and the model
   runs on the same ramp (same vd0/vd1, nset/nramp/ntail and clock, read from
   benches/adc_ramp.sp). Both ramps go through measure/transitions.py's
   count of codes. Prints dev_lsb (worst |model - transistor| transition
-  level, LSB), model_tr_err_lsb, tr_err_lsb, each transition of both, the
+  level, LSB), dev_quiet_lsb (the same with the model's noise off: the
+  transistors' transient is silent), model_tr_err_lsb, tr_err_lsb, each
+  transition of both, the
   model's wake-up count (model_wake_cycles) and every parameter.
 - **model_sine** (every corner): the same slice runs, then three mismatch
   samples of slice_trip (a copy of the header with MC_MM_SWITCH=1 and
