@@ -58,10 +58,11 @@ def enob(sinad):
 
 def spectrum_dbfs(codes, m, fs, full_scale=NCODES / 2):
     """Rows (freq_hz, dbfs) for bins 0 .. N/2. Full scale is a sine of
-    amplitude full_scale codes (4 codes: 0.4 V peak at 100 mV a code)."""
+    amplitude full_scale codes (4 codes: 0.4 V peak at 100 mV a code). The
+    codes are taken about mid-scale (3.5), so bin 0 is the converter's offset."""
     codes = _record(codes, len(codes), m)
     n = codes.size
-    p = one_sided_power(codes)
+    p = one_sided_power(codes - (NCODES - 1) / 2.0)
     amp = np.sqrt(np.where(np.arange(p.size) == 0, p, 2.0 * p))   # DC: its level; others: peak
     if n % 2 == 0:
         amp[-1] = np.sqrt(p[-1])

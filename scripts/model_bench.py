@@ -332,7 +332,7 @@ def main():
             return 1
     try:
         (bench_tt_ramp if a.bench == "tt-ramp" else bench_sine)(a.jobs)
-    except (BenchError, MeasureError) as e:
+    except (BenchError, MeasureError, OSError, subprocess.SubprocessError) as e:
         print(f"model_bench: {e}", file=sys.stderr)
         return 1
     return 0

@@ -44,6 +44,9 @@ def test_spectrum_rows_and_full_scale():
     f, db = zip(*rows)
     assert int(np.argmax(db[1:])) + 1 == M
     assert db[M] == pytest.approx(0.0, abs=0.5)          # full scale is 0 dBFS
+    assert db[0] < -40                                   # no offset about mid-scale
+    shifted = spectrum.spectrum_dbfs(np.minimum(quantised_sine(0.4) + 1, 7), M, 250e6)
+    assert shifted[0][1] > -20                           # a code of offset shows in bin 0
 
 
 def test_enob_one_wrong_code_costs():
