@@ -62,3 +62,34 @@ tests/cases/model/bukflash_params.svh.
 `scripts/model_linearity.py` takes the parameters of a model_sine run at tt
 and runs the model over 200 mismatch draws on a fine ramp (0.5 mV a
 sample): INL and DNL of each draw, a code histogram, in build/model_linearity/.
+
+## Figures of the runs made while building it
+
+Scratch configuration (signoff/bukflash.toml plus the two [[bench]]
+entries), `signoff sim`, slice extracted from the drawn layout, ladder,
+bias and clock driver from their schematics; the model in Icarus on the
+parameters of the same run.
+
+| bench, corner | figure | other figures |
+|---|---|---|
+| model_tt, tt | dev_lsb = 0.0313 (limit 0.1) | dev_quiet_lsb 0.0001; transistors' tr_err_lsb 0.0361, model's 0.0617; transitions 1 and 3 differ by one ramp step (0.031 LSB), from the model's noise; model_wake_cycles 7 (adc_wake: 6); 11 min 46 s wall with --jobs 2 (adc_ramp 701 s of it) |
+| model_sine, tt | enob = 2.950, sinad_db 19.52 | thr_sigma_mv 6.16, vos_mm_sigma_mv 6.08 (21 draws), 2 min 50 s |
+| model_sine, ss_hot | enob = 2.954, sinad_db 19.54 | thr_sigma_mv 6.36, 2 min 26 s |
+| model_sine, ff_hot | enob = 2.938, sinad_db 19.45 | thr_sigma_mv 6.58, vn_mv 0.82, 3 min 18 s |
+| model-linearity, tt (200 draws of model_sine tt's parameters) | INL worst 0.23 LSB, median of the draws' worst 0.11; DNL worst 0.36, median 0.13 | no missing code; every draw within 0.35 LSB; 9 min 25 s of one core |
+
+An ideal 3-bit quantiser gives ENOB 2.95 on the same record
+(tests/test_model.py): at 6 mV of threshold sigma and 0.7 mV of noise the
+model loses almost nothing to it. The parameters at tt (model_tt): tap
+differences -297.64, -198.42, -99.21, 0, +99.21, +198.42, +297.64 mV;
+offsets +1.76 to +2.07 mV (every slice trips a little high); gain 6.02-6.62;
+-3 dB 673-677 MHz, pole-pair Q 0.548-0.555 (no peaking); CLK to CLKI 587 ps;
+CLKI to Q 539-541 ps at 5 mV, regeneration tau 31-32 ps; noise 0.707 mV
+(.noise estimate); VBN settles in 17.1 ns.
+
+Not yet understood: slice_trip's AC run reads the -3 dB frequency about 3%
+above preamp_ac's at each corner run (677 against 653 MHz at tt). It drives
+all seven slices at once, as the ADC's input does, where preamp_ac drives
+two slices. The mismatch sigma of the 21 draws (6.1 mV at tt, comparator
+alone) is below comp_offset's 30 samples (8.1 mV at k = +3). The same three
+seeds serve every corner, so the corners' sigmas are not independent.
