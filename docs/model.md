@@ -74,6 +74,7 @@ parameters of the same run.
 |---|---|---|
 | model_tt, tt | dev_lsb = 0.0313 (limit 0.1) | dev_quiet_lsb 0.0001; transistors' tr_err_lsb 0.0361, model's 0.0617; transitions 1 and 3 differ by one ramp step (0.031 LSB), from the model's noise; model_wake_cycles 7 (adc_wake: 6); 11 min 46 s wall with --jobs 2 (adc_ramp 701 s of it) |
 | model_sine, tt | enob = 2.950, sinad_db 19.52 | thr_sigma_mv 6.16, vos_mm_sigma_mv 6.08 (21 draws), 2 min 50 s |
+| model_sine, ss_cold | enob = 2.947, sinad_db 19.50 | thr_sigma_mv 5.82, vos_mm_sigma_mv 5.75, CLK to CLKI 771 ps |
 | model_sine, ss_hot | enob = 2.954, sinad_db 19.54 | thr_sigma_mv 6.36, 2 min 26 s |
 | model_sine, ff_hot | enob = 2.938, sinad_db 19.45 | thr_sigma_mv 6.58, vn_mv 0.82, 3 min 18 s |
 | model-linearity, tt (200 draws of model_sine tt's parameters) | INL worst 0.23 LSB, median of the draws' worst 0.11; DNL worst 0.36, median 0.13 | no missing code; every draw within 0.35 LSB; 9 min 25 s of one core |
