@@ -28,3 +28,11 @@ sheet.toml, sheet_run/ (report.json, spec/values.csv, two run folders'
 cells.spice): a small configuration and a signoff-style report with a row
 of each kind of limit, for measure/sheet.py; sheet_values_garbled.csv has a
 non-numeric value and must be refused.
+
+model/: inputs of tests/test_model.py. bukflash_params.svh is a parameter
+file of the real-number model written by hand (ideal taps, no noise or
+mismatch, +25 mV offset on slice 3 alone) for the model's known-answer ramp
+and its power-down run; rows_garbled.txt (a letter O in a number) and
+rows_skipped_edge.txt (edge 2 missing) are model output rows that
+measure/model_post.py must refuse; trip_log_failed.txt is a slice_trip log
+with a failed measure and a garbled figure.
