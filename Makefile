@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet sim clean
+.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -72,6 +72,13 @@ layout-png: layout
 DATASHEET_ARGS ?=
 datasheet: setup layout-png
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_ARGS)
+
+# The model's long linearity record (not CI): model_sine at tt gives the parameters
+# (mismatch sigma included), then 200 fixed-seed draws of the model on a fine ramp;
+# INL, DNL and a code histogram in build/model_linearity/ (summary.txt), printed.
+model-linearity: setup layout
+	signoff sim $(CONFIG) model_sine --corner tt --out build/model_linearity/sim
+	$(PYTHON) scripts/model_linearity.py build/model_linearity/sim/spec/model_sine/tt build/model_linearity --draws 200 --jobs 2
 
 encoder-netlist:
 	bash scripts/gen_encoder_spice.sh
