@@ -10,12 +10,15 @@ differential full scale, 100 mV LSB. Output D[2:0], registered, two cycles
 of latency. PD = 1 powers the macro down and cuts every static current, the
 ladder's included.
 
-Status: the comparator slice is re-centred over the corners and the
-crossings of the ranges, drawn (layout/, Magic Tcl on the kit's device
-generators), extracted, and placed back: every row of the whole ADC runs on
-the extracted slice. The real-number model, the encoder's OpenROAD flow, the
-last two planted faults and the datasheet are still to come; what is not met
-or not built stands in `signoff/pending`.
+Status: every part of the specification is built. The comparator slice is
+drawn (layout/, Magic Tcl on the kit's device generators), extracted and
+placed back, so every row of the whole ADC runs on the extracted slice; the
+real-number model (model/) takes its parameters from the bench's own slice
+runs and is compared with the transistors; the encoder goes through the
+kit's stock OpenROAD flow (flow/); four planted faults are caught. One row
+is not met: the comparator noise at ff_hot and at one crossing (0.82 and
+0.83 mV against 0.8, a .noise estimate), listed in `signoff/pending` with
+its attempts. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -69,8 +72,11 @@ is untrimmed (the macro has no trim).
 | input capacitance, each input (reported) | 186 | 185 | 187 | 187 fF | adc_cin, whole ADC, extracted | reported |
 | slice area (reported) | 3666 um2 (79.5 x 46.1 um) | | | | slice.toml, drawn | reported |
 | encoder bench: failures (0), patterns (>= 128) | 0, 128 | | | | enc_bench, RTL in Icarus | met |
-| model agreement (<= 0.1 LSB), model ENOB (stretch) | | | | | model_tt, model_sine | not built (pending) |
-| encoder flow slack and violations | | | | | enc_flow | not built (pending) |
+| model against transistors, worst transition level (<= 0.1 LSB) | 0.031 | | | | model_tt: model, and whole ADC extracted | met |
+| model ENOB, 119.87 MHz full-scale sine (stretch >= 2.7 bits) | 2.95 | 2.95 | 2.95 | 2.94 | model_sine, model | met |
+| encoder setup / hold slack, slow ss_100C_1v60 (>= 0 ns) | 0.012 / 0.150 | | | | enc_flow, routed and extracted, 5% derate | met |
+| encoder setup / hold slack, fast ff_n40C_1v95 (>= 0 ns) | 1.062 / 0.071 | | | | enc_flow, routed and extracted, 5% derate | met |
+| encoder routing and antenna violations (0) | 0 | | | | enc_flow | met |
 
 The drawn slice (signoff/slice.toml): DRC 0 in KLayout and in Magic, LVS
 match, extracted bandwidth as above: SIGNOFF PASS. At the crossings
@@ -84,9 +90,11 @@ them are in docs/review.md.
 ## Commands
 
 Two commands set up a fresh machine and run; both install the Python packages
-that measure/ imports (`make setup`) and draw the slice (`make layout`). The
-EDA tools (ngspice, Yosys, Icarus Verilog, Magic, KLayout, signoff) and the
-kit under `$PDK_ROOT` come with the machine.
+that measure/ and the datasheet script import (`make setup`: numpy, pytest,
+matplotlib) and draw the slice (`make layout`). The EDA tools (ngspice,
+Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts
+in `$FLOW_HOME`, signoff) and the kit under `$PDK_ROOT` come with the
+machine.
 
     make ramp     # the main job: the whole ADC at tt, extracted slice, converting a slow ramp; prints each transition's error
     make test     # the tests: measure/ unit tests, the generated-netlist check, the slice's layout, then `signoff run` on each configuration in signoff/
@@ -94,6 +102,11 @@ kit under `$PDK_ROOT` come with the machine.
 `make sim BENCH=preamp_ac CORNER=ss_cold` runs one bench at one corner;
 `make layout` builds build/layout/slice.gds from layout/slice.tcl (never
 committed) and `make layout-png` redraws docs/slice_layout.png from it.
+`make flow` runs the encoder through the OpenROAD flow (build/flow).
+`make datasheet` redraws the datasheet's plots and table (docs/) from the
+run folders that `make test` leaves under build/signoff/. `make
+model-linearity` runs the model's long linearity record (200 mismatch
+draws; not in CI), recorded in docs/datasheet.md.
 
 ## Sign-off
 
@@ -116,7 +129,10 @@ with the specification's limits, a row at each crossing.
 - spice/: one block a file, hand-written, except spice/encoder.spice (generated).
 - benches/: plain ngspice decks, one a bench; adc_fixture.inc is the whole-ADC bench fixture.
 - measure/: Python that turns waveforms into figures (transitions, codes, wake-up cycles, offset); tests/ holds its tests and tests/cases/ their inputs.
-- rtl/, tb/, scripts/: the encoder, its self-checking Icarus bench, and the scripts that build and check it.
+- rtl/, tb/, scripts/: the encoder, its self-checking Icarus bench, and the scripts that build and check it; scripts/model_bench.py (the model's command benches), scripts/datasheet.py (`make datasheet`).
+- model/: the real-number SystemVerilog model and its Icarus bench; docs/model.md gives its equations. benches/model/: the model bench's slice deck.
+- flow/: the encoder's OpenROAD flow script, its configuration and SDC.
 - layout/: the slice's Magic Tcl scripts; scripts/layout_png.py draws its picture through KLayout's Python module.
 - tests/faults/: the planted faults, patches that signoff applies to a copy (each says so in its first lines).
+- docs/datasheet.md: the datasheet, with docs/datasheet_table.md (generated) and its plots.
 - docs/review.md: the design-review findings and the runs that answer them; docs/failures.md: design failures, cause and fix; docs/design_review.rst: the second review's cases.

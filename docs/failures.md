@@ -217,3 +217,41 @@ OpenROAD's final metrics carry only the worst slack over all corners. Fix:
 flow/corner_report.tcl, a hook in the flow's last step, writes each
 corner's worst setup and hold slack and worst path (6_corners.rpt), which
 measure/flow_report.py reads and checks against the metrics.
+
+## Model bench: slice_trip's inputs stuck at one level (model_tt, tt, extracted slice)
+Braces around parameters inside a B-source expression made ngspice
+evaluate the expression once, to a constant. Fix: plain parameter names in
+the expression (benches/model/slice_trip.sp).
+
+## Model bench: AC figures empty (model_tt, tt)
+In the control language `xs$k.op` was read as a variable named `k.op`.
+Fix: the differential output vectors dop1-dop7 are built before the loop.
+
+## Model bench: one search round took 5 min 49 s (model_tt, tt)
+Step caps of 20 and 5 ps and the encoder as the slices' load. Fix: a 100 ps
+cap as in the whole-ADC decks and kit flip-flop inputs on Q; the deck now
+runs in 40-64 s.
+
+## Model bench: regeneration time constant 132 ps on one slice (model_sine, ss_cold)
+Against 70-80 ps on the others: the 0.5 mV overdrive was only as exact as
+the two-round search (+-0.31 mV). Fix: a third search round; 78-84 ps.
+
+## Model bench: new vectors not made in the const plot; meas lines not parsed (model_tt)
+`let const.x` does not create a new vector, and ladder_dc's meas lines carry
+from=/to= after the value. Fix: `setplot const` before the let, and the taps
+taken from the tap_errk_lsb lines.
+
+## Model: open points (model_tt, model_sine)
+- slice_trip's AC run reads the preamp's -3 dB frequency about 3% above
+  preamp_ac's at every corner (677 against 653 MHz at tt). It drives all
+  seven slices at once, as the ADC's input does, where preamp_ac drives two;
+  not yet explained. On the slow ramp of model_tt the bandwidth has no
+  effect; on model_sine's 120 MHz input it moves the phase of all seven
+  slices alike.
+- model_sine's mismatch sigma comes from 21 draws (three seeds, seven
+  slices) with the same seeds at every corner: 5.7-6.5 mV for the
+  comparator against comp_offset's 7.9-8.6 mV from 30 samples, within the
+  spread of 21 draws but on the low side; ENOB's margin (2.94 against 2.7)
+  is large against it.
+- The model's wake-up reads 7 cycles against adc_wake's 6 at tt: it decides
+  0 until VBN is within 2% of its settled value, which is pessimistic.
