@@ -28,8 +28,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # ---------------------------------------------------------------- inputs
 def load_config(path, _seen=None):
-    """{'spec': {name: row}, 'bench': {name: bench}, 'cell': {name: cell}} of a
-    configuration and the files it includes (paths from the project's root)."""
+    """{'spec': {name: row}, 'bench': {name: bench}, 'cell': {name: cell},
+    'corner': {name: corner}} of a configuration and the files it includes
+    (paths from the project's root)."""
     seen = [] if _seen is None else _seen
     full = path if os.path.isabs(path) else os.path.join(ROOT, path)
     if full in seen:
@@ -40,7 +41,7 @@ def load_config(path, _seen=None):
             doc = tomllib.load(f)
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise MeasureError(f"cannot read configuration {path}: {e}")
-    out = {"spec": {}, "bench": {}, "cell": {}}
+    out = {"spec": {}, "bench": {}, "cell": {}, "corner": {}}
     inc = doc.get("include", [])
     for p in [inc] if isinstance(inc, str) else inc:
         sub = load_config(p, seen)

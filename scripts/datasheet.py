@@ -21,7 +21,6 @@ one-line reason and exit status 1; nothing is drawn from nothing.
 import argparse
 import os
 import sys
-import tomllib
 
 import numpy as np
 
@@ -30,7 +29,7 @@ from measure import ramp_post, wake_post  # noqa: E402
 from measure.adcwave import MeasureError, load  # noqa: E402
 from measure.datasheet import (codes_after_edges, f_3db, find_run, find_samples, load_ac,  # noqa: E402
                                load_spectrum, mean_sigma, netlist_of_run, printed, run_param)
-from measure.sheet import read_report, read_reports, table_markdown  # noqa: E402
+from measure.sheet import load_config, read_report, read_reports, table_markdown  # noqa: E402
 from measure.transitions import (IDEAL, LSB, ideal_code, ramp_transitions,  # noqa: E402
                                  transition_errors_lsb, worst_abs)
 
@@ -244,29 +243,9 @@ def describe(reports):
 
 def corner_param(config, corner, name):
     """A corner's parameter from the configuration and the files it includes."""
-    seen = []
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))   # includes name paths from the project's root
-
-    def corners(path):
-        if path in seen:
-            raise MeasureError(f"{path}: included twice")
-        seen.append(path)
-        try:
-            with open(path, "rb") as fh:
-                doc = tomllib.load(fh)
-        except (OSError, tomllib.TOMLDecodeError) as e:
-            raise MeasureError(f"cannot read configuration {path}: {e}")
-        found = list(doc.get("corner", []))
-        inc = doc.get("include", [])
-        for p in [inc] if isinstance(inc, str) else inc:
-            found += corners(p if os.path.isabs(p) else os.path.join(root, p))
-        return found
-
-    for c in corners(config):
-        if c.get("name") == corner:
-            if name in c.get("params", {}):
-                return float(c["params"][name])
-            break
+    c = load_config(config)["corner"].get(corner)
+    if c is not None and name in c.get("params", {}):
+        return float(c["params"][name])
     raise MeasureError(f"{config}: no parameter {name} at corner {corner}")
 
 
