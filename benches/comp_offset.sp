@@ -21,8 +21,9 @@
 * either end of the window is not a figure: the deck then prints no vos_mv
 * and stops on a failed measure, so a wider spread cannot pass unseen.
 * The up-and-down ramp of 164 cycles that this replaces gave the same
-* offsets within 0.4 mV on four tt samples (its step was 1 mV) at a
-* seventh of the run time (comp_offset, tt, extracted slice).
+* offsets within 0.4 mV on four tt samples (its step was 1 mV) and a sigma
+* of 8.14 against 8.15 mV over 30 (comp_offset, tt, extracted slice), at
+* 2.2 against 0.16 core-minutes a run in CI's runs.
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}

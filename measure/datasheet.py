@@ -84,13 +84,19 @@ def netlist_of_run(run_dir):
     """What the run simulated, from the cell headers of its cells.spice:
     'extracted slice; schematic ladder, bias'. A cell is extracted when its
     header says `* NAME, extracted by ...`; the kit's standard cells are
-    counted by library ('15 sky130_fd_sc_hd cells')."""
+    counted by library ('15 sky130_fd_sc_hd cells'). A file that holds only
+    signoff's title line means the deck used no cell."""
     path = os.path.join(run_dir, "cells.spice")
     if not os.path.isfile(path):
         raise MeasureError(f"no cells file {path}")
     extracted, schematic = [], []
     with open(path) as f:
         lines = f.read().splitlines()
+    if len(lines) == 1 and re.match(r"^\* The cells of bench \S+$", lines[0].strip()):
+        # signoff's file for a deck that instantiates no cell of the
+        # configuration: the deck simulates only the project's files it
+        # includes itself (sa_range's StrongARM and SR latch), schematics.
+        return "schematic (the deck's own includes; no cell)"
     for i, line in enumerate(lines[:-1]):
         nxt = lines[i + 1].split()
         if not line.startswith("* ") or len(nxt) < 2 or nxt[0].lower() != ".subckt":

@@ -7,8 +7,9 @@ report.json holds the verdict of each binding row (checks.spec.items). The
 limits and the benches come from the run's configuration (signoff/NAME.toml
 and what it includes). The netlist of a row is read from its bench's run
 folder (cells.spice: which cells were extracted), "model" for a model_*
-bench, the drawn layout for a CELL.area figure; signoff's own word from
-values.csv where there is no run folder. Anything missing or garbled raises
+bench (model_tt: the model against the whole ADC), the drawn layout for a
+CELL.area figure, the command for a command bench with no cell; signoff's
+own word from values.csv where there is no run folder. Anything missing or garbled raises
 MeasureError.
 """
 import csv
@@ -144,10 +145,17 @@ def is_typical(where):
 def row_netlist(name, spec, config, run_roots, said):
     """What a row's figure ran on (see the module's docstring)."""
     bench = spec["figure"].split(".")[0]
+    if bench == "model_tt":
+        # model_tt runs the model and the whole ADC on the same ramp
+        return "model against the whole ADC, extracted slice"
     if bench.startswith("model_"):
         return "model"
     if bench in config["cell"]:
         return f"drawn layout of {bench}"
+    b = config["bench"].get(bench, {})
+    if "command" in b and "cell" not in b:
+        # a command bench with no cell simulates none: its cells.spice is empty
+        return f"command bench ({b['command']})"
     for root in run_roots:
         d = os.path.join(root, bench)
         if os.path.isdir(d):
@@ -156,7 +164,6 @@ def row_netlist(name, spec, config, run_roots, said):
             if runs:
                 sampled = SAMPLE.match(os.path.basename(runs[0])) is not None
                 return netlist_of_run(runs[0]) + ("; mismatch samples" if sampled else "")
-    b = config["bench"].get(bench, {})
     if "command" in b:
         return f"command bench ({b['command']})"
     return said or "unknown"
@@ -175,6 +182,10 @@ def build_rows(source, values, items, config, run_roots):
     out = []
     for name in names:
         spec = config["spec"].get(name)
+        if spec is None and name == "corners" and name not in by_row:
+            # an analog configuration's spec check lists its corners as an
+            # item of its own (no figure): not a row of the table
+            continue
         if spec is None:
             raise MeasureError(f"{source}: row {name} is not in its configuration")
         got = by_row.get(name, [])

@@ -95,6 +95,11 @@ def test_netlist_of_run(tmp_path):
           "* sky130_fd_sc_hd__inv_1\n.subckt sky130_fd_sc_hd__inv_1 A Y\n.ends\n"
           "* sky130_fd_sc_hd__nand2_1\n.subckt sky130_fd_sc_hd__nand2_1 A B Y\n.ends\n")
     assert ds.netlist_of_run(str(tmp_path)) == "schematic ladder; 2 sky130_fd_sc_hd cells"
+    write(str(tmp_path / "cells.spice"), "* The cells of bench sa_range")
+    assert ds.netlist_of_run(str(tmp_path)) == "schematic (the deck's own includes; no cell)"
+    write(str(tmp_path / "cells.spice"), "* The cells of bench sa_range\n.subckt x a b\n.ends\n")
+    with pytest.raises(MeasureError):
+        ds.netlist_of_run(str(tmp_path))
     write(str(tmp_path / "cells.spice"), ".subckt x a b\n.ends\n")
     with pytest.raises(MeasureError):
         ds.netlist_of_run(str(tmp_path))
@@ -239,7 +244,8 @@ def test_table_rows_from_a_report():
     assert rows["offset"]["netlist"] == "extracted slice; schematic ladder; mismatch samples"
     assert rows["area"]["verdict"] == "reported" and rows["area"]["netlist"] == "drawn layout of slice"
     assert rows["failures"]["netlist"] == "command bench (make -s enc-bench)"
-    assert rows["agreement"]["netlist"] == "model" and rows["agreement"]["worst"] is None
+    assert rows["agreement"]["netlist"] == "model against the whole ADC, extracted slice"
+    assert rows["agreement"]["worst"] is None
     assert rows["agreement"]["verdict"] == "missed"
 
 

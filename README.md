@@ -46,7 +46,8 @@ its attempts. The datasheet is docs/datasheet.md.
 
 ## Results
 
-Every figure below is from ngspice through `signoff`, at the corner named,
+Every figure below is from `signoff` (ngspice; the model in Icarus; the
+encoder flow in OpenROAD), at the corner named,
 in CI's run of .ci/run in a fresh clone. The netlist column says what was
 simulated: "extracted" is the drawn slice (layout/, extracted by signoff,
 capacitance only) with the ladder, bias, clock driver and encoder from their
@@ -62,8 +63,8 @@ is untrimmed (the macro has no trim).
 | preamp peaking (<= 1 dB) | 0 | 0 | 0 | 0 | preamp_ac, extracted | met (overdamped) |
 | step overshoot, feedback stability (<= 15 %) | 0.0005 | 0.0011 | 0.0003 | 0.0006 | preamp_step, extracted | met |
 | comparator noise, .noise estimate (<= 0.8 mV rms) | 0.707 | 0.616 | 0.761 | 0.820 | comp_noise, extracted | missed at ff_hot (pending, six attempts in docs/failures.md) |
-| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 8.14 | 7.91 | 8.18 | 8.61 | comp_offset, extracted with mismatch | met |
-| offset sigma, k = 0 slice (<= 10 mV, project row) | 7.59 | 7.27 | 7.79 | 7.82 | comp_offset, extracted with mismatch | met |
+| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 8.15 | 7.99 | 8.24 | 8.55 | comp_offset, extracted with mismatch | met |
+| offset sigma, k = 0 slice (<= 10 mV, project row) | 7.57 | 7.22 | 7.78 | 7.87 | comp_offset, extracted with mismatch | met |
 | worst transition error, slow ramp (<= 0.35 LSB) | 0.036 | 0.036 | 0.036 | 0.062 | adc_ramp, whole ADC, extracted | met (resolution 0.031 LSB a step) |
 | codes > 1 LSB off, 121 MHz full-scale sine (0) | 0 | | | | adc_sine, whole ADC, extracted | met |
 | active power (<= 8 mW) | 7.78 | | | | adc_sine, whole ADC, extracted | met |
@@ -83,9 +84,15 @@ match, extracted bandwidth as above: SIGNOFF PASS. At the crossings
 (signoff/crossings.toml, extracted slice) every row is met but the
 comparator noise at ff, 85 C, 1.71 V, res low (pending); figures in
 docs/review.md. The ramp's transition levels are read at 3.14 mV (0.031
-LSB) a sample. comp_offset's mean offsets are 0.5-1.9 mV (k = +3) and
-1.3-2.7 mV (k = 0). The design-review findings and the runs that answer
-them are in docs/review.md.
+LSB) a sample. comp_offset finds each sample's trip point by successive
+approximation (eleven three-cycle steps, 0.06 mV); its mean offsets are
+0.5-1.9 mV (k = +3) and 1.3-2.7 mV (k = 0). The four planted faults
+(tests/faults/: the ladder's power-down gate tied to VSS, RX drawn at twice
+its length, one ladder segment typed at half its length, the encoder's
+bubble correction made a pass-through) are each caught by their row in CI's
+run. The design-review findings and the runs that answer them are in
+docs/review.md; the datasheet, with its plots and the table of every row,
+is docs/datasheet.md.
 
 ## Commands
 

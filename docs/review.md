@@ -126,42 +126,44 @@ comp_noise reads 0.82 mV at ff_hot (CI). At the first cut's review the
 largest terms at ss_hot were stage 2 0.39, R_S 0.34, the pairs 0.30 and
 0.28, RX 0.25 and the ladder taps 0.23 mV (total 0.78).
 
-## Core-minutes (R7, and issue 6's CI aim)
+## Core-minutes (R7, and the CI aim)
 
 From the run folders of .ci/run in a fresh clone with an empty HOME (8
-cores): the time from each run's start to the end of its log or post,
+cores, commit 9f2db64): the time from each run's first file to its last,
 summed over its runs. Runs shared the 8 cores, so each figure is an upper
-bound on one core's time. bukflash.toml's spec check took 3836 s of wall
-time, slice.toml's checks under a minute. The crossings rows are from the
-crossings run of the same commit's clone (`signoff run
-signoff/crossings.toml -j 1`, one run at a time). enc_bench (Icarus,
-seconds) leaves no run log and is not counted.
+bound on one core's time. .ci/run took 19.6 minutes of wall time (655% of
+one core): bukflash.toml's spec check 1108 s, its faults 5 s,
+slice.toml's checks under a minute, crossings.toml's spec check 47 s.
+enc_bench (Icarus, seconds) leaves no run log and is not counted.
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| bukflash | comp_offset | 120 | 262.3 |
-| bukflash | adc_ramp | 4 | 119.4 |
-| bukflash | adc_wake | 4 | 29.2 |
-| bukflash | clkdrv_tran | 4 | 24.0 |
-| bukflash | adc_pd | 1 | 15.0 |
-| bukflash | adc_sine | 1 | 11.4 |
-| bukflash | enc_spice | 4 | 7.8 |
-| bukflash | bias_tran | 4 | 6.1 |
-| bukflash | preamp_step, comp_noise, adc_cin, sa_range, preamp_ac, ladder_dc | 24 | 4.1 |
+| bukflash | adc_ramp | 4 | 44.8 |
+| bukflash | comp_offset | 120 | 18.7 |
+| bukflash | model_tt (its own whole-ADC ramp and slice runs) | 1 | 13.4 |
+| bukflash | model_sine | 4 | 11.5 |
+| bukflash | adc_wake | 4 | 9.2 |
+| bukflash | clkdrv_tran | 4 | 8.6 |
+| bukflash | adc_pd | 1 | 6.1 |
+| bukflash | adc_sine | 1 | 3.6 |
+| bukflash | enc_spice | 4 | 2.1 |
+| bukflash | bias_tran | 4 | 1.8 |
+| bukflash | enc_flow | 1 | 1.1 |
+| bukflash | preamp_step, comp_noise, adc_cin, sa_range, preamp_ac, ladder_dc | 24 | 1.5 |
 | slice | preamp_ac | 4 | 0.1 |
-| crossings | bias_tran | 7 | 23.3 |
-| crossings | preamp_step, comp_noise, ladder_dc, sa_range, preamp_ac | 35 | 12.6 |
-| all | | | 515.3 |
+| crossings | bias_tran | 7 | 3.3 |
+| crossings | preamp_step, comp_noise, ladder_dc, sa_range, preamp_ac | 35 | 1.9 |
+| all | | | 127.7 |
 
-.ci/run took 66.7 minutes of wall time against the 30-minute aim: the
-extracted slice and the latch-based clock driver made every transient of
-the slice and the whole ADC two to four times slower than at the first cut
-(comp_offset 2.2 core-minutes a run against 0.8, with a bench clock buffer
-in place of the macro's clock driver and a 164-cycle ramp already;
-adc_ramp about 30 minutes a corner against 11). Not mended here: a cheaper
-offset run (fewer samples cannot be: the row locks 30) or a shorter ramp
-(its resolution serves the model's 0.1 LSB comparison, issue 7) would be
-the places to look.
+The previous CI run (issue 6, 66.7 minutes, 515 core-minutes) spent 262
+core-minutes on comp_offset's 164-cycle ramp; comp_offset now finds each
+trip point by successive approximation (eleven three-cycle transients,
+0.06 mV; the same offsets within 0.4 mV on four tt samples, sigma 8.15
+against 8.14 mV over 30), 0.16 core-minutes a run. With fewer runs
+competing for the cores every transient also ran faster (adc_ramp 11
+minutes a corner against about 30). The critical path is now the whole-ADC
+ramps (adc_ramp at four corners and model_tt's at tt), each about 11-13
+minutes of one core.
 
 ## Noted in the runs
 

@@ -25,9 +25,11 @@ tests/test_datasheet.py; model_spectrum_garbled.csv (a non-numeric level)
 and model_spectrum_no_dbfs.csv (a wrong header) must be refused.
 
 sheet.toml, sheet_run/ (report.json, spec/values.csv, two run folders'
-cells.spice): a small configuration and a signoff-style report with a row
-of each kind of limit, for measure/sheet.py; sheet_values_garbled.csv has a
-non-numeric value and must be refused.
+cells.spice, and enc_bench's run folder with the cell-less cells.spice that
+signoff writes for a command bench with no cell): a small configuration and
+a signoff-style report with a row of each kind of limit and the corners
+item of an analog spec check (not a row), for measure/sheet.py;
+sheet_values_garbled.csv has a non-numeric value and must be refused.
 
 model/: inputs of tests/test_model.py. bukflash_params.svh is a parameter
 file of the real-number model written by hand (ideal taps, no noise or
