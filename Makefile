@@ -43,6 +43,8 @@ check-generated: setup
 CONFIGS := $(CONFIG) signoff/slice.toml signoff/crossings.toml
 signoff: setup layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@echo "== signoff/pending: what is not met, each row with its reason"
+	@cat signoff/pending
 
 # The slice's layout: layout/slice.tcl sources layout/preamp.tcl and
 # layout/latch.tcl (the kit's device generators, straight metal) and writes

@@ -255,3 +255,11 @@ taken from the tap_errk_lsb lines.
   is large against it.
 - The model's wake-up reads 7 cycles against adc_wake's 6 at tt: it decides
   0 until VBN is within 2% of its settled value, which is pessimistic.
+
+## comp_offset's search: a comparison in `let` gave no vector (comp_offset, tt, extracted slice)
+`let out3 = (trip3 < a) | (trip3 > b)` failed with "vector out3 is not
+available": in ngspice's control language `<` and `>` outside an `if` are
+read as redirections. Fix: `lt`, `gt` and `or`. The window check was then
+tried with a window that misses the trip point (a scratch copy with the
+k = +3 window at 240-250 mV): the run stops on its failed measure and
+prints no vos_mv.
