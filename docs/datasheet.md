@@ -11,7 +11,8 @@ with the ladder, bias, clock driver and encoder from their schematics (the
 encoder as its kit-cell netlist); "schematic" is a run with no drawn part;
 "model" is the real-number SystemVerilog model (model/bukflash_model.sv)
 with its parameters from the same bench's slice runs. Unless a line says
-otherwise, figures are from CI's `signoff run` of the three configurations
+otherwise, figures are from CI's `signoff run` (.ci/run in a fresh clone, commit
+9f2db64) of the three configurations
 in signoff/ (bukflash, slice, crossings). The comparator noise is a .noise
 estimate (ngspice has no periodic noise analysis; its devices are silent in
 transient) and is labelled as one. The offset is untrimmed: the macro has no
@@ -27,7 +28,7 @@ ladder. A bubble-correcting thermometer-to-binary encoder (majority of each
 bit and its neighbours, then a ones count) gives D[2:0], registered, two
 cycles after the sample. A mirror bias multiplies the bench current into the
 tails; PD cuts every static current, the ladder's included, and holds the
-clock inside low.
+internal clock CLKI low.
 
 ## Pins
 
@@ -117,14 +118,16 @@ Too long for CI, the linearity record runs on the model (`make
 model-linearity`, scripts/model_linearity.py): model_sine's parameters at
 tt, then 200 fixed-seed mismatch draws of the seven thresholds on a fine
 ramp (0.5 mV a sample), each draw's INL and DNL and a code histogram
-(build/model_linearity/). Run while the model was built, tt, 200 draws:
-INL worst 0.23 LSB (median of the draws' worst 0.11 LSB), DNL worst 0.36
-LSB (median 0.13 LSB), no missing code, every transition of every draw
-within 0.35 LSB of ideal. The draws use model_sine's threshold sigma, 6.2
+(build/model_linearity/). `make model-linearity`, tt, 200 draws (run on
+the tree of commit 1c029a2; the same figures as the first run while the
+model was built): INL worst 0.23 LSB (median of the draws' worst 0.11 LSB,
+sigma of the transition levels 0.063 LSB), DNL worst 0.36 LSB (median 0.13
+LSB), no missing code, every transition of every draw within 0.35 LSB of
+ideal. The draws use model_sine's threshold sigma, 6.2
 mV at tt from 21 draws (three seeds of seven slices), which is below
 comp_offset's 8.15 mV from 30 samples: these figures are optimistic by
 about that ratio (8.15/6.2 = 1.3) until the record is run on a wider
-sample. No draw failed.
+sample.
 
 ## Plots
 
