@@ -1,4 +1,4 @@
-"""Code transitions of a ramp, comparator trip points, and sine code errors.
+"""Code transitions of a ramp, and sine code errors.
 
 Conventions (architecture.md): LSB = 100 mV differential; the ideal
 transition from code j to j+1 (j = 0..6) lies at (j - 3) x 100 mV; the
@@ -66,45 +66,6 @@ def worst_abs(errors):
     if errors.size == 0:
         raise MeasureError("no errors to judge")
     return float(np.max(np.abs(errors)))
-
-
-def trip_points(vin, q):
-    """Trip points of a comparator on an up-then-down ramp.
-
-    vin: input at each decision (rising to its peak, then falling); q: the
-    decision (0/1). Returns (up, down): on the rising half, the input midway
-    between the last 0 and the first 1 after which q stays 1; on the falling
-    half, midway between the last 1 and the first 0 after which q stays 0.
-    Each half must start on the far side of its trip point.
-    """
-    vin = np.asarray(vin, float)
-    q = np.asarray(q, int)
-    if vin.size != q.size or vin.size < 10:
-        raise MeasureError("trip: too few samples or unequal lengths")
-    peak = int(np.argmax(vin))
-    if peak < 4 or peak > vin.size - 5:
-        raise MeasureError("trip: the ramp has no rising and falling half")
-    up_v, up_q = vin[: peak + 1], q[: peak + 1]
-    dn_v, dn_q = vin[peak:], q[peak:]
-    if np.any(np.diff(up_v) <= 0) or np.any(np.diff(dn_v) >= 0):
-        raise MeasureError("trip: ramp halves are not monotonic")
-    if up_q[0] != 0 or up_q[-1] != 1 or dn_q[0] != 1 or dn_q[-1] != 0:
-        raise MeasureError("trip: the comparator does not trip inside the ramp")
-    i = int(np.nonzero(up_q == 0)[0][-1])   # last 0 on the way up
-    up = 0.5 * (up_v[i] + up_v[i + 1])
-    j = int(np.nonzero(dn_q == 1)[0][-1])   # last 1 on the way down
-    down = 0.5 * (dn_v[j] + dn_v[j + 1])
-    return up, down
-
-
-def offset(vin, q, threshold):
-    """Signed offset of a comparator: mean of its two trip points less its threshold.
-
-    Positive when the comparator trips above its threshold. Signed, one value
-    a run: a magnitude would fold the distribution (design review R4).
-    """
-    up, down = trip_points(vin, q)
-    return 0.5 * (up + down) - threshold
 
 
 def big_errors(vin, code, limit=1):

@@ -135,39 +135,6 @@ def test_big_errors_counts_only_beyond_one_lsb():
     assert transitions.big_errors(vin, ideal + np.array([0, 2, 0, -2, 0])) == 2
 
 
-# ---------------------------------------------------------------- offset
-def comparator(vin, vos, hyst):
-    """Decisions of a comparator with offset vos and hysteresis +-hyst/2 (state kept)."""
-    q, out = 0, []
-    for v in vin:
-        if q == 0 and v > vos + hyst / 2:
-            q = 1
-        elif q == 1 and v < vos - hyst / 2:
-            q = 0
-        out.append(q)
-    return np.array(out)
-
-
-def test_offset_keeps_sign_of_known_draws():
-    rng = np.random.default_rng(7)
-    true = rng.normal(0.0, 0.008, 30)
-    up = np.arange(-0.049, 0.0495, 0.001)
-    vin = np.concatenate([up, up[::-1][1:]]) + 0.3
-    got = np.array([transitions.offset(vin, comparator(vin, 0.3 + v, 0.004), 0.3) for v in true])
-    assert got == pytest.approx(true, abs=0.0006)
-    assert np.std(got, ddof=1) == pytest.approx(np.std(true, ddof=1), rel=0.05)
-    # a folded result (magnitudes) would have a mean near +0.8 sigma; the signed one stays near 0
-    assert abs(np.mean(got) - np.mean(true)) < 0.0005
-    assert np.sum(got < 0) == np.sum(true < 0)
-
-
-def test_offset_no_trip_fails():
-    up = np.arange(-0.049, 0.0495, 0.001)
-    vin = np.concatenate([up, up[::-1][1:]])
-    with pytest.raises(MeasureError):
-        transitions.offset(vin, np.zeros(vin.size, int), 0.0)
-
-
 # ---------------------------------------------------------------- whole-ADC posts
 def test_ramp_post_known_levels_and_bit_order():
     true_err = np.array([0.0, 0.2, 0.0, -0.1, 0.0, 0.0, 0.05])

@@ -135,7 +135,7 @@ with the specification's limits, a row at each crossing.
 
 - spice/: one block a file, hand-written, except spice/encoder.spice (generated).
 - benches/: plain ngspice decks, one a bench; adc_fixture.inc is the whole-ADC bench fixture.
-- measure/: Python that turns waveforms into figures (transitions, codes, wake-up cycles, offset); tests/ holds its tests and tests/cases/ their inputs.
+- measure/: Python that turns waveforms and reports into figures (transitions, codes, wake-up cycles, ENOB and spectrum, the model bench's parameters, the flow's slacks, the datasheet's table); tests/ holds its tests and tests/cases/ their inputs.
 - rtl/, tb/, scripts/: the encoder, its self-checking Icarus bench, and the scripts that build and check it; scripts/model_bench.py (the model's command benches), scripts/datasheet.py (`make datasheet`).
 - model/: the real-number SystemVerilog model and its Icarus bench; docs/model.md gives its equations. benches/model/: the model bench's slice deck.
 - flow/: the encoder's OpenROAD flow script, its configuration and SDC.

@@ -13,7 +13,7 @@ docs/design_review.rst.
 | R1 | stage 1 had no DC load; V(X) and V(OP) ranges | preamp_ac prints vx_v, vop_v, vop_lo_v, vop_hi_v at every corner; sa_range runs the StrongARM and SR latch at latch-input common modes 1.05, 1.1, 1.3 and 1.5 V | RX loads carry the stage-1 current. vx_v = 1.19 V at tt (1.15 ss_cold, 1.03 ss_hot, 1.30 ff_hot, preamp_ac runs); V(OP) 1.13-1.38 V over the four corners, inside 1.05-1.5 V, where sa_range decides right (row latch_cm_range: sa_ok = 1 at all four corners in CI's run; decision 0.43 ns tt, 0.58 ss_cold, 0.55 ss_hot, 0.35 ff_hot, within the 0.8 ns budget) |
 | R2 | wake-up with VBN charged by the bench current alone | bias 1:8 mirror into one VBN diode; adc_wake at every corner; vbn_settle_ns printed beside cycles; bias_tran | adc_wake (CI's signoff run): 5 cycles tt, 3 ss_cold, 5 ss_hot, 3 ff_hot (limit 8). VBN within 2% after release (bias_tran, seven slices as load): 12.9 tt, 13.7 ss_cold, 13.3 ss_hot, 12.6 ff_hot ns, about 3.2-3.4 cycles against the 3-cycle budget; the limit is met all the same |
 | R3 | ladder switch at the 0.9 V end; 50 ohm sources against a 4 kohm ladder | one wide pfet at the VREFP end; 20 kohm ladder; ladder_dc prints each tap pair's error at every corner; adc_ramp at ss_cold | ladder_dc: tap_err3_lsb = -0.024 at tt, -0.024 at ss_cold, -0.021 at ss_hot (after the switch was widened, docs/failures.md); -0.025 at ff_hot (stretch row ladder_tap_error, CI's run). adc_ramp at ss_cold: 0.030 LSB worst transition |
-| R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; tests/test_measure.py::test_offset_keeps_sign_of_known_draws feeds 30 known signed draws and fails on a folded result | test passes; comp_offset, 30 samples a corner (CI's signoff run): sigma 6.46 tt, 6.60 ss_cold, 6.63 ss_hot, 6.50 ff_hot mV at k = +3 (limit 10); mean -2.2 to -2.5 mV; k = 0 sigma 6.5-7.3 mV |
+| R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; the deck now takes it as the successive-approximation trip point less the slice's own tap difference (trip3 - V(T7,T1)), so it keeps its sign | first cut: tests/test_measure.py::test_offset_keeps_sign_of_known_draws fed 30 known signed draws to the ramp's post (retired with the ramp); now: on four tt samples the search gave +1.62, +3.68, +3.62, -9.44 mV where the ramp gave +1.31, +3.35, +3.81, -9.03 mV (comp_offset, tt, extracted slice); CI (a74532e): means +0.47 to +1.88 mV about sigmas 7.99-8.55 mV, 30 samples a corner |
 | R5 | encoder cannot finish in the half cycle | pipelined RTL (falling-edge raw register, full-cycle encode, rising-edge retime, two cycles of latency); enc_spice runs the kit-cell netlist at tt, ss_cold, ss_hot, ff_hot; adc_ramp and adc_sine run it inside the whole ADC. The flow's slack rows come with enc_flow (pending) | enc_spice (row encoder_netlist): enc_ok = 1 at all four corners in CI's run, clock to D 0.28 ns tt, 0.40 ns ss_cold; enc_bench: 0 failures, 128 patterns |
 | R6 | noise and offset budgeted at k = 0 without the tails | comp_noise at k = 0 and +3 at every corner (prints both and the worse), with the StrongARM's estimate added; contributors recorded below | comp_noise (CI's signoff run): vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot against 0.8: missed at ss_hot and ff_hot, pending (docs/failures.md). k = +3 is the worse slice at every corner; the latch adds 0.55 mV at its input at tt, 0.68 at ff_hot |
 | R7 | CI time over budget | offset runs of 200 cycles of two slices; whole-ADC ramp of 296 cycles; core-minutes of each bench from CI's run below | 166 core-minutes in all (budget 240), 23 minutes of wall time for the spec check on 8 cores |
@@ -34,7 +34,7 @@ benches ran on the extracted slice there.
 | C3 | the shunt feedback barely sets Z_X | preamp_ac prints stage2_gain_vv (A2), loop_gain = RX (1 + A2)/RF and zx_kohm = RX/(1 + loop_gain), RX and RF read from replicas at the corner; spice/preamp.spice says, with figures, why the feedback cannot set Z_X here | loop gain 0.19-0.23, Z_X about 0.83 RX (extracted, four corners). Why not: RX must take the stage-1 current from 0.6 V and linearity fixes Gm1 near I/0.56 V, so GX/Gm1 is about 1; a feedback-set X needs RF under about 10 kohm (gain under 3 V/V), and a pfet source in place of part of RX is 2.5-3.5 times noisier than the resistor |
 | C4 | bandwidth margin thin for extraction; RF's capacitance comment wrong | 15 fF on X/XB and 10 fF on OP/ON of estimated wire before drawing; RF's comment from the kit's model; slice.toml's row on the extracted slice | before drawing: 643 MHz at ss_hot (schematic with those loads, first re-centring); after the offset fix (C6 below) the schematic read about 590 MHz there, under the 600 MHz aim, and the extracted slice 552 MHz (preamp_ac, ss_hot). CI: bw_mhz 653 tt, 596 ss_cold, 552 ss_hot, 732 ff_hot; gain 6.02, 6.31, 5.89, 5.28 V/V; no peaking; overshoot under 0.002 % (preamp_step). Extracted wiring: X/XB about 17.5 fF, OP/ON about 10.8 fF |
 | C5 | adc_wake released PD at one phase; the NAND gate gave runt pulses | latch-based clock gate in spice/clkdrv.spice; clkdrv_tran releases and asserts PD at six phases and prints the shortest CLKI pulses and their count (rows clki_no_runt_high, clki_no_runt_low, clki_pulse_count, clki_low_in_pd); adc_wake releases PD at four phases and prints the worst | CI: clkdrv_tran: 8 CLKI pulses at every corner, none cut; shortest high 2.025-2.034 ns, shortest low 1.958-1.970 ns (tt, ss_cold, ss_hot), CLKI under 0.4 mV in PD; CLK to CLKI 0.53 ns at tt, 0.69-0.70 ns at ss. adc_wake, worst of four PD phases: 6 cycles tt, 7 ss_cold, 6 ss_hot, 6 ff_hot (limit 8); VBN settles in 16.8-18.1 ns, 4.2-4.5 cycles against the 3-cycle budget (58 tail units on VBN now), which costs the extra cycle at ss_cold |
-| C6 | comp_offset judges the k = +3 slice alone | row comp_offset_k0 on comp_offset.vos0_mv, 30 samples, every corner | CI: k = +3 (comp_offset): 8.14 tt, 7.91 ss_cold, 8.18 ss_hot, 8.61 ff_hot mV sigma; k = 0 (comp_offset_k0): 7.59, 7.27, 7.79, 7.82 mV; 30 samples a corner, extracted slice (signoff simulates the drawn slice with mismatch; the specification names the schematic slice). Worst trip point within +-16.4 mV of threshold, inside the +-40 mV ramp |
+| C6 | comp_offset judges the k = +3 slice alone | row comp_offset_k0 on comp_offset.vos0_mv, 30 samples, every corner | CI (a74532e): k = +3 (comp_offset): 8.15 tt, 7.99 ss_cold, 8.24 ss_hot, 8.55 ff_hot mV sigma; k = 0 (comp_offset_k0): 7.57, 7.22, 7.78, 7.87 mV; 30 samples a corner, extracted slice (signoff simulates the drawn slice with mismatch; the specification names the schematic slice). Trip points by successive approximation inside a +-60 mV window (a trip point at its end fails the run); issue 6's ramp gave 8.14, 7.91, 8.18, 8.61 and 7.59, 7.27, 7.79, 7.82 mV |
 | C7 | the latch benches drove the StrongARM from 4 kohm | sa_range and comp_noise's latch part driven from 6.3 kohm, the preamp's output resistance (each side) at its softest corner (4.7-6.3 kohm over corners and crossings, AC runs of the preamp alone, schematic) | CI: sa_range: sa_ok = 1 at every corner and crossing, decision 0.38 ns tt, 0.52 ss_cold, 0.49 ss_hot, 0.31 ff_hot, hysteresis under 0.1 mV, differential kickback 21.6-21.8 mV at the latch input; comp_noise's latch part 0.58 mV at its input at tt, 0.73 at ff_hot |
 
 ## Crossing runs (C1)
