@@ -18,6 +18,7 @@ import numpy as np
 
 from measure.adcwave import MeasureError
 from measure.transitions import LSB, ramp_transitions, worst_abs
+from measure.wake_post import settled_from
 
 LATENCY = 2
 HEADER = ["n", "t_ns", "vin", "pd", "d"]
@@ -186,8 +187,6 @@ def wake_cycles(rows, expected):
         raise MeasureError(f"wake: {rel.size} PD releases, expected 1")
     first = int(rel[0]) + 1                   # edge 1 after the release
     d = rows["d"][first + 1:]                 # code after edge k, k = 1, 2 ...
-    ok = d == expected
-    if ok.size < 4 or not ok[-1]:
-        raise MeasureError(f"wake: never settles on code {expected}")
-    bad = np.nonzero(~ok)[0]
-    return 1 if bad.size == 0 else int(bad[-1]) + 2
+    if d.size < 4:
+        raise MeasureError(f"wake: only {d.size} edges after the release")
+    return settled_from(d, expected, "wake: the model")

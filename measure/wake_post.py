@@ -48,10 +48,16 @@ def wake_cycles(cols, vdd, t_rel, t_end, expected=EXPECTED):
     if edges.size < 4:
         raise MeasureError(f"too few clock edges after the release at {t_rel * 1e9:.3f} ns")
     code = codes(cols, edges[1:] - 0.1e-9, vdd)      # code after edge k = read before edge k+1
+    return settled_from(code, expected, f"release at {t_rel * 1e9:.3f} ns")
+
+
+def settled_from(code, expected, what):
+    """code[k - 1] is the code after edge k (k = 1, 2, ...): the first k from
+    which every code is the expected one. The last code must be it."""
+    code = np.asarray(code)
     ok = code == expected
     if not ok[-1]:
-        raise MeasureError(f"release at {t_rel * 1e9:.3f} ns never settles on code {expected}: "
-                           f"last codes {code[-4:].tolist()}")
+        raise MeasureError(f"{what} never settles on code {expected}: last codes {code[-4:].tolist()}")
     bad = np.nonzero(~ok)[0]
     return 1 if bad.size == 0 else int(bad[-1]) + 2
 
