@@ -41,11 +41,13 @@
 * by PD's or XB2's pfet next to VDD). No node swings from rail to rail, and
 * the block draws leakage only: 0.92 uA at ff_hot against 0.65 uA for the
 * plain NAND gate, 3 nA at tt (the block alone, CLK running, 200 fF load);
-* adc_pd at ff_hot (schematic) reads i_ua = 2.20 (limit 5; 1.95 before).
+* adc_pd at ff_hot (whole ADC, extracted slice) reads i_ua = 2.20 (limit 5;
+* 1.95 with the NAND gate, schematic).
 *
 * CLK pin load: the CLK pairs of G1 (0.42 + 0.42 um), S and R (1.5 + 0.42 um
-* each), about 7 fF; CLK-to-CLKI delay 0.51 ns at tt (clkdrv_tran, 0.25 ns
-* with the plain NAND gate).
+* each), about 7 fF; CLK-to-CLKI delay 0.53 ns at tt, 0.69-0.70 ns at ss,
+* 0.44 ns at ff_hot (clkdrv_tran, seven extracted slices as load; 0.25 ns at
+* tt with the plain NAND gate).
 .subckt clkdrv VDD VSS CLK PD CLKI CLKIB
 * Local PD inverter (PDB high when active): minimum size, it switches only on PD.
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -135,7 +137,9 @@ XMP1 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * Stage 2: 3/6 um.
 XMN2 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Output stage: 10/20 um in 2 and 4 fingers, about 0.3 pF in 60-80 ps edges at tt.
+* Output stage: 10/20 um in 2 and 4 fingers into seven slices' clock inputs,
+* the encoder's clock pins and CwCLKI: CLKI rises 10-90% in 167 ps at tt,
+* 143-209 ps over the corners (clkdrv_tran, clki_rise_ps).
 XMN3 CLKI N3 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMP3 CLKI N3 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * CLKIB: complement from stage 1, a small buffer (2/4 um) for the spare output.

@@ -64,12 +64,13 @@
 * in docs/failures.md). Largest contributors at ff_hot, k = +3: stage 2 0.39,
 * R_S 0.36, reference pair 0.32, input pair 0.30, RX 0.29 mV.
 * Currents: stage 1 2 x 22 units, stage 2 14 units, 58 units of about
-* 8.6 uA (tt, at the tails' low drain voltage): 0.52 mA a preamp at tt,
-* about 6.6 mW for seven.
+* 8.6 uA (tt, at the tails' low drain voltage): about 0.50 mA a preamp at tt,
+* about 6.4 mW for seven (bias_tran, tt: 3.74 mA at rest for the seven
+* preamps, the bias block's 0.18 mA and the bench's 20 uA).
 *
 * Resistors: res_high_po at the widths the kit's generator draws (0.35,
-* 0.69, 1.41 um); R = 325 ohm/sq x (l+0.247)/weff + 345.8/(weff+0.156) head
-* (weff = w for 0.69 and 1.41 um, about 0.325 um for 0.35 um).
+* 0.69, 1.41, 2.85 um); R = 325 ohm/sq x (l+0.247)/weff + 345.8/(weff+0.156)
+* head (weff = w for 0.69, 1.41 and 2.85 um, about 0.325 um for 0.35 um).
 * Junction areas: nf=2 devices share the drain strip in the middle:
 * ad = Wf x 0.29, as = 2 Wf x 0.29, pd = 2 (Wf+0.29), ps = 4 (Wf+0.29),
 * Wf = W/2; nf=1 devices ad=as=0.29 W, pd=ps=2 (W+0.29).

@@ -21,8 +21,9 @@
 * its .noise estimate.
 .subckt strongarm_pair XP XN INP INN CLKI VSS
 * Clocked tail: w=4 l=0.15, minimum length for speed: the outputs integrate
-* down by |Vtp| in 50-210 ps over the corners (comp_noise, sa_tint_ps). Kept at
-* w=4 so the clock driver sees a small gate.
+* down by |Vtp| in 40-122 ps over the corners and crossings (comp_noise,
+* sa_tint_ps, extracted slice). Kept at w=4 so the clock driver sees a small
+* gate.
 XMT TAIL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Input pair: w=4 l=0.2 in two fingers each (drain in the middle, so XP/XN
 * carry one 2 um strip of junction). WL = 0.8 um2 is sized, by a Pelgrom
