@@ -92,8 +92,10 @@ def read_report(path):
     try:
         name, verdict = rep["name"], rep["verdict"]
         spec = rep["checks"]["spec"]
-        # An item NAME/QUALIFIER (ROW/schematic) qualifies a row; it is no row of its own.
-        items = {it["name"]: it["status"] for it in spec["items"] if "/" not in it["name"]}
+        # Items that are no rows: NAME/QUALIFIER (ROW/schematic) qualifies a row,
+        # and an analog configuration's spec check lists its corners as an item.
+        items = {it["name"]: it["status"] for it in spec["items"]
+                 if "/" not in it["name"] and it["name"] != "corners"}
     except (KeyError, TypeError) as e:
         raise MeasureError(f"{path}: no {e} in the report's name, verdict or checks.spec.items")
     return name, verdict, items
@@ -182,10 +184,6 @@ def build_rows(source, values, items, config, run_roots):
     out = []
     for name in names:
         spec = config["spec"].get(name)
-        if spec is None and name == "corners" and name not in by_row:
-            # an analog configuration's spec check lists its corners as an
-            # item of its own (no figure): not a row of the table
-            continue
         if spec is None:
             raise MeasureError(f"{source}: row {name} is not in its configuration")
         got = by_row.get(name, [])
