@@ -263,3 +263,24 @@ read as redirections. Fix: `lt`, `gt` and `or`. The window check was then
 tried with a window that misses the trip point (a scratch copy with the
 k = +3 window at 240-250 mV): the run stops on its failed measure and
 prints no vos_mv.
+
+## Datasheet script: slips met while writing it (make datasheet, scripts/datasheet.py)
+- Only ff_hot was left of four preamp_ac runs: `signoff sim --out` empties
+  its folder on every run. Fix: one `signoff sim` over the four corners; the
+  script also takes several run roots.
+- adc_wake's run.sp failed the one-value check on `.param vdd`: signoff
+  writes the corner's .param lines twice. Fix: repeated lines must agree.
+- `cycles` was not in run.log: a post's figures go to post.log. Fix: both
+  logs are read, and exactly one line of the name is required.
+- The netlist column of values.csv says "schematic" for runs on the
+  extracted slice (ladder and bias stay schematic). Fix: the netlist is read
+  from the run's cells.spice headers.
+- The whole-ADC captions overflowed (fourteen kit cells by name). Fix: kit
+  cells are counted by library.
+- On CI's run (9f2db64) the table stopped twice: enc_bench's and sa_range's
+  cells.spice hold only signoff's title line (a command bench with no cell;
+  a deck that includes the latch's files itself), and slice.toml's spec
+  check lists its corners as an item. Fix: a command bench with no cell is
+  named by its command, a cell-less deck as "schematic (the deck's own
+  includes; no cell)", and the corners item is not read as a row; each case
+  has a test input (tests/cases/sheet_run/).
