@@ -19,11 +19,11 @@ xbias VDD 0 IBIAS PD VBN bias
 * Loads: seven slices, inputs and references at rest, clock low.
 vin IN 0 {vcm}
 xs1 VDD 0 IN IN IN IN VBN 0 Q1 QB1 slice
-xs2 VDD 0 IN IN IN IN VBN 0 Q2 QB2 slice
-xs3 VDD 0 IN IN IN IN VBN 0 Q3 QB3 slice
-xs4 VDD 0 IN IN IN IN VBN 0 Q4 QB4 slice
-xs5 VDD 0 IN IN IN IN VBN 0 Q5 QB5 slice
-xs6 VDD 0 IN IN IN IN VBN 0 Q6 QB6 slice
+xs2 VDD 0 IN IN IN IN VBN 0 Q2 QB2 slice_k2
+xs3 VDD 0 IN IN IN IN VBN 0 Q3 QB3 slice_k01
+xs4 VDD 0 IN IN IN IN VBN 0 Q4 QB4 slice_k01
+xs5 VDD 0 IN IN IN IN VBN 0 Q5 QB5 slice_k01
+xs6 VDD 0 IN IN IN IN VBN 0 Q6 QB6 slice_k2
 xs7 VDD 0 IN IN IN IN VBN 0 Q7 QB7 slice
 .save v(vbn) i(vdd)
 .control

@@ -1,18 +1,21 @@
 * comp_noise: comparator input-referred noise, a .noise ESTIMATE (ngspice has
 * no periodic noise analysis and its devices are silent in transient). The
 * slice with CLKI low: the preamp is the time-invariant part and carries its
-* latch's input as load. Two slices, k = 0 and k = +3, inputs biased at their
-* thresholds, references from the real ladder (its tap noise included), VBN
-* from the real bias block fed 20 uA by a pfet current source.
+* latch's input as load. Four slices, one at each positive threshold on the
+* variant that the whole ADC uses there (k = 0 and +1 on slice_k01, +2 on
+* slice_k2, +3 on slice; a negative slice is the same circuit with RP and RN
+* exchanged), inputs biased at their thresholds, references from the real
+* ladder (its tap noise included), VBN from the real bias block fed 20 uA by
+* a pfet current source.
 * The differential input drives both legs in antiphase (0.5 V on each, through
 * its 50 ohm), as preamp_ac does, so the common mode stands still and the gain
 * is the differential one (review of the first cut, C2: a source on one leg
 * moved the common mode with the signal and read the gain 3-6 % high).
 * Input-referred noise = output noise V(OP)-V(ON) integrated from 1 MHz to
 * 10 GHz, divided by the differential gain at 1 MHz from an AC run of the
-* same circuit (printed as noise_gain0_vv and noise_gain3_vv; preamp_ac's
-* gain0_vv and gain3_vv at the same corner). Not the integral of inoise,
-* which grows without bound where the gain falls.
+* same circuit (printed as noise_gainK_vv; preamp_ac's gainK_vv at the same
+* corner). Not the integral of inoise, which grows without bound where the
+* gain falls.
 * The band: the StrongARM samples the preamp output, so all of the preamp's
 * output noise counts; above 10 GHz the two-pole roll-off leaves nothing,
 * and below 1 MHz the noise acts as a slowly moving offset (flicker).
@@ -50,9 +53,10 @@
 * the change of the pair's bias as its drains fall during integration, and
 * kT/C noise left on the nodes by the reset. The preamplifier's noise is not
 * here: it is the first part of this deck.
-* Prints vn0_mv, vn3_mv (preamp with its ladder and bias, k = 0 and +3),
-* vn_pre_mv (their worse), sa_vn_mv (latch, at its own input), and
-* vn_mv = the worse over k = 0 and +3 of sqrt(preamp^2 + (latch/gain)^2).
+* Prints vnK_mv (preamp with its ladder and bias, slice k = K), vn_pre_mv
+* (their worst), sa_vn_mv (latch, at its own input), totK_mv = sqrt(vnK^2 +
+* (latch/gainK)^2) for each slice, and vn_mv, the worst of the four totals,
+* under the limit's name.
 * KLU is not used: it breaks .noise.
 * The latch's own subcircuits for its part of the estimate: the schematic
 * StrongARM and SR latch, without wire loads (the drawn slice carries those,
@@ -75,13 +79,22 @@ xmib IBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xbias VDD 0 IBIAS PD VBN bias
 vck CKS 0 0
 rck CKS CLKI {rsrc}
-* k = 0
+* Slice k: inputs at its threshold, k x 100 mV differential about vcm.
 vp0 P0S 0 dc {vcm} ac 0.5
 vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice
-* k = +3
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+vp1 P1S 0 dc {vcm+0.05} ac 0.5
+vn1 N1S 0 dc {vcm-0.05} ac 0.5 180
+rp1 P1S INP1 {rsrc}
+rn1 N1S INN1 {rsrc}
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
+vp2 P2S 0 dc {vcm+0.10} ac 0.5
+vn2 N2S 0 dc {vcm-0.10} ac 0.5 180
+rp2 P2S INP2 {rsrc}
+rn2 N2S INN2 {rsrc}
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
 vp3 P3S 0 dc {vcm+0.15} ac 0.5
 vn3 N3S 0 dc {vcm-0.15} ac 0.5 180
 rp3 P3S INP3 {rsrc}
@@ -127,18 +140,28 @@ HSADN SA_ODM 0 VSAMN -1k
 echo "note: comp_noise is a .noise estimate (no periodic noise analysis in ngspice)"
 setplot const
 let vn0 = 0
+let vn1 = 0
+let vn2 = 0
 let vn3 = 0
 let g0 = 0
+let g1 = 0
+let g2 = 0
 let g3 = 0
 * Differential gain at 1 MHz, antiphase drive (the noise below only needs
 * its output total, which does not depend on the source it is referred to).
 ac lin 1 1e6 1e6
 let const.g0 = vm(xs0.op, xs0.on)
+let const.g1 = vm(xs1.op, xs1.on)
+let const.g2 = vm(xs2.op, xs2.on)
 let const.g3 = vm(xs3.op, xs3.on)
 noise v(xs0.op, xs0.on) vp0 dec 20 1e6 1e10
 let const.vn0 = noise2.onoise_total/const.g0
+noise v(xs1.op, xs1.on) vp1 dec 20 1e6 1e10
+let const.vn1 = noise4.onoise_total/const.g1
+noise v(xs2.op, xs2.on) vp2 dec 20 1e6 1e10
+let const.vn2 = noise6.onoise_total/const.g2
 noise v(xs3.op, xs3.on) vp3 dec 20 1e6 1e10
-let const.vn3 = noise4.onoise_total/const.g3
+let const.vn3 = noise8.onoise_total/const.g3
 
 save v(sa_clki) v(sa_outp) v(sa_outn) v(sa_dv) v(vdd)
 setplot const
@@ -192,24 +215,51 @@ let sa_vn_mv = vnw*1e3
 let sa_tint_ps = tintw*1e12
 echo "sa_vn_mv = $&sa_vn_mv"
 echo "sa_tint_ps = $&sa_tint_ps"
+* Each slice's total, the preamp's and the latch's over that slice's gain.
 let vn0_mv = const.vn0*1e3
+let vn1_mv = const.vn1*1e3
+let vn2_mv = const.vn2*1e3
 let vn3_mv = const.vn3*1e3
+let tot0_mv = sqrt(vn0_mv^2 + (sa_vn_mv/const.g0)^2)
+let tot1_mv = sqrt(vn1_mv^2 + (sa_vn_mv/const.g1)^2)
+let tot2_mv = sqrt(vn2_mv^2 + (sa_vn_mv/const.g2)^2)
+let tot3_mv = sqrt(vn3_mv^2 + (sa_vn_mv/const.g3)^2)
 let vn_pre_mv = vn0_mv
-if vn3_mv gt vn0_mv
+let vn_mv = tot0_mv
+if vn1_mv gt vn_pre_mv
+  let vn_pre_mv = vn1_mv
+end
+if tot1_mv gt vn_mv
+  let vn_mv = tot1_mv
+end
+if vn2_mv gt vn_pre_mv
+  let vn_pre_mv = vn2_mv
+end
+if tot2_mv gt vn_mv
+  let vn_mv = tot2_mv
+end
+if vn3_mv gt vn_pre_mv
   let vn_pre_mv = vn3_mv
 end
-let tot0 = sqrt(vn0_mv^2 + (sa_vn_mv/const.g0)^2)
-let tot3 = sqrt(vn3_mv^2 + (sa_vn_mv/const.g3)^2)
-let vn_mv = tot0
-if tot3 gt tot0
-  let vn_mv = tot3
+if tot3_mv gt vn_mv
+  let vn_mv = tot3_mv
 end
 let gain0 = const.g0
+let gain1 = const.g1
+let gain2 = const.g2
 let gain3 = const.g3
 echo "vn0_mv = $&vn0_mv"
+echo "vn1_mv = $&vn1_mv"
+echo "vn2_mv = $&vn2_mv"
 echo "vn3_mv = $&vn3_mv"
+echo "tot0_mv = $&tot0_mv"
+echo "tot1_mv = $&tot1_mv"
+echo "tot2_mv = $&tot2_mv"
+echo "tot3_mv = $&tot3_mv"
 echo "vn_pre_mv = $&vn_pre_mv"
 echo "noise_gain0_vv = $&gain0"
+echo "noise_gain1_vv = $&gain1"
+echo "noise_gain2_vv = $&gain2"
 echo "noise_gain3_vv = $&gain3"
 echo "vn_mv = $&vn_mv"
 .endc

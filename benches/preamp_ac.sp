@@ -1,21 +1,31 @@
-* preamp_ac: small-signal response of the slice's preamplifier into its
-* StrongARM latch, CLKI low (latch in reset, as it sits while the preamp
-* settles). Two slices: k = 0 (RP = RN = T4) and k = +3 (RP = T7, RN = T1),
-* each input biased at its own threshold, references from the real ladder
-* (1.3/0.9 V through 50 ohm each), VBN from the real bias block fed 20 uA by
-* a pfet current source. Differential AC of 1 V (0.5 V on each input,
-* opposite phase) through 50 ohm on each input.
-* Prints the worse slice: bw_mhz (lower -3 dB bandwidth), gain_vv (lower
-* low-frequency gain), peak_db (higher peaking above the low-frequency gain,
-* 0 when there is none); and for design review R1: vx_v (lowest DC V(X) or
-* V(XB) of both slices), vop_v (output common mode at k = 0), vop_lo_v and
-* vop_hi_v (lowest and highest DC output node of either slice); and for the
-* review of the first cut, C3: the shunt feedback's low-frequency loop gain at
-* k = 0, loop_gain = RX (1 + A2)/RF with A2 = (OP-ON)/(X-XB) at 1 MHz, and
-* zx_kohm = RX/(1 + loop_gain), the impedance of X against RX alone (rx_kohm).
-* Writes preamp_ac.dat (frequency, gain0_db, gain3_db) for the datasheet's plot.
-* RX and RF are read at the corner from replicas of spice/preamp.spice's
-* resistors (same w and l, keep them equal) carrying a small bench current.
+* preamp_ac: small-signal response of each slice variant's preamplifier into
+* its StrongARM latch, CLKI low (latch in reset, as it sits while the preamp
+* settles). Four slices, one at each positive threshold, each on the variant
+* that the whole ADC uses there: k = 0 and k = +1 on slice_k01, k = +2 on
+* slice_k2, k = +3 on slice (the outer variant); a negative slice is its
+* positive variant with RP and RN exchanged, the same circuit. Each input is
+* biased at its own threshold, references from the real ladder (1.3/0.9 V
+* through 50 ohm each), VBN from the real bias block fed 20 uA by a pfet
+* current source. Differential AC of 1 V (0.5 V on each input, opposite
+* phase) through 50 ohm on each input.
+* Prints, under the limits' names, the worst over the four: bw_mhz (lowest
+* -3 dB bandwidth), gain_vv (lowest low-frequency gain), peak_db (highest
+* peaking above the low-frequency gain, 0 when there is none); and each
+* slice's own: gainK_vv, bwK_mhz, peakK_db, dlyK_ps (phase lag at 120 MHz as
+* a delay, review F4), K = 0..3.
+* The band and delay of the variants against the outer one (review F2, F4):
+* bw_ratio_max, the highest bwK_mhz / bw3_mhz, and dly_dev_ps, the largest
+* |dlyK_ps - dly3_ps|.
+* Design review R1: vx_v (lowest DC V(X) or V(XB) of the four), vop_v
+* (output common mode at k = 0), vop_lo_v and vop_hi_v (lowest and highest
+* DC output node of the four). Review of the first cut, C3: for each variant
+* the shunt feedback's low-frequency loop gain loop_gainV = RX (1 + A2)/RF,
+* with A2 = (OP-ON)/(X-XB) at 1 MHz (stage2_gainV_vv), and zxV_kohm =
+* RX/(1 + loop_gainV), the impedance of X against RX alone (rxV_kohm); V is
+* 3 (slice), 2 (slice_k2) and 1 (slice_k01, read at k = +1).
+* Writes preamp_ac.dat (frequency, gain0_db .. gain3_db) for the datasheet.
+* RX and RF are read at the corner from replicas of each variant's resistors
+* (spice/preamp*.spice: same w and l, keep them equal) carrying 1 uA.
 vdd VDD 0 {vdd}
 * References through the bench's 50 ohm.
 vrp VRPS 0 {vrefp}
@@ -33,79 +43,256 @@ xbias VDD 0 IBIAS PD VBN bias
 * Clock held low through 50 ohm.
 vck CKS 0 0
 rck CKS CLKI {rsrc}
-* k = 0: inputs at the threshold, 0 V differential about vcm.
+* Slice k: inputs at its threshold, k x 100 mV differential about vcm.
 vp0 P0S 0 dc {vcm} ac 0.5
 vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice
-* k = +3: inputs at the threshold, +300 mV differential about vcm.
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+vp1 P1S 0 dc {vcm+0.05} ac 0.5
+vn1 N1S 0 dc {vcm-0.05} ac 0.5 180
+rp1 P1S INP1 {rsrc}
+rn1 N1S INN1 {rsrc}
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
+vp2 P2S 0 dc {vcm+0.10} ac 0.5
+vn2 N2S 0 dc {vcm-0.10} ac 0.5 180
+rp2 P2S INP2 {rsrc}
+rn2 N2S INN2 {rsrc}
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
 vp3 P3S 0 dc {vcm+0.15} ac 0.5
 vn3 N3S 0 dc {vcm-0.15} ac 0.5 180
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
-* Replicas of RX (w=1.41 l=13.75) and RF (w=0.35 l=118.85), 1 uA each.
-irx 0 RXA 1u
-xrxr RXA 0 0 sky130_fd_pr__res_high_po w=1.41 l=13.75
-irf 0 RFA 1u
-xrfr RFA 0 0 sky130_fd_pr__res_high_po w=0.35 l=118.85
+* Replicas of RX and RF of each variant, 1 uA each.
+irx3 0 RX3 1u
+xrx3 RX3 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.21
+irf3 0 RF3 1u
+xrf3 RF3 0 0 sky130_fd_pr__res_high_po w=0.35 l=84.2
+irx2 0 RX2 1u
+xrx2 RX2 0 0 sky130_fd_pr__res_high_po w=2.85 l=26.88
+irf2 0 RF2 1u
+xrf2 RF2 0 0 sky130_fd_pr__res_high_po w=0.35 l=58.85
+irx1 0 RX1 1u
+xrx1 RX1 0 0 sky130_fd_pr__res_high_po w=2.85 l=40.01
+irf1 0 RF1 1u
+xrf1 RF1 0 0 sky130_fd_pr__res_high_po w=0.35 l=38.19
 .control
-save v(rxa) v(rfa) xs0.op xs0.on xs3.op xs3.on xs0.xpre.x xs0.xpre.xb xs3.xpre.x xs3.xpre.xb
+save v(rx1) v(rx2) v(rx3) v(rf1) v(rf2) v(rf3)
+save xs0.op xs0.on xs1.op xs1.on xs2.op xs2.on xs3.op xs3.on
+save xs0.xpre.x xs0.xpre.xb xs1.xpre.x xs1.xpre.xb xs2.xpre.x xs2.xpre.xb xs3.xpre.x xs3.xpre.xb
 op
-* lowest of two values: (a+b-|a-b|)/2; highest: (a+b+|a-b|)/2
-let xa = (v(xs0.xpre.x)+v(xs0.xpre.xb)-abs(v(xs0.xpre.x)-v(xs0.xpre.xb)))/2
-let xb = (v(xs3.xpre.x)+v(xs3.xpre.xb)-abs(v(xs3.xpre.x)-v(xs3.xpre.xb)))/2
-let vx_v = (xa+xb-abs(xa-xb))/2
+* lowest and highest DC node of the four slices
+let vx_v = v(xs0.xpre.x)
+let vop_lo_v = v(xs0.op)
+let vop_hi_v = v(xs0.op)
+if v(xs0.xpre.x) lt vx_v
+  let vx_v = v(xs0.xpre.x)
+end
+if v(xs0.xpre.xb) lt vx_v
+  let vx_v = v(xs0.xpre.xb)
+end
+if v(xs1.xpre.x) lt vx_v
+  let vx_v = v(xs1.xpre.x)
+end
+if v(xs1.xpre.xb) lt vx_v
+  let vx_v = v(xs1.xpre.xb)
+end
+if v(xs2.xpre.x) lt vx_v
+  let vx_v = v(xs2.xpre.x)
+end
+if v(xs2.xpre.xb) lt vx_v
+  let vx_v = v(xs2.xpre.xb)
+end
+if v(xs3.xpre.x) lt vx_v
+  let vx_v = v(xs3.xpre.x)
+end
+if v(xs3.xpre.xb) lt vx_v
+  let vx_v = v(xs3.xpre.xb)
+end
+if v(xs0.op) lt vop_lo_v
+  let vop_lo_v = v(xs0.op)
+end
+if v(xs0.op) gt vop_hi_v
+  let vop_hi_v = v(xs0.op)
+end
+if v(xs0.on) lt vop_lo_v
+  let vop_lo_v = v(xs0.on)
+end
+if v(xs0.on) gt vop_hi_v
+  let vop_hi_v = v(xs0.on)
+end
+if v(xs1.op) lt vop_lo_v
+  let vop_lo_v = v(xs1.op)
+end
+if v(xs1.op) gt vop_hi_v
+  let vop_hi_v = v(xs1.op)
+end
+if v(xs1.on) lt vop_lo_v
+  let vop_lo_v = v(xs1.on)
+end
+if v(xs1.on) gt vop_hi_v
+  let vop_hi_v = v(xs1.on)
+end
+if v(xs2.op) lt vop_lo_v
+  let vop_lo_v = v(xs2.op)
+end
+if v(xs2.op) gt vop_hi_v
+  let vop_hi_v = v(xs2.op)
+end
+if v(xs2.on) lt vop_lo_v
+  let vop_lo_v = v(xs2.on)
+end
+if v(xs2.on) gt vop_hi_v
+  let vop_hi_v = v(xs2.on)
+end
+if v(xs3.op) lt vop_lo_v
+  let vop_lo_v = v(xs3.op)
+end
+if v(xs3.op) gt vop_hi_v
+  let vop_hi_v = v(xs3.op)
+end
+if v(xs3.on) lt vop_lo_v
+  let vop_lo_v = v(xs3.on)
+end
+if v(xs3.on) gt vop_hi_v
+  let vop_hi_v = v(xs3.on)
+end
 let vop_v = (v(xs0.op)+v(xs0.on))/2
-let oa = (v(xs0.op)+v(xs0.on)-abs(v(xs0.op)-v(xs0.on)))/2
-let ob = (v(xs3.op)+v(xs3.on)-abs(v(xs3.op)-v(xs3.on)))/2
-let vop_lo_v = (oa+ob-abs(oa-ob))/2
-let pa = (v(xs0.op)+v(xs0.on)+abs(v(xs0.op)-v(xs0.on)))/2
-let pb = (v(xs3.op)+v(xs3.on)+abs(v(xs3.op)-v(xs3.on)))/2
-let vop_hi_v = (pa+pb+abs(pa-pb))/2
 echo "vx_v = $&vx_v"
 echo "vop_v = $&vop_v"
 echo "vop_lo_v = $&vop_lo_v"
 echo "vop_hi_v = $&vop_hi_v"
-let rxv = v(rxa)/1u
-let rfv = v(rfa)/1u
+let rxv1 = v(rx1)/1u
+let rxv2 = v(rx2)/1u
+let rxv3 = v(rx3)/1u
+let rfv1 = v(rf1)/1u
+let rfv2 = v(rf2)/1u
+let rfv3 = v(rf3)/1u
 ac dec 50 1e6 2e10
 let g0 = vm(xs0.op, xs0.on)
+let g1 = vm(xs1.op, xs1.on)
+let g2 = vm(xs2.op, xs2.on)
 let g3 = vm(xs3.op, xs3.on)
-* The curves for the datasheet (scripts/datasheet.py), data only: frequency
-* and each slice's differential gain in dB, one row a point of the sweep.
+* The curves for the datasheet (scripts/datasheet.py), data only.
 let gain0_db = db(g0)
+let gain1_db = db(g1)
+let gain2_db = db(g2)
 let gain3_db = db(g3)
 set wr_singlescale
 set wr_vecnames
-wrdata preamp_ac.dat gain0_db gain3_db
+wrdata preamp_ac.dat gain0_db gain1_db gain2_db gain3_db
+* Per slice: gain at 1 MHz, peak, -3 dB point, phase lag at 120 MHz.
+let ph0 = cph(v(xs0.op) - v(xs0.on))
 meas ac a0 find g0 at=1e6
-meas ac a3 find g3 at=1e6
 meas ac m0 max g0
-meas ac m3 max g3
 let h0 = a0/sqrt(2)
-let h3 = a3/sqrt(2)
 meas ac f0 when g0=h0 fall=1
+meas ac p120_0 find ph0 at=120e6
+let bw0 = f0/1e6
+let pk0 = 20*log10(m0/a0)
+let dly0 = -p120_0/(2*pi*120e6)*1e12
+echo "gain0_vv = $&a0"
+echo "bw0_mhz = $&bw0"
+echo "peak0_db = $&pk0"
+echo "dly0_ps = $&dly0"
+let ph1 = cph(v(xs1.op) - v(xs1.on))
+meas ac a1 find g1 at=1e6
+meas ac m1 max g1
+let h1 = a1/sqrt(2)
+meas ac f1 when g1=h1 fall=1
+meas ac p120_1 find ph1 at=120e6
+let bw1 = f1/1e6
+let pk1 = 20*log10(m1/a1)
+let dly1 = -p120_1/(2*pi*120e6)*1e12
+echo "gain1_vv = $&a1"
+echo "bw1_mhz = $&bw1"
+echo "peak1_db = $&pk1"
+echo "dly1_ps = $&dly1"
+let ph2 = cph(v(xs2.op) - v(xs2.on))
+meas ac a2 find g2 at=1e6
+meas ac m2 max g2
+let h2 = a2/sqrt(2)
+meas ac f2 when g2=h2 fall=1
+meas ac p120_2 find ph2 at=120e6
+let bw2 = f2/1e6
+let pk2 = 20*log10(m2/a2)
+let dly2 = -p120_2/(2*pi*120e6)*1e12
+echo "gain2_vv = $&a2"
+echo "bw2_mhz = $&bw2"
+echo "peak2_db = $&pk2"
+echo "dly2_ps = $&dly2"
+let ph3 = cph(v(xs3.op) - v(xs3.on))
+meas ac a3 find g3 at=1e6
+meas ac m3 max g3
+let h3 = a3/sqrt(2)
 meas ac f3 when g3=h3 fall=1
-let gain_vv = (a0+a3-abs(a0-a3))/2
-let bw_mhz = (f0+f3-abs(f0-f3))/2/1e6
-let p0 = 20*log10(m0/a0)
-let p3 = 20*log10(m3/a3)
-let peak_db = (p0+p3+abs(p0-p3))/2
+meas ac p120_3 find ph3 at=120e6
+let bw3 = f3/1e6
+let pk3 = 20*log10(m3/a3)
+let dly3 = -p120_3/(2*pi*120e6)*1e12
+echo "gain3_vv = $&a3"
+echo "bw3_mhz = $&bw3"
+echo "peak3_db = $&pk3"
+echo "dly3_ps = $&dly3"
+* The worst over the four, under the limits' names.
+let gain_vv = a0
+let bw_mhz = bw0
+let peak_db = pk0
+foreach k 1 2 3
+  if a$k lt gain_vv
+    let gain_vv = a$k
+  end
+  if bw$k lt bw_mhz
+    let bw_mhz = bw$k
+  end
+  if pk$k gt peak_db
+    let peak_db = pk$k
+  end
+end
+* The variants' band and delay against the outer one's.
+let bw_ratio_max = bw0/bw3
+let dly_dev_ps = abs(dly0 - dly3)
+foreach k 1 2
+  if bw$k/bw3 gt bw_ratio_max
+    let bw_ratio_max = bw$k/bw3
+  end
+  if abs(dly$k - dly3) gt dly_dev_ps
+    let dly_dev_ps = abs(dly$k - dly3)
+  end
+end
 echo "bw_mhz = $&bw_mhz"
 echo "gain_vv = $&gain_vv"
 echo "peak_db = $&peak_db"
-echo "gain0_vv = $&a0"
-let a2 = vm(xs0.op, xs0.on)/vm(xs0.xpre.x, xs0.xpre.xb)
-meas ac a2lf find a2 at=1e6
-let loop_gain = op1.rxv*(1+a2lf)/op1.rfv
-let zx_kohm = op1.rxv/(1+loop_gain)/1e3
-let rx_kohm = op1.rxv/1e3
-echo "stage2_gain_vv = $&a2lf"
-echo "loop_gain = $&loop_gain"
-echo "zx_kohm = $&zx_kohm"
-echo "rx_kohm = $&rx_kohm"
-echo "gain3_vv = $&a3"
+echo "bw_ratio_max = $&bw_ratio_max"
+echo "dly_dev_ps = $&dly_dev_ps"
+* Loop gain and Z_X of each variant (variant 1, slice_k01, read at k = +1).
+let a2_1 = vm(xs1.op, xs1.on)/vm(xs1.xpre.x, xs1.xpre.xb)
+meas ac a2lf1 find a2_1 at=1e6
+let lg1 = op1.rxv1*(1+a2lf1)/op1.rfv1
+let zx1 = op1.rxv1/(1+lg1)/1e3
+let rxk1 = op1.rxv1/1e3
+echo "stage2_gain1_vv = $&a2lf1"
+echo "loop_gain1 = $&lg1"
+echo "zx1_kohm = $&zx1"
+echo "rx1_kohm = $&rxk1"
+let a2_2 = vm(xs2.op, xs2.on)/vm(xs2.xpre.x, xs2.xpre.xb)
+meas ac a2lf2 find a2_2 at=1e6
+let lg2 = op1.rxv2*(1+a2lf2)/op1.rfv2
+let zx2 = op1.rxv2/(1+lg2)/1e3
+let rxk2 = op1.rxv2/1e3
+echo "stage2_gain2_vv = $&a2lf2"
+echo "loop_gain2 = $&lg2"
+echo "zx2_kohm = $&zx2"
+echo "rx2_kohm = $&rxk2"
+let a2_3 = vm(xs3.op, xs3.on)/vm(xs3.xpre.x, xs3.xpre.xb)
+meas ac a2lf3 find a2_3 at=1e6
+let lg3 = op1.rxv3*(1+a2lf3)/op1.rfv3
+let zx3 = op1.rxv3/(1+lg3)/1e3
+let rxk3 = op1.rxv3/1e3
+echo "stage2_gain3_vv = $&a2lf3"
+echo "loop_gain3 = $&lg3"
+echo "zx3_kohm = $&zx3"
+echo "rx3_kohm = $&rxk3"
 .endc
 .end

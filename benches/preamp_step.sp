@@ -1,11 +1,14 @@
 * preamp_step: small-signal step response of the slice's preamplifier into
 * its StrongARM latch, CLKI low; the stability check of the shunt-feedback
-* stage. Two slices, k = 0 and k = +3, references from the real ladder, VBN
-* from the real bias block fed 20 uA by a pfet current source. Each slice's
-* input steps by 10 mV differential across its threshold (from -5 mV to
-* +5 mV about it; each leg moves 5 mV) with a 50 ps edge through 50 ohm.
-* Prints overshoot_pct, the larger of the two: the peak of V(OP)-V(ON) above
-* its settled value (the mean of the last ns), over the step height.
+* stage. Four slices, one at each positive threshold on the variant that the
+* whole ADC uses there (k = 0 and +1 on slice_k01, +2 on slice_k2, +3 on
+* slice), references from the real ladder, VBN from the real bias block fed
+* 20 uA by a pfet current source. Each slice's input steps by 10 mV
+* differential across its threshold (from -5 mV to +5 mV about it; each leg
+* moves 5 mV) with a 50 ps edge through 50 ohm.
+* Prints overshootK_pct for each slice (the peak of V(OP)-V(ON) above its
+* settled value, the mean of the last ns, over the step height), stepK_mv,
+* and overshoot_pct, the largest of the four, under the limit's name.
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}
@@ -22,34 +25,71 @@ vck CKS 0 0
 rck CKS CLKI {rsrc}
 * Step at 3 ns, 50 ps edge; each leg moves 5 mV.
 .param ts=3n tr=50p
-vp0 P0S 0 pwl(0 {vcm-0.0025} {ts} {vcm-0.0025} {ts+tr} {vcm+0.0025})
-vn0 N0S 0 pwl(0 {vcm+0.0025} {ts} {vcm+0.0025} {ts+tr} {vcm-0.0025})
+vp0 P0S 0 pwl(0 {vcm+0.00-0.0025} {ts} {vcm+0.00-0.0025} {ts+tr} {vcm+0.00+0.0025})
+vn0 N0S 0 pwl(0 {vcm-0.00+0.0025} {ts} {vcm-0.00+0.0025} {ts+tr} {vcm-0.00-0.0025})
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+vp1 P1S 0 pwl(0 {vcm+0.05-0.0025} {ts} {vcm+0.05-0.0025} {ts+tr} {vcm+0.05+0.0025})
+vn1 N1S 0 pwl(0 {vcm-0.05+0.0025} {ts} {vcm-0.05+0.0025} {ts+tr} {vcm-0.05-0.0025})
+rp1 P1S INP1 {rsrc}
+rn1 N1S INN1 {rsrc}
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
+vp2 P2S 0 pwl(0 {vcm+0.10-0.0025} {ts} {vcm+0.10-0.0025} {ts+tr} {vcm+0.10+0.0025})
+vn2 N2S 0 pwl(0 {vcm-0.10+0.0025} {ts} {vcm-0.10+0.0025} {ts+tr} {vcm-0.10-0.0025})
+rp2 P2S INP2 {rsrc}
+rn2 N2S INN2 {rsrc}
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
 vp3 P3S 0 pwl(0 {vcm+0.15-0.0025} {ts} {vcm+0.15-0.0025} {ts+tr} {vcm+0.15+0.0025})
 vn3 N3S 0 pwl(0 {vcm-0.15+0.0025} {ts} {vcm-0.15+0.0025} {ts+tr} {vcm-0.15-0.0025})
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
 .control
-save xs0.op xs0.on xs3.op xs3.on
+save xs0.op xs0.on xs1.op xs1.on xs2.op xs2.on xs3.op xs3.on
 tran 2p 9n
 let d0 = v(xs0.op) - v(xs0.on)
-let d3 = v(xs3.op) - v(xs3.on)
 meas tran i0 avg d0 from=2n to=2.9n
-meas tran i3 avg d3 from=2n to=2.9n
 meas tran e0 avg d0 from=8n to=9n
-meas tran e3 avg d3 from=8n to=9n
 meas tran k0 max d0 from=3n to=9n
-meas tran k3 max d3 from=3n to=9n
 let o0 = 100*(k0-e0)/(e0-i0)
-let o3 = 100*(k3-e3)/(e3-i3)
-let overshoot_pct = (o0+o3+abs(o0-o3))/2
 let step0_mv = 1e3*(e0-i0)
-let step3_mv = 1e3*(e3-i3)
-echo "overshoot_pct = $&overshoot_pct"
+echo "overshoot0_pct = $&o0"
 echo "step0_mv = $&step0_mv"
+let d1 = v(xs1.op) - v(xs1.on)
+meas tran i1 avg d1 from=2n to=2.9n
+meas tran e1 avg d1 from=8n to=9n
+meas tran k1 max d1 from=3n to=9n
+let o1 = 100*(k1-e1)/(e1-i1)
+let step1_mv = 1e3*(e1-i1)
+echo "overshoot1_pct = $&o1"
+echo "step1_mv = $&step1_mv"
+let d2 = v(xs2.op) - v(xs2.on)
+meas tran i2 avg d2 from=2n to=2.9n
+meas tran e2 avg d2 from=8n to=9n
+meas tran k2 max d2 from=3n to=9n
+let o2 = 100*(k2-e2)/(e2-i2)
+let step2_mv = 1e3*(e2-i2)
+echo "overshoot2_pct = $&o2"
+echo "step2_mv = $&step2_mv"
+let d3 = v(xs3.op) - v(xs3.on)
+meas tran i3 avg d3 from=2n to=2.9n
+meas tran e3 avg d3 from=8n to=9n
+meas tran k3 max d3 from=3n to=9n
+let o3 = 100*(k3-e3)/(e3-i3)
+let step3_mv = 1e3*(e3-i3)
+echo "overshoot3_pct = $&o3"
 echo "step3_mv = $&step3_mv"
+let overshoot_pct = o0
+if o1 gt overshoot_pct
+  let overshoot_pct = o1
+end
+if o2 gt overshoot_pct
+  let overshoot_pct = o2
+end
+if o3 gt overshoot_pct
+  let overshoot_pct = o3
+end
+echo "overshoot_pct = $&overshoot_pct"
 .endc
 .end
