@@ -34,9 +34,12 @@ export TNS_END_PERCENT    = 100
 # for one met4 and one met5 strap of the platform's grid (pitch 27.1 um).
 # The first runs placed about 100 standard cells, taps and buffers included,
 # of 895 um2: 37% of the core, routed with no violation.
+# Density 0.60: with the T inputs' delay at 1.05 ns (flow/encoder.sdc, design
+# review E2) the flow at 0.50 placed the full-cycle count path (t_q to n_q)
+# 12 ps short at ss_100C_1v60; at 0.60 it meets by 5 ps (docs/failures.md).
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
-export PLACE_DENSITY = 0.50
+export PLACE_DENSITY = 0.60
 
 # Bounded by count: detailed-routing iterations, antenna repair rounds and
 # timing-repair passes; one or two threads.

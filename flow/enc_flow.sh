@@ -7,6 +7,7 @@
 # bench's run folder $SIGNOFF_DIR/flow, itself under build/). Then
 # measure/flow_report.py reads the flow's own reports and prints
 #   setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns   (6_corners.rpt)
+#   t_setup_slow_ns, t_setup_fast_ns   (6_corners.rpt: T inputs to their registers)
 #   drc_violations, antenna_violations, violations             (5_route_drc.rpt, drt_antennas.log, 5_2_route.json)
 #   cells, area_um2, wirelength_um                             (6_report.json, 5_2_route.json)
 # A flow that fails, a missing report or a line it cannot read exits non-zero.

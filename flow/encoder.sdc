@@ -36,16 +36,18 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports PD]
 
 # ---- T[7:1]: decisions of the comparator slices ----
 # T changes after each rising CLKI edge by the slice's decision time, CLKI
-# (at the latch pin) to Q of the SR latch. The slowest is 0.52 ns (row
-# sa_range.sa_tdec_ns, ss_cold, extracted slice, CI's signoff run); the
-# architecture budgets 0.8 ns. The constraint takes the budget, the larger and
-# the safe side: it leaves room for a slice that is re-drawn slower within the
-# budget and for the wire from the slices to this block.
-# The earliest change: the fastest decision is 0.31 ns (ff_hot, on a 5 mV
-# input, CI's run); a large input decides sooner, so 0.1 ns is taken. T is
-# read on the falling edge, half a cycle away, so the hold check barely
+# (at the latch pin) to Q of the SR latch. The slowest is 0.907 ns at
+# ss_cold (slice_tdec.slice_tdec_ns: the extracted k = 0 slice with its
+# ladder and bias, 0.5 mV past its own trip point, Q falling, Q loaded by
+# 8 fF and a dfrtn_1 D input; 0.838 ss_hot, 0.601 tt, 0.500 ff_hot). The
+# constraint takes that figure plus 0.1 ns for the wire from the slices to
+# this block and a slice re-drawn a little slower, rounded up to 0.05 ns:
+# 1.05 ns (design review E2; the schematic latch alone, sa_range, gave 0.52).
+# The earliest change: the fastest decision at 0.5 mV is 0.40 ns (ff_hot,
+# Q rising, slice_tdec); a large input decides sooner, so 0.1 ns is taken.
+# T is read on the falling edge, half a cycle away, so the hold check barely
 # depends on it.
-set_input_delay -clock CLKI -max 0.80 [get_ports {T[*]}]
+set_input_delay -clock CLKI -max 1.05 [get_ports {T[*]}]
 set_input_delay -clock CLKI -min 0.10 [get_ports {T[*]}]
 
 # ---- PD: asynchronous power-down ----

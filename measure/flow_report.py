@@ -7,7 +7,10 @@ Reads, from one run of the stock flow under build/flow:
   corner a summary line "corner NAME setup_slack_ns X" and "... hold_slack_ns
   X" (OpenSTA's worst slack at that corner, every check, recovery and removal
   included), then the worst path of each path group as report_checks prints
-  it, ending in "S slack (MET)" or "S slack (VIOLATED)". The worst of those
+  it, ending in "S slack (MET)" or "S slack (VIOLATED)"; then "corner NAME
+  t_setup_slack_ns X" and the worst setup path from the T inputs to their
+  registers (the input delay is the slices' decision, flow/encoder.sdc),
+  which may be no better than the corner's worst setup. The worst of those
   path slacks must agree with the summary line within the paths' rounding
   (they print two decimals), and the file must end with the line "end".
 - 5_route_drc.rpt, the detailed router's DRC report: one entry a violation
@@ -21,8 +24,9 @@ Reads, from one run of the stock flow under build/flow:
   corners, which must equal the worse of the two corners' figures.
 
 Prints setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns,
-drc_violations, antenna_violations (violating pins), violations (the two
-summed), cells, area_um2, wirelength_um. A missing file, key or section, a
+t_setup_slow_ns, t_setup_fast_ns (the T paths' setup), drc_violations,
+antenna_violations (violating pins), violations (the two summed), cells,
+area_um2, wirelength_um. A missing file, key or section, a
 line that does not read as its format, or two reports that disagree raises
 FlowReportError and exits 1: no figure is printed from a partial reading.
 """
@@ -34,15 +38,15 @@ import re
 import sys
 
 CORNERS = ("slow", "fast")
-CHECKS = ("setup", "hold")
+CHECKS = ("setup", "hold", "t_setup")
 # report_checks prints slacks with two decimals: the worst path and the
 # summary line (four decimals) agree within half of the last printed digit.
 ROUNDING_NS = 0.0051
 # The metrics JSON keeps more digits than the summary line's four.
 METRIC_TOL_NS = 0.0005
 
-SUMMARY_RE = re.compile(r"^corner (\S+) (setup|hold)_slack_ns (\S+)$")
-SECTION_RE = re.compile(r"^== corner (\S+) worst (setup|hold) path$")
+SUMMARY_RE = re.compile(r"^corner (\S+) (setup|hold|t_setup)_slack_ns (\S+)$")
+SECTION_RE = re.compile(r"^== corner (\S+) worst (setup|hold|t_setup) path$")
 SLACK_RE = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 PATH_CORNER_RE = re.compile(r"^Corner: (\S+)\s*$")
 
@@ -145,6 +149,9 @@ def parse_corners(path, corners=CORNERS):
                 raise FlowReportError(
                     f"{path}: {corner} {check}: worst path slack {worst} but summary {summary[key]}")
             result[corner][check] = summary[key]
+        if result[corner]["t_setup"] < result[corner]["setup"] - ROUNDING_NS:
+            raise FlowReportError(f"{path}: {corner}: T-path setup slack {result[corner]['t_setup']} "
+                                  f"below the corner's worst setup slack {result[corner]['setup']}")
     return result
 
 
@@ -242,6 +249,8 @@ def figures(corners_rpt, drc_rpt, antenna_log, route_json, final_json):
         ("hold_slow_ns", slack["slow"]["hold"]),
         ("setup_fast_ns", slack["fast"]["setup"]),
         ("hold_fast_ns", slack["fast"]["hold"]),
+        ("t_setup_slow_ns", slack["slow"]["t_setup"]),
+        ("t_setup_fast_ns", slack["fast"]["t_setup"]),
         ("drc_violations", drc),
         ("antenna_violations", ant_pins),
         ("violations", drc + ant_pins),

@@ -25,8 +25,8 @@ def slack_line(value):
 def test_corners_known_answer():
     got = flow_report.parse_corners(case("flow_corners_good.rpt"))
     # setup and hold, slow and fast: four unequal values, none may swap
-    assert got == {"slow": {"setup": 0.1234, "hold": 0.0567},
-                   "fast": {"setup": 1.2345, "hold": 0.0089}}
+    assert got == {"slow": {"setup": 0.1234, "hold": 0.0567, "t_setup": 0.4567},
+                   "fast": {"setup": 1.2345, "hold": 0.0089, "t_setup": 1.5012}}
 
 
 @pytest.mark.parametrize("values, worst", [
@@ -48,6 +48,27 @@ def test_slack_sign_against_met_fails():
 def test_missing_section_fails():
     with pytest.raises(FlowReportError, match="no hold paths for corner fast"):
         flow_report.parse_corners(case("flow_corners_no_fast_hold.rpt"))
+
+
+def test_missing_t_path_section_fails():
+    with pytest.raises(FlowReportError, match="no t_setup paths for corner slow"):
+        flow_report.parse_corners(case("flow_corners_no_slow_t.rpt"))
+
+
+def test_t_path_without_path_fails(tmp_path):
+    # find_timing_paths found no path from T: the script writes "none"
+    p = edited(tmp_path, "corner slow t_setup_slack_ns 0.4567", "corner slow t_setup_slack_ns none")
+    with pytest.raises(FlowReportError, match="not a number"):
+        flow_report.parse_corners(p)
+
+
+def test_t_path_below_worst_setup_fails(tmp_path):
+    # a T path worse than the corner's worst setup slack: the two reports disagree
+    p = edited(tmp_path, "corner fast t_setup_slack_ns 1.5012", "corner fast t_setup_slack_ns 1.0012")
+    p2 = tmp_path / "b.rpt"
+    p2.write_text(open(p).read().replace("           1.50   slack (MET)", "           1.00   slack (MET)"))
+    with pytest.raises(FlowReportError, match="below the corner's worst setup"):
+        flow_report.parse_corners(str(p2))
 
 
 def test_garbled_slack_line_fails():
@@ -128,6 +149,7 @@ def test_figures_known_answer(tmp_path):
     got = run_figures(tmp_path)
     assert got == {"setup_slow_ns": 0.1234, "hold_slow_ns": 0.0567,
                    "setup_fast_ns": 1.2345, "hold_fast_ns": 0.0089,
+                   "t_setup_slow_ns": 0.4567, "t_setup_fast_ns": 1.5012,
                    "drc_violations": 0, "antenna_violations": 0, "violations": 0,
                    "cells": 98, "area_um2": 894.608, "wirelength_um": 890}
 

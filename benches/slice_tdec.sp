@@ -1,0 +1,147 @@
+* slice_tdec: latch decision of the slice as drawn, CLKI to Q at 0.5 mV past its trip point
+* Design review E2: the decision delay that the encoder's SDC takes as input
+* delay, from the extracted slice (sa_range's figure is the schematic latch
+* alone). The k = 0 slice with its references from the real ladder (1.3/0.9 V
+* through 50 ohm each) and VBN from the real bias block fed 20 uA by a pfet
+* current source, as benches/preamp_ac.sp builds them. The clock comes from
+* a 50 ohm source with 60 ps edges into a bench inverter (1.5/3 um, the
+* slice's share of the clock driver's last stage, as benches/sa_range.sp),
+* so CLKI has a real edge. Q is loaded as in the whole ADC: 5 fF of wire at
+* the top (spice/bukflash.spice), 3 fF at the encoder's pin
+* (spice/encoder.spice) and one kit dfrtn_1 D input, the encoder's raw
+* register, clocked by CLKI.
+*
+* 1. Trip point: the slice's own, by successive approximation (its drawn
+*    offset is a few mV, so 0.5 mV about the tap threshold would not toggle
+*    it): ten steps of three clock cycles over +-10 mV about k x 100 mV, the
+*    decision of the third rising edge halving the window (0.02 mV left).
+* 2. Decision: the input alternates trip + 0.5 mV, trip - 0.5 mV each cycle,
+*    changing 0.5 ns after CLKI falls (50 ps ramps), for 8 cycles; Q must
+*    toggle at every edge. The delay of each of edges 2..8 is CLKI 50% (at
+*    the slice's pin) to Q 50%.
+* Prints slice_tdec_ns (the worst over both directions and every slice in
+* the list), and for each slice k: tdec_rise_K_ns (Q rising, input above),
+* tdec_fall_K_ns (Q falling) and trip_K_mv. A wrong decision, or a trip
+* point at an end of its window, stops the run on a failed measure.
+*
+* The slices in the list: one instance block each below (inputs, slice,
+* Q load, with K in its node names) and K in the list of the control part.
+* Today every slice is the cell `slice`; a variant of threshold k takes its
+* own cell name in its block.
+vdd VDD 0 {vdd}
+* References through the bench's 50 ohm.
+vrp VRPS 0 {vrefp}
+vrn VRNS 0 {vrefn}
+rrp VRPS VREFP {rsrc}
+rrn VRNS VREFN {rsrc}
+vpd PD 0 0
+xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+* Bench current source: a pfet mirror on its own supply copy, 20 uA into IBIAS.
+vddr VDDR 0 {vdd}
+iref VBP 0 20u
+xmpr VBP VBP VDDR VDDR sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib IBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias VDD 0 IBIAS PD VBN bias
+* Clock: 50 ohm source, 60 ps edges, inverted by the bench inverter, so CLKI
+* rises at about 1 ns and every period after it.
+vck CKS 0 pulse({vdd} 0 1n 60p 60p {0.5/fclk-60p} {1/fclk})
+rck CKS CKG {rsrc}
+xmcn CLKI CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcp CLKI CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Shared stimulus: ALT alternates +0.5 / -0.5 mV (in mV units, +-0.5), the
+* first level at edge 1, changing 0.5 ns after each CLKI fall; EN is 0 in
+* the search and 1 in the decision run (set by alter).
+valt ALT 0 pwl(0 0.5 3.5n 0.5 3.55n -0.5 7.5n -0.5 7.55n 0.5 11.5n 0.5 11.55n -0.5
++ 15.5n -0.5 15.55n 0.5 19.5n 0.5 19.55n -0.5 23.5n -0.5 23.55n 0.5 27.5n 0.5 27.55n -0.5
++ 31.5n -0.5 31.55n 0.5)
+ven EN 0 dc 0
+* ---- k = 0: RP = RN = T4; centre (DC differential, V) set by alter ----
+vc0 C0 0 dc 0
+bp0 P0S 0 v = vcm + (v(c0) + 1m*v(en)*v(alt))/2
+bn0 N0S 0 v = vcm - (v(c0) + 1m*v(en)*v(alt))/2
+rp0 P0S INP0 {rsrc}
+rn0 N0S INN0 {rsrc}
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice
+cwq0 Q0 0 8f
+xl0 CLKI Q0 VDD 0 0 VDD VDD LQ0 sky130_fd_sc_hd__dfrtn_1
+.save v(vdd) v(clki) v(q0)
+.control
+set tdw = 0
+foreach k 0
+  * 1. trip point of slice k: +-10 mV about k x 100 mV
+  let wlo = $k*0.1 - 0.01
+  let whi = $k*0.1 + 0.01
+  set wlov = "$&wlo"
+  set whiv = "$&whi"
+  set lo = "$&wlo"
+  set hi = "$&whi"
+  alter ven dc = 0
+  repeat 10
+    let m = ($lo + $hi)/2
+    set mv = "$&m"
+    alter vc$k dc = m
+    tran 50p 12.4n
+    meas tran dq find v(q$k) at=12.3n > /dev/null
+    meas tran vh find v(vdd) at=12.3n > /dev/null
+    if dq gt vh/2
+      set hi = "$mv"
+    else
+      set lo = "$mv"
+    end
+  end
+  let trip = ($lo + $hi)/2
+  set tripv = "$&trip"
+  * within 0.1 mV of an end of its window: the trip point lies outside it
+  let out = (trip lt $wlov + 1e-4) or (trip gt $whiv - 1e-4)
+  if out
+    echo "slice_tdec: the trip point of slice $k lies at an end of its +-10 mV window"
+    meas tran window_end find v(nonexistent_node) at=1n
+  end
+  * 2. decision delays at trip +- 0.5 mV
+  alter vc$k dc = $tripv
+  alter ven dc = 1
+  tran 2p 34n 0 10p
+  let vh = v(vdd)[0]/2
+  let tr = 0
+  let tf = 0
+  * edge 2 sees the input below the trip point, then it alternates
+  let qexp = 0
+  let n = 2
+  while n le 8
+    meas tran tck when v(clki)=$&vh rise=$&n > /dev/null
+    let tqs = tck + 1.8n
+    meas tran qs find v(q$k) at=$&tqs > /dev/null
+    let qgot = qs gt vh
+    if qexp ne qgot
+      echo "slice_tdec: slice $k decided wrong at edge $&n"
+      meas tran wrong_decision find v(nonexistent_node) at=1n
+    end
+    meas tran tq when v(q$k)=$&vh cross=1 td=$&tck > /dev/null
+    let d = tq - tck
+    if qexp
+      if d gt tr
+        let tr = d
+      end
+    else
+      if d gt tf
+        let tf = d
+      end
+    end
+    let qexp = 1 - qexp
+    let n = n + 1
+  end
+  let trns = tr*1e9
+  let tfns = tf*1e9
+  let tripmv = $tripv*1e3
+  echo "tdec_rise_{$k}_ns = $&trns"
+  echo "tdec_fall_{$k}_ns = $&tfns"
+  echo "trip_{$k}_mv = $&tripmv"
+  let w = (tr gt tf)*tr + (tr le tf)*tf
+  if w gt $tdw
+    set tdw = "$&w"
+  end
+end
+let slice_tdec_ns = $tdw*1e9
+echo "slice_tdec_ns = $&slice_tdec_ns"
+.endc
+.end

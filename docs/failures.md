@@ -284,3 +284,22 @@ prints no vos_mv.
   named by its command, a cell-less deck as "schematic (the deck's own
   includes; no cell)", and the corners item is not read as a row; each case
   has a test input (tests/cases/sheet_run/).
+
+## Encoder setup slack at the slow corner after the E2 input delay (enc_flow, ss_100C_1v60, routed and extracted)
+- Seen: with the T inputs' input delay raised from 0.80 to 1.05 ns
+  (flow/encoder.sdc, from slice_tdec at ss_cold, extracted slice: 0.907 ns),
+  setup_slow_ns read -0.0118 against 0 (the same flow with 0.80 ns gives
+  +0.0124, CI's figure). The violating path is not a T path (those keep
+  0.555 ns): it is the full-cycle count, t_q[7] to n_q[2], whose placement
+  and clock-tree skew came out differently. SETUP_SLACK_MARGIN 0.20 gave
+  -0.0060.
+- Cause: the count path has about 10 ps of margin at ss_100C_1v60 in any
+  placement; a change elsewhere in the constraints moves it either side of 0.
+- Fix: PLACE_DENSITY 0.50 to 0.60 (flow/config.mk): setup_slow_ns +0.0048,
+  hold 0.165 / 0.076 ns, no violation. Still thin: a shallower count, or the
+  count split over the two half cycles, is the lasting fix.
+
+## Latch-decision search: a figure per search step (slice_tdec, tt, extracted slice)
+The successive-approximation steps' `meas` lines printed dq and vh, which
+signoff read as figures of the bench. Fix: those measures go to /dev/null,
+as in sa_range.

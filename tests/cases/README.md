@@ -7,11 +7,12 @@ files (0.5 ns rows) that measure/wake_post.py must refuse: a single PD
 release where the bench makes four or more, a non-numeric level, and a
 file without the VBN column.
 
-flow_corners_good.rpt, flow_corners_no_fast_hold.rpt, flow_corners_garbled.rpt:
-6_corners.rpt-style reports (flow/corner_report.tcl's format) for
-measure/flow_report.py, typed out by flow_corners_cases.py (committed beside
-them; its docstring lists the known answers); the second lacks the fast
-corner's hold section, the third prints one path slack as 0.8.8.
+flow_corners_good.rpt, flow_corners_no_fast_hold.rpt, flow_corners_garbled.rpt,
+flow_corners_no_slow_t.rpt: 6_corners.rpt-style reports (flow/corner_report.tcl's
+format) for measure/flow_report.py, typed out by flow_corners_cases.py
+(committed beside them; its docstring lists the known answers); the second
+lacks the fast corner's hold section, the third prints one path slack as
+0.8.8, the fourth lacks the slow corner's T-path section.
 flow_drc_clean.rpt (empty), flow_drc_two.rpt (two violations),
 flow_drc_garbled.rpt (a bbox line in no known form): detailed-router DRC
 reports. flow_antenna_clean.log (empty): a clean check_antennas report.
@@ -38,3 +39,8 @@ and its power-down run; rows_garbled.txt (a letter O in a number) and
 rows_skipped_edge.txt (edge 2 missing) are model output rows that
 measure/model_post.py must refuse; trip_log_failed.txt is a slice_trip log
 with a failed measure and a garbled figure.
+
+recover_garbled.dat (a letter O in a level) and recover_short.dat (12 rows,
+too few clock edges for the samples): recover.dat-style files that
+measure/recover_post.py must refuse. The post's known answers are on
+waveforms synthesised in tests/test_recover_post.py.
