@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity sim clean
+.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity capcorner ranges sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -92,6 +92,27 @@ enc-bench:
 # in one session, 5% derate): flow/enc_flow.sh, everything under build/flow.
 flow: setup
 	bash flow/enc_flow.sh
+
+# The slice cells: today's one drawn slice; a variant sized by threshold is
+# one more name here (listed in signoff/, with its layout).
+SLICES ?= slice
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# Design review E3 (not CI): the extracted slices' wiring capacitors scaled by
+# the cap corner's factor, preamp_ac at ss_hot x1.19 and comp_noise at ff_hot
+# x0.81, against the same runs unscaled (scripts/capcorner.py; everything
+# under build/capcorner, the table in build/capcorner/capcorner.md).
+capcorner: setup layout
+	$(PYTHON) scripts/capcorner.py --cells $(subst $(space),$(comma),$(strip $(SLICES)))
+
+# The ranges, whole (not CI): comp_noise and preamp_ac at the 24 combinations
+# of process, supply, temperature and passive corner, at most RANGES_JOBS runs
+# at once (one ngspice thread each); writes docs/ranges.md (committed).
+RANGES_JOBS ?= 2
+ranges: setup layout
+	$(PYTHON) scripts/ranges.py --cells $(subst $(space),$(comma),$(strip $(SLICES))) --jobs $(RANGES_JOBS)
 
 # One bench at one corner while designing: make sim BENCH=preamp_ac CORNER=tt
 BENCH ?= preamp_ac

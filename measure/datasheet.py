@@ -83,7 +83,8 @@ def printed(run_dir, name):
 def netlist_of_run(run_dir):
     """What the run simulated, from the cell headers of its cells.spice:
     'extracted slice; schematic ladder, bias'. A cell is extracted when its
-    header says `* NAME, extracted by ...`; the kit's standard cells are
+    header says `* NAME, extracted by ...` (or, for a netlist of the
+    project's own given as `extracted`, the line above its `* NAME` does); the kit's standard cells are
     counted by library ('15 sky130_fd_sc_hd cells'). A file that holds only
     signoff's title line means the deck used no cell."""
     path = os.path.join(run_dir, "cells.spice")
@@ -102,8 +103,11 @@ def netlist_of_run(run_dir):
         if not line.startswith("* ") or len(nxt) < 2 or nxt[0].lower() != ".subckt":
             continue
         head = line[2:].strip()
-        m = re.match(r"^(\S+), extracted\b", head)
-        if m:
+        # a netlist given as the cell's `extracted` comes as "* NAME, extracted
+        # by the project", then "* NAME", then its .subckt
+        above = lines[i - 1][2:].strip() if i > 0 and lines[i - 1].startswith("* ") else ""
+        m = re.match(r"^(\S+), extracted\b", head) or re.match(r"^(\S+), extracted\b", above)
+        if m and m.group(1) == nxt[1]:
             extracted.append(m.group(1))
         elif head.split()[0] == nxt[1]:
             schematic.append(nxt[1])

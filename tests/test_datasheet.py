@@ -91,6 +91,16 @@ def test_netlist_of_run(tmp_path):
           "* The cells of bench preamp_ac\n* slice, extracted by Magic\n.subckt slice VDD VSS\n.ends\n"
           "* ladder\n.subckt ladder VDD VSS\n.ends\n* bias\n.subckt bias VDD VSS\n.ends\n")
     assert ds.netlist_of_run(str(tmp_path)) == "extracted slice; schematic ladder, bias"
+    # a netlist of the project's own as the cell's `extracted` (scripts/capcorner.py)
+    write(str(tmp_path / "cells.spice"),
+          "* The cells of bench preamp_ac\n* slice, extracted by the project\n* slice\n"
+          ".subckt slice VDD VSS\n.ends\n* ladder\n.subckt ladder VDD VSS\n.ends\n")
+    assert ds.netlist_of_run(str(tmp_path)) == "extracted slice; schematic ladder"
+    # the header of another cell does not make this one extracted
+    write(str(tmp_path / "cells.spice"),
+          "* The cells of bench preamp_ac\n* bias, extracted by the project\n* ladder\n"
+          ".subckt ladder VDD VSS\n.ends\n")
+    assert ds.netlist_of_run(str(tmp_path)) == "schematic ladder"
     write(str(tmp_path / "cells.spice"), "* ladder\n.subckt ladder VDD VSS\n.ends\n"
           "* sky130_fd_sc_hd__inv_1\n.subckt sky130_fd_sc_hd__inv_1 A Y\n.ends\n"
           "* sky130_fd_sc_hd__nand2_1\n.subckt sky130_fd_sc_hd__nand2_1 A B Y\n.ends\n")

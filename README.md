@@ -110,6 +110,13 @@ machine.
 `make layout` builds build/layout/slice.gds from layout/slice.tcl (never
 committed) and `make layout-png` redraws docs/slice_layout.png from it.
 `make flow` runs the encoder through the OpenROAD flow (build/flow).
+`make capcorner` runs the extracted slice with its wiring capacitors scaled
+to the cap corners (preamp_ac at ss_hot x1.19, comp_noise at ff_hot x0.81,
+against the same runs unscaled; docs/review.md, E3), and `make ranges` runs
+comp_noise and preamp_ac at the 24 combinations of process, supply,
+temperature and passive corner (at most RANGES_JOBS at once, default 2) and
+writes docs/ranges.md; neither is in CI. Both take the slice cells from
+SLICES (default `slice`; a variant sized by threshold is one more name).
 `make datasheet` redraws the datasheet's plots and table (docs/) from the
 run folders that `make test` leaves under build/signoff/. `make
 model-linearity` runs the model's long linearity record (200 mismatch

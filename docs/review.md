@@ -184,3 +184,30 @@ minutes of one core.
   change, 7.7 mV extracted after it).
 - A half-length RF (a layout slip LVS does not see) leaves the preamp's gain
   at 4.34 V/V at ff_hot, inside its row: no row catches it (docs/failures.md).
+
+## E3: wiring at the cap corners
+
+Magic's extraction gives nominal wiring capacitance; a corner's cap =
+"low"/"high" moves only the kit's device models. `make capcorner`
+(scripts/capcorner.py) takes the extracted slice (`signoff extract
+signoff/slice.toml slice`: 209 wiring capacitors, 229.8 fF), scales every
+wiring capacitor by the corner's factor (devices untouched), and runs the
+bench at its corner on it through signoff, with the scaled netlist as the
+cell's `extracted` in a scratch configuration under build/capcorner; the
+unscaled figure is the same run with the netlist as Magic wrote it. Netlist:
+extracted slice, ladder and bias from their schematics.
+
+| bench | corner | factor | figure | scaled | unscaled |
+|---|---|---|---|---|---|
+| preamp_ac | ss_hot | x1.19 | bw_mhz (limit >= 500) | 516.6 | 552.3 |
+| preamp_ac | ss_hot | x1.19 | gain_vv | 5.892 | 5.892 |
+| preamp_ac | ss_hot | x1.19 | peak_db | 0 | 0 |
+| comp_noise | ff_hot | x0.81 | vn_mv (limit <= 0.8) | 0.857 | 0.820 |
+| comp_noise | ff_hot | x0.81 | vn0_mv | 0.742 | 0.709 |
+| comp_noise | ff_hot | x0.81 | vn3_mv | 0.845 | 0.808 |
+
+No row is moved past its limit by the scaling: the bandwidth at ss_hot falls
+6.5% to 517 MHz, 3% above 500; the noise at ff_hot, already over its limit
+and pending, rises 4.5% (less wiring capacitance widens the preamp's noise
+band). The variants' bandwidth band (review F2) is to be held with this
+margin in view.

@@ -44,3 +44,8 @@ recover_garbled.dat (a letter O in a level) and recover_short.dat (12 rows,
 too few clock edges for the samples): recover.dat-style files that
 measure/recover_post.py must refuse. The post's known answers are on
 waveforms synthesised in tests/test_recover_post.py.
+
+capcorner_slice.spice (an extraction's header, two devices and three wiring
+capacitors in three value forms) and capcorner_garbled.spice (a capacitor
+value "4fF?"): netlists for scripts/capcorner.py's scaling, tests in
+tests/test_slice_scripts.py.
