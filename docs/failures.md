@@ -303,3 +303,15 @@ prints no vos_mv.
 The successive-approximation steps' `meas` lines printed dq and vh, which
 signoff read as figures of the bench. Fix: those measures go to /dev/null,
 as in sa_range.
+
+## Comparator noise at four more 85 C, res-low crossings (comp_noise, the whole ranges, extracted slice)
+- Seen: `make ranges` (docs/ranges.md) reads vn_mv 0.885 mV at ss, 85 C,
+  1.71 V, res and cap low (the worst of the 24), 0.869 at the same with
+  1.89 V, 0.859 and 0.844 at tt, 85 C, res low (1.71 and 1.89 V), against
+  0.8; signoff/crossings.toml held only ff_hot_lo_rlo (0.834) of them.
+  Every 85 C, res-low corner misses; every other corner meets (0.565-0.765).
+- Cause: the same as the pending comp_noise row: hot devices and low
+  resistors (a smaller R_S at a fixed linear range) with the current the
+  power row allows.
+- Fix: open. The four crossings are rows in signoff/crossings.toml and
+  listed in signoff/pending; the slices sized by threshold are to close them.
