@@ -284,3 +284,34 @@ prints no vos_mv.
   named by its command, a cell-less deck as "schematic (the deck's own
   includes; no cell)", and the corners item is not read as a row; each case
   has a test input (tests/cases/sheet_run/).
+
+## Encoder setup slack at the slow corner after the E2 input delay (enc_flow, ss_100C_1v60, routed and extracted)
+- Seen: with the T inputs' input delay raised from 0.80 to 1.05 ns
+  (flow/encoder.sdc, from slice_tdec at ss_cold, extracted slice: 0.907 ns),
+  setup_slow_ns read -0.0118 against 0 (the same flow with 0.80 ns gives
+  +0.0124, CI's figure). The violating path is not a T path (those keep
+  0.555 ns): it is the full-cycle count, t_q[7] to n_q[2], whose placement
+  and clock-tree skew came out differently. SETUP_SLACK_MARGIN 0.20 gave
+  -0.0060.
+- Cause: the count path has about 10 ps of margin at ss_100C_1v60 in any
+  placement; a change elsewhere in the constraints moves it either side of 0.
+- Fix: PLACE_DENSITY 0.50 to 0.60 (flow/config.mk): setup_slow_ns +0.0048,
+  hold 0.165 / 0.076 ns, no violation. Still thin: a shallower count, or the
+  count split over the two half cycles, is the lasting fix.
+
+## Latch-decision search: a figure per search step (slice_tdec, tt, extracted slice)
+The successive-approximation steps' `meas` lines printed dq and vh, which
+signoff read as figures of the bench. Fix: those measures go to /dev/null,
+as in sa_range.
+
+## Comparator noise at four more 85 C, res-low crossings (comp_noise, the whole ranges, extracted slice)
+- Seen: `make ranges` (docs/ranges.md) reads vn_mv 0.885 mV at ss, 85 C,
+  1.71 V, res and cap low (the worst of the 24), 0.869 at the same with
+  1.89 V, 0.859 and 0.844 at tt, 85 C, res low (1.71 and 1.89 V), against
+  0.8; signoff/crossings.toml held only ff_hot_lo_rlo (0.834) of them.
+  Every 85 C, res-low corner misses; every other corner meets (0.565-0.765).
+- Cause: the same as the pending comp_noise row: hot devices and low
+  resistors (a smaller R_S at a fixed linear range) with the current the
+  power row allows.
+- Fix: open. The four crossings are rows in signoff/crossings.toml and
+  listed in signoff/pending; the slices sized by threshold are to close them.
