@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity capcorner ranges sim clean
+.PHONY: noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity capcorner ranges sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -113,6 +113,14 @@ capcorner: setup layout
 RANGES_JOBS ?= 2
 ranges: setup layout
 	$(PYTHON) scripts/ranges.py --cells $(subst $(space),$(comma),$(strip $(SLICES))) --jobs $(RANGES_JOBS)
+
+# The comparator noise by contributor (benches/noise_contrib.sp, measure/noise_contrib.py)
+# of the worst slice variant at one crossing, default the worst of the ranges
+# (docs/ranges.md); recorded in docs/review.md. Not CI's: CI prints the same
+# figures at every crossing of signoff/crossings.toml.
+NC_CORNER ?= ss_hot_lo_rlo
+noise-contrib: setup layout
+	signoff sim signoff/crossings.toml noise_contrib --corner $(NC_CORNER) --out build/noise_contrib
 
 # One bench at one corner while designing: make sim BENCH=preamp_ac CORNER=tt
 BENCH ?= preamp_ac
