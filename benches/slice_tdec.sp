@@ -1,7 +1,8 @@
 * slice_tdec: latch decision of the slice as drawn, CLKI to Q at 0.5 mV past its trip point
 * Design review E2: the decision delay that the encoder's SDC takes as input
 * delay, from the extracted slice (sa_range's figure is the schematic latch
-* alone). The k = 0 slice with its references from the real ladder (1.3/0.9 V
+* alone). One slice of each variant: k = 0 (slice_k01), k = +2 (slice_k2)
+* and k = +3 (slice), with their references from the real ladder (1.3/0.9 V
 * through 50 ohm each) and VBN from the real bias block fed 20 uA by a pfet
 * current source, as benches/preamp_ac.sp builds them. The clock comes from
 * a 50 ohm source with 60 ps edges into a bench inverter (1.5/3 um, the
@@ -26,8 +27,7 @@
 *
 * The slices in the list: one instance block each below (inputs, slice,
 * Q load, with K in its node names) and K in the list of the control part.
-* Today every slice is the cell `slice`; a variant of threshold k takes its
-* own cell name in its block.
+* Each slice is the variant that the whole ADC uses at its threshold.
 vdd VDD 0 {vdd}
 * References through the bench's 50 ohm.
 vrp VRPS 0 {vrefp}
@@ -42,12 +42,16 @@ iref VBP 0 20u
 xmpr VBP VBP VDDR VDDR sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib IBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias VDD 0 IBIAS PD VBN bias
-* Clock: 50 ohm source, 60 ps edges, inverted by the bench inverter, so CLKI
-* rises at about 1 ns and every period after it.
+* Clock: 50 ohm source, 60 ps edges, inverted by one bench inverter a slice,
+* so each CLKIK rises at about 1 ns and every period after it.
 vck CKS 0 pulse({vdd} 0 1n 60p 60p {0.5/fclk-60p} {1/fclk})
 rck CKS CKG {rsrc}
-xmcn CLKI CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcp CLKI CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcn0 CLKI0 CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcp0 CLKI0 CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcn2 CLKI2 CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcp2 CLKI2 CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcn3 CLKI3 CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcp3 CLKI3 CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Shared stimulus: ALT alternates +0.5 / -0.5 mV (in mV units, +-0.5), the
 * first level at edge 1, changing 0.5 ns after each CLKI fall; EN is 0 in
 * the search and 1 in the decision run (set by alter).
@@ -61,13 +65,31 @@ bp0 P0S 0 v = vcm + (v(c0) + 1m*v(en)*v(alt))/2
 bn0 N0S 0 v = vcm - (v(c0) + 1m*v(en)*v(alt))/2
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI0 Q0 QB0 slice_k01
 cwq0 Q0 0 8f
-xl0 CLKI Q0 VDD 0 0 VDD VDD LQ0 sky130_fd_sc_hd__dfrtn_1
-.save v(vdd) v(clki) v(q0)
+xl0 CLKI0 Q0 VDD 0 0 VDD VDD LQ0 sky130_fd_sc_hd__dfrtn_1
+* ---- k = +2: RP = T6, RN = T2 ----
+vc2 C2 0 dc 0
+bp2 P2S 0 v = vcm + (v(c2) + 1m*v(en)*v(alt))/2
+bn2 N2S 0 v = vcm - (v(c2) + 1m*v(en)*v(alt))/2
+rp2 P2S INP2 {rsrc}
+rn2 N2S INN2 {rsrc}
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI2 Q2 QB2 slice_k2
+cwq2 Q2 0 8f
+xl2 CLKI2 Q2 VDD 0 0 VDD VDD LQ2 sky130_fd_sc_hd__dfrtn_1
+* ---- k = +3: RP = T7, RN = T1 ----
+vc3 C3 0 dc 0
+bp3 P3S 0 v = vcm + (v(c3) + 1m*v(en)*v(alt))/2
+bn3 N3S 0 v = vcm - (v(c3) + 1m*v(en)*v(alt))/2
+rp3 P3S INP3 {rsrc}
+rn3 N3S INN3 {rsrc}
+xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI3 Q3 QB3 slice
+cwq3 Q3 0 8f
+xl3 CLKI3 Q3 VDD 0 0 VDD VDD LQ3 sky130_fd_sc_hd__dfrtn_1
+.save v(vdd) v(clki0) v(clki2) v(clki3) v(q0) v(q2) v(q3)
 .control
 set tdw = 0
-foreach k 0
+foreach k 0 2 3
   * 1. trip point of slice k: +-10 mV about k x 100 mV
   let wlo = $k*0.1 - 0.01
   let whi = $k*0.1 + 0.01
@@ -108,7 +130,7 @@ foreach k 0
   let qexp = 0
   let n = 2
   while n le 8
-    meas tran tck when v(clki)=$&vh rise=$&n > /dev/null
+    meas tran tck when v(clki$k)=$&vh rise=$&n > /dev/null
     let tqs = tck + 1.8n
     meas tran qs find v(q$k) at=$&tqs > /dev/null
     let qgot = qs gt vh
