@@ -28,8 +28,8 @@ from slice_runs import ROOT, SUPPORT, RunError, figures_of, run_all, write_confi
 # (bench, corner, factor, figures): cap high moves field-oxide capacitance
 # up by about 19%, cap low down by as much (the kit's corner models).
 RUNS = [
-    ("preamp_ac", "ss_hot", 1.19, ["bw_mhz", "gain_vv", "peak_db"]),
-    ("comp_noise", "ff_hot", 0.81, ["vn_mv", "vn0_mv", "vn3_mv"]),
+    ("preamp_ac", "ss_hot", 1.19, ["bw_mhz", "gain_vv", "peak_db", "bw_ratio_max", "dly_dev_ps"]),
+    ("comp_noise", "ff_hot", 0.81, ["vn_mv", "tot0_mv", "tot1_mv", "tot2_mv", "tot3_mv"]),
 ]
 CORNERS = {
     "ss_hot": {"name": "ss_hot", "process": "ss", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high"},

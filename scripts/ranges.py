@@ -31,12 +31,12 @@ PASSIVES = ["low", "high"]
 # The figures of each bench, in the table's order; a variant's own figure is
 # one more name here.
 FIGURES = {
-    "comp_noise": ["vn_mv", "vn0_mv", "vn3_mv"],
-    "preamp_ac": ["bw_mhz", "gain_vv", "peak_db", "vop_lo_v", "vop_hi_v"],
+    "comp_noise": ["vn_mv", "tot0_mv", "tot1_mv", "tot2_mv", "tot3_mv"],
+    "preamp_ac": ["bw_mhz", "gain_vv", "peak_db", "vop_lo_v", "vop_hi_v", "bw_ratio_max", "dly_dev_ps"],
 }
-# Figures judged against another figure's row (each slice's preamp noise
+# Figures judged against another figure's row (each slice's comparator noise
 # against the comparator noise limit).
-LIMIT_OF = {"comp_noise.vn0_mv": "comp_noise.vn_mv", "comp_noise.vn3_mv": "comp_noise.vn_mv"}
+LIMIT_OF = {f"comp_noise.tot{k}_mv": "comp_noise.vn_mv" for k in range(4)}
 ROW_FILES = [LIMITS, "signoff/crossings.toml"]
 
 
@@ -100,8 +100,10 @@ def table(rows, lims, netlists, cells, doc_cmd):
            "",
            "A figure in **bold** misses the specification's limit (the rows of",
            "signoff/bukflash.limits.toml, and V(OP)'s range from",
-           "signoff/crossings.toml; vn0_mv and vn3_mv, each slice's preamp alone,",
-           "against the comparator noise limit). vn_mv is a .noise estimate.",
+           "signoff/crossings.toml; tot0_mv .. tot3_mv, each slice's own noise,",
+           "against the comparator noise limit; bw_ratio_max and dly_dev_ps, the",
+           "variants' band and delay against the outer one, against the project's",
+           "rows in signoff/crossings.toml). vn_mv is a .noise estimate.",
            "",
            "| figure | limit |", "|---|---|"]
     out += [f"| {f} | {limit_text(lims[f])} |" for f in figs]

@@ -55,14 +55,18 @@ def rows(noise, bw):
     for i, (vn, b) in enumerate(zip(noise, bw)):
         c = {"name": f"c{i}", "process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "low"}
         v = {f"{bench}.{n}": 1.2 for bench, ns in ranges.FIGURES.items() for n in ns}
-        v.update({"comp_noise.vn_mv": vn, "comp_noise.vn0_mv": 0.5, "comp_noise.vn3_mv": 0.5,
+        v.update({"comp_noise.vn_mv": vn, "comp_noise.tot0_mv": 0.5, "comp_noise.tot1_mv": 0.5,
+                  "comp_noise.tot2_mv": 0.5, "comp_noise.tot3_mv": 0.5,
+                  "preamp_ac.bw_ratio_max": 1.05, "preamp_ac.dly_dev_ps": 5.0,
                   "preamp_ac.bw_mhz": b, "preamp_ac.gain_vv": 6.0, "preamp_ac.peak_db": 0.0})
         out.append((c, v))
     return out
 
 
-LIMS = {"comp_noise.vn_mv": (None, 0.8), "comp_noise.vn0_mv": (None, 0.8),
-        "comp_noise.vn3_mv": (None, 0.8), "preamp_ac.bw_mhz": (500, None),
+LIMS = {"comp_noise.vn_mv": (None, 0.8), "comp_noise.tot0_mv": (None, 0.8),
+        "comp_noise.tot1_mv": (None, 0.8), "comp_noise.tot2_mv": (None, 0.8),
+        "comp_noise.tot3_mv": (None, 0.8), "preamp_ac.bw_mhz": (500, None),
+        "preamp_ac.bw_ratio_max": (None, 1.15), "preamp_ac.dly_dev_ps": (None, 20),
         "preamp_ac.gain_vv": (4, None), "preamp_ac.peak_db": (None, 1),
         "preamp_ac.vop_lo_v": (1.05, None), "preamp_ac.vop_hi_v": (None, 1.5)}
 
@@ -85,7 +89,8 @@ def test_ranges_limits_from_the_rows():
     assert lims["comp_noise.vn_mv"] == (None, 0.8)
     assert lims["preamp_ac.bw_mhz"] == (500, None)
     assert lims["preamp_ac.vop_lo_v"] == (1.05, None)
-    assert lims["comp_noise.vn3_mv"] == lims["comp_noise.vn_mv"]
+    assert lims["comp_noise.tot3_mv"] == lims["comp_noise.vn_mv"]
+    assert lims["preamp_ac.dly_dev_ps"] == (None, 20)
 
 
 def test_ranges_corners():
