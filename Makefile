@@ -3,7 +3,8 @@
 #   make test    the tests: measure/ unit tests, the generated-file check, the slice's
 #                layout, then `signoff run` on each configuration in signoff/, whole
 #                (only SIGNOFF PASS is signed off)
-#   make layout  the drawn slice, build/layout/slice.gds, from layout/slice.tcl in headless Magic
+#   make layout  the drawn slices, build/layout/<variant>.gds, one for each size file in
+#                layout/variants/, from layout/slice.tcl in headless Magic
 # Both start with `setup`, which installs the Python packages that measure/ imports.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -46,22 +47,27 @@ signoff: setup layout
 	@echo "== signoff/pending: what is not met, each row with its reason"
 	@cat signoff/pending
 
-# The slice's layout: layout/slice.tcl sources layout/preamp.tcl and
+# The slices' layouts, one variant a GDS: layout/slice.tcl takes a variant's
+# size file (layout/variants/<variant>.tcl), sources layout/preamp.tcl and
 # layout/latch.tcl (the kit's device generators, straight metal) and writes
-# the GDS under build/; the GDS is never committed. Magic's log goes beside it.
-layout: $(SLICE_GDS)
+# build/layout/<variant>.gds, whose cells carry the variant's names; the GDS
+# is never committed. Magic's log goes beside it. VARIANTS lists the variants
+# drawn: every size file in layout/variants/ (`slice` is the outer one).
+VARIANTS ?= $(sort $(basename $(notdir $(wildcard layout/variants/*.tcl))))
+LAYOUT_GDS := $(VARIANTS:%=build/layout/%.gds)
+layout: $(LAYOUT_GDS)
 
-$(SLICE_GDS): layout/slice.tcl layout/preamp.tcl layout/latch.tcl
+build/layout/%.gds: layout/variants/%.tcl layout/slice.tcl layout/preamp.tcl layout/latch.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > build/layout/magic.log 2>&1 \
-	  || { cat build/layout/magic.log; exit 1; }
-	@test -s $@ || { cat build/layout/magic.log; echo "layout: $@ was not written" >&2; exit 1; }
-	@grep '^slice:' build/layout/magic.log
+	SLICE_VARIANT=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
-# The datasheet's picture of the slice, docs/slice_layout.png (committed),
-# drawn from the GDS by KLayout's Python module.
-layout-png: layout
+# The datasheet's picture of the outer slice, docs/slice_layout.png
+# (committed), drawn from its GDS by KLayout's Python module.
+layout-png: $(SLICE_GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $(SLICE_GDS) docs/slice_layout.png
 
 # The datasheet's plots (docs/preamp_ac.png, adc_ramp.png, comp_offset.png,

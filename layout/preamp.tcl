@@ -1,6 +1,8 @@
-# bukflash preamplifier layout: cell `preamp` (spice/preamp.spice).
-# Sourced in a headless Magic session with the sky130A rc file; draws the
-# cell with its lower-left corner at (0, 0) um and writes no file.
+# bukflash preamplifier layout: the preamp cell of a slice variant
+# (spice/preamp.spice, or spice/preamp_<v>.spice). Sourced in a headless
+# Magic session with the sky130A rc file; preamp::draw CELL SIZES draws
+# cell CELL with its lower-left corner at (0, 0) um and writes no file.
+# SIZES is the variant's size dict (layout/variants/<slice name>.tcl).
 #
 # Floorplan (bottom to top):
 #   VSS rail (met1, y 0..1)
@@ -13,14 +15,17 @@
 #     each half in its own ring, end dummies); the row is mirror-symmetric
 #     with X <-> XB (M1<->M3, M2<->M4, RS1<->RS3, RS2<->RS4), so the X and
 #     XB tracks over it meet the same devices and neighbours. X and XB
-#     rise to the buses through the RS bank, on mirror-image gaps.
+#     rise to the buses through the RS bank, on mirror-image gaps (over it
+#     when the legs are short).
 #   bus band: X ON OP XB (met2) from the stage-1 row to the loads
 #   resistor row: RX1 RX2 | RF1 | RF2 | RL1 over XM5 | RL2 over XM6;
 #     each matched pair side by side at one orientation, X side first.
-#     The tail row (2 NT1 + NT2 units in one row) sets the cell's width;
-#     RF's and RL's folds are chosen so that this row fills that width at
-#     the least height (RF 14 folds of 10.81 um, RL 3 of 3.87 um).
+#     The tail row (2 NT1 + NT2 units in one row) sets the cell's width
+#     unless the resistor row is wider; RF's and RL's folds (KRF, KRL)
+#     fit the resistor row to it.
 #   VDD rail (met1, 1.0 um high)
+# Every variant keeps these rows in this order; only unit counts,
+# resistor lengths and folds change.
 # Layers: met1 device strips and short vertical drops, met2 horizontal
 # tracks and buses, met3 long vertical drops. Rings are tied to VSS
 # through the tail's ring (mcons on the rail) and one met3 drop for the
@@ -29,31 +34,11 @@
 namespace eval preamp {
 
 # ---------------------------------------------------------------------
-# Sizes: every entry that the schematic may change. One value a size.
+# Sizes: the keys of a variant's size dict, one value a size.
 # ---------------------------------------------------------------------
-variable T [dict create \
-    W1   7.5    \
-    NF1  2      \
-    L1   0.35   \
-    NT1  22     \
-    NT2  14     \
-    WT   2      \
-    LT   0.5    \
-    W2   8      \
-    NF2  2      \
-    L2   0.25   \
-    WRS  2.85   \
-    LRS  11.9   \
-    WRX  1.41   \
-    LRX  13.75  \
-    WRL  0.35   \
-    LRL  7.52   \
-    WRF  0.35   \
-    LRF  118.85 \
-    KRL  3      \
-    KRF  14     \
-    BP   0.8    \
-]
+variable keys {W1 NF1 L1 NT1 NT2 WT LT W2 NF2 L2 WRS LRS WRX LRX WRL LRL
+               WRF LRF KRL KRF BP CBW CBL}
+variable T [dict create]
 # W1 NF1 L1 : each stage-1 half XM1A XM1B XM2A XM2B XM3A XM3B XM4A XM4B
 #             (schematic w, nf, l of one instance; W1/NF1 is the finger)
 # NT1       : units in each stage-1 tail, XMTA_* and XMTB_*
@@ -67,6 +52,9 @@ variable T [dict create \
 # KRL KRF   : folds of the RL and RF snakes (odd KRL puts its two ends
 #             at top and bottom; even KRF puts both RF ends at the bottom)
 # BP        : pitch of the X ON OP XB buses (layout only)
+# CBW CBL   : band caps XCOP, XCON (OP, ON to VSS), sky130_fd_pr__cap_mim_m3_1
+#             w and l, at least 2 um each; 0 0 for none. Drawn by
+#             layout/slice.tcl above the latch, on the OP/ON drops.
 
 # Magic's extraction of a kit snake of k folds of segment s gives
 # l = k s - C, C = A + (w - 0.48) k: each fold adds its width less the
@@ -180,12 +168,40 @@ proc gstrap {xc nf l y1} {
     r metal1 $xa $y1 $xb [expr {$y1 + 0.23}]
 }
 
-proc draw {} {
+# The variant's sizes: every key once, nothing else.
+proc setsizes {sizes} {
+    variable keys
+    variable T
+    if {[catch {dict size $sizes}]} { error "preamp: the sizes are not a dict" }
+    foreach k [dict keys $sizes] {
+        if {[lsearch -exact $keys $k] < 0} { error "preamp: unknown size $k" }
+    }
+    foreach k $keys {
+        if {![dict exists $sizes $k]} { error "preamp: size $k missing" }
+        if {![string is double -strict [dict get $sizes $k]]} {
+            error "preamp: size $k is not a number: [dict get $sizes $k]"
+        }
+    }
+    # The generator's shortest leg (0.50 um) leaves a 10 nm sliver in the
+    # body that Magic's P+ poly.1a flags; 0.51 um is clean.
+    if {[dict get $sizes LRS] < 0.51} {
+        error "preamp: LRS = [dict get $sizes LRS] um: at least 0.51 (Magic's P+ poly.1a flags the 0.50 um leg)"
+    }
+    set cw [dict get $sizes CBW]; set cl [dict get $sizes CBL]
+    if {!(($cw == 0 && $cl == 0) || ($cw >= 2 && $cl >= 2))} {
+        error "preamp: band cap CBW x CBL = $cw x $cl: both 0 (none) or both at least 2 um"
+    }
+    set T $sizes
+}
+
+proc draw {cell sizes} {
     variable uscale
     variable W
     variable H
     variable pins
-    load preamp -force
+    setsizes $sizes
+    set pins [dict create]
+    load $cell -force
     box values 0 0 1um 1um
     set uscale [expr {1.0 / [lindex [box values] 2]}]
 
@@ -393,8 +409,9 @@ proc draw {} {
     set yr0  [expr {$ybXB + 0.5}]
 
     # Resistor row: RX1 RX2 | RF1 | RF2 | RL1 over XM5 | RL2 over XM6.
-    # Its drops to the buses must clear the X/XB risers (both met1 in the
-    # bus band): the row starts at XR and steps right until they do.
+    # Its drops to the buses (met1) keep clear of the X/XB risers (met3),
+    # so that none runs under one: the row starts at XR and steps right
+    # until they do.
     set xrX  [expr {$xRS1 + ([g WRS] + 0.48)/2.0}]
     set xrXB [expr {$xRS4 + ([g WRS] + 0.48)/2.0}]
     set dfe [expr {([g KRF] - 1) / 2.0 * ([g WRF] + 0.48)}]
@@ -463,10 +480,11 @@ proc draw {} {
     # mirror images about the row's centre line.
     h2 $yX  [expr {[dict get $hx M1A] - 0.3}] [expr {[dict get $hx M3A] + 0.3}]
     h2 $yXB [expr {[dict get $hx M1A] - 0.3}] [expr {[dict get $hx M3A] + 0.3}]
-    # The X/XB risers pass between two RS heads: 0.2 um wide, so that the
-    # 2.85 um legs' head metal (0.52 um apart) keeps 0.14 um to them.
-    via1 $xrX $yX;   v1 $xrX $yX $ybX 0.2;   via1 $xrX $ybX
-    via1 $xrXB $yXB; v1 $xrXB $yXB $ybXB 0.2; via1 $xrXB $ybXB
+    # The X/XB risers pass between two RS legs on met3, clear of the legs'
+    # head metal (met1, 0.52 um apart at 2.85 um): with short legs the
+    # heads sit level with the tracks, and a via1 there would not fit.
+    via2 $xrX $yX;   v3 $xrX $yX $ybX;   via2 $xrX $ybX
+    via2 $xrXB $yXB; v3 $xrXB $yXB $ybXB; via2 $xrXB $ybXB
     # X and XB share one span, and OP and ON another, so that each
     # coupling across the band (X-ON against XB-OP) has its mirror twin.
     set xb0 [expr {min($xRX1, $xrX, $xcf1 - $dfe) - 0.3}]
@@ -567,9 +585,7 @@ proc draw {} {
     dict set pins VDD [list 0.6 [expr {$ytop - 0.5}] metal1]
     box_um 0 0 $W $ytop
     select clear
-    puts "preamp: W = [f3 $W] um, H = [f3 $ytop] um"
+    puts "$cell: W = [f3 $W] um, H = [f3 $ytop] um"
 }
 
 }
-
-preamp::draw

@@ -1,22 +1,59 @@
-# bukflash comparator slice: the drawn block (spice/slice.spice).
-# Run by headless Magic from the project's root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
-# Sources the two cells' scripts (each draws its cell at (0, 0) and writes
-# nothing), places `preamp` at the origin and `latch` right of it, wires
-# OP/ON, VDD and VSS, labels the slice's ports on metal in the top cell and
-# writes build/layout/slice.gds (nothing into the repository).
+# bukflash comparator slice: the drawn block (spice/slice.spice), one
+# variant a run. Run by headless Magic from the project's root (make layout):
+#   SLICE_VARIANT=layout/variants/slice.tcl \
+#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
+# writes build/layout/<slice name>.gds (nothing into the repository).
+#
+# Variants. A variant is one size file, layout/variants/<slice name>.tcl,
+# which sets `sizes`, a dict of the preamp's sizes (keys in
+# layout/preamp.tcl; CBW CBL are the band caps on OP/ON, 0 0 for none).
+# Its name gives its cells: `slice` (the outer variant) draws slice,
+# preamp, latch, sa, srl; `slice_k0` draws slice_k0, preamp_k0, latch_k0,
+# sa_k0, srl_k0. So no two variants share a drawn cell's name, and each
+# writes its own GDS; only the kit's device cells, named by the generator
+# from their parameters, recur across variants, and alike.
+# To add a variant: write layout/variants/slice_<v>.tcl (a copy of
+# slice.tcl with its sizes); `make layout` draws every file there. Its
+# schematic is spice/slice_<v>.spice (subckt slice_<v>, instancing
+# preamp_<v>) with spice/preamp_<v>.spice; list the cell with both in the
+# signoff configurations.
 #
 #   slice VDD VSS INP INN RP RN VBN CLKI Q QB
 #   INP INN RP RN VBN: the preamp's pins on its left edge (met2)
 #   CLKI Q QB: the latch's pins on its right edge (met2)
-#   VDD VSS: the rails (met1); both cells' VSS rails lie along y = 0..1 and
-#   join by abutment; the latch, lower than the preamp, reaches the
-#   preamp's VDD rail by a strap up its left edge.
+#   VDD VSS: the rails (met1), VSS along the bottom and VDD along the top
+#   of both cells; the latch's own VDD rail reaches the top one by its
+#   edge straps (met3).
+#
+# Floorplan: the preamp on the left; a channel for the OP and ON rises;
+# the latch (layout/latch.tcl, height about 28 um) on the right, bottom on
+# the VSS rail, its inputs at its top edge; above it the feed zone: OP and
+# ON run over on met2, each drops on met3 into its half of the latch
+# (ON left, OP right, mirror images about the latch's axis), and the band
+# caps sit above the drops, mirror images. Nothing of the latch's clock or
+# outputs is in the channel or the feed zone, and a VSS shield (met2)
+# covers the latch's top edge under the feed.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
-# The preamp first: the latch's script leaves Magic in micron units.
+# The variant: its size file, its name and its cells.
+if {[info exists ::env(SLICE_VARIANT)]} {
+    set vfile [file normalize $::env(SLICE_VARIANT)]
+} else {
+    set vfile [file join $here variants slice.tcl]
+}
+set vname [file rootname [file tail $vfile]]
+if {![regexp {^slice(_[A-Za-z0-9]+)?$} $vname -> suffix]} {
+    puts stderr "slice: variant file $vfile: its name must be slice or slice_<v>"
+    exit 1
+}
+namespace eval variant {}
+if {[catch {namespace eval variant [list source $vfile]} err] || ![info exists variant::sizes]} {
+    puts stderr "slice: $vfile: [expr {[info exists err] ? $err : {}}] (it must set sizes)"
+    exit 1
+}
+
 foreach f {preamp.tcl latch.tcl} {
     if {[catch {source [file join $here $f]} err]} {
         puts stderr "slice: $f: $err"
@@ -27,15 +64,13 @@ foreach f {preamp.tcl latch.tcl} {
 namespace eval slice {}
 
 proc slice::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
-
-# The box of label NAME in the loaded cell, um.
-proc slice::labelbox {name} {
-    findlabel $name
-    return [box values]
-}
+proc slice::hw {layer x1 x2 y {wd 0.3}} { rect $layer $x1 [expr {$y-$wd/2.0}] $x2 [expr {$y+$wd/2.0}] }
+proc slice::vw {layer x y1 y2 {wd 0.3}} { rect $layer [expr {$x-$wd/2.0}] $y1 [expr {$x+$wd/2.0}] $y2 }
 
 # A via2 at (x, y) with its metal2 and metal3 landings.
 proc slice::via2 {x y} {
@@ -43,18 +78,30 @@ proc slice::via2 {x y} {
     rect metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
     rect via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
+# A via1 and a via2 stacked: met1 to met3.
+proc slice::via12 {x y} {
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    via2 $x $y
+}
+# A via3 at (x, y) with its metal3 and metal4 landings.
+proc slice::via3 {x y} {
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
 
-# Place cell CELL as instance NAME with its lower-left corner at (x, y).
-proc slice::place {cell name x y} {
+# Place cell CELL as instance NAME with its lower-left corner at (x, y);
+# sideways 1 turns it left to right first.
+proc slice::place {cell name x y {sideways 0}} {
     box 0um 0um 0um 0um
     getcell $cell
     identify $name
     select cell $name
+    if {$sideways} { sideways }
+    select cell $name
     set b [box values]
-    set dx [format %.3f [expr {$x-[lindex $b 0]}]]
-    set dy [format %.3f [expr {$y-[lindex $b 1]}]]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    latch::shift [expr {$x-[lindex $b 0]}] [expr {$y-[lindex $b 1]}]
     select cell $name
     set b [box values]
     select clear
@@ -68,84 +115,141 @@ proc slice::pin {name idx layer x1 y1 x2 y2} {
     port make $idx
 }
 
-proc slice::draw {root} {
+proc slice::draw {root vname suffix sizes} {
+    set pcell preamp$suffix
+    set lcell latch$suffix
+    preamp::draw $pcell $sizes
+    latch::draw $lcell sa$suffix srl$suffix
     units microns
     snap internal
+    set wp $preamp::W
+    set hp $preamp::H
+    set pre $preamp::pins
+    set wl $latch::W
+    set hl $latch::HT
+    set lat $latch::pins
 
-    # Pin positions inside each cell.
-    load preamp
-    select top cell
-    set pb [box values]
-    foreach n {INP INN RP RN VBN OP ON VDD} {set pre($n) [labelbox $n]}
-    load latch
-    select top cell
-    set lb [box values]
-    foreach n {OP ON CLKI Q QB VDD} {set lat($n) [labelbox $n]}
+    load $vname -force
+    # Channel between the preamp and the latch: the OP and ON rises,
+    # between a VSS shield on the preamp's side and the latch's VSS strap,
+    # each 0.5 um from its own.
+    set ch 2.35
+    set xl [expr {$wp+$ch}]
+    place $pcell XPRE 0 0
+    place $lcell XLATCH $xl 0
+    set xa [expr {$xl+$latch::XC}]
 
-    load slice
-    set wp [lindex $pb 2]
-    set hp [lindex $pb 3]
-    set hl [lindex $lb 3]
-    place preamp XPRE 0 0
-    # The latch abuts the preamp: the VSS rails join end to end.
-    place latch XLATCH $wp 0
-
-    # ---- OP and ON: from the preamp's right edge (met2) to the latch's
-    # input buses on its left edge, one met3 drop each over the latch's left
-    # margin (free of met3). The two drops sit so that OP and ON run the same
-    # length; they cross on different metals (met2 under met3).
-    set yop_p [expr {([lindex $pre(OP) 1]+[lindex $pre(OP) 3])/2.0}]
-    set yon_p [expr {([lindex $pre(ON) 1]+[lindex $pre(ON) 3])/2.0}]
-    set yop_l [expr {([lindex $lat(OP) 1]+[lindex $lat(OP) 3])/2.0}]
-    set yon_l [expr {([lindex $lat(ON) 1]+[lindex $lat(ON) 3])/2.0}]
-    set xon [expr {$wp+0.8}]
-    set xop [expr {$xon + abs($yon_p-$yon_l) - abs($yop_p-$yop_l)}]
-    if {abs($xop-$xon) < 0.7} {
-        error "slice: OP and ON drops too close ($xop, $xon): the pins moved"
+    # ---- Rails: VSS across the channel; VDD along the top of the channel
+    # and the latch, reached by the latch's VDD straps.
+    rect metal1 $wp 0 $xl 1.0
+    rect metal1 $wp [expr {$hp-1.0}] [expr {$xl+$wl}] $hp
+    set xd [dict get $latch::straps VDD]
+    foreach x [list [expr {$xl+$xd}] [expr {$xl+$wl-$xd}]] {
+        vw metal3 $x [expr {$hl-0.3}] $hp 0.6
+        via12 $x [expr {$hp-0.5}]
     }
-    foreach {n x yp yl} [list OP $xop $yop_p $yop_l ON $xon $yon_p $yon_l] {
-        rect metal2 [expr {$wp-0.3}] [expr {$yp-0.13}] [expr {$x+0.185}] [expr {$yp+0.13}]
-        via2 $x $yp
-        rect metal3 [expr {$x-0.17}] [expr {min($yp,$yl)-0.17}] [expr {$x+0.17}] [expr {max($yp,$yl)+0.17}]
-        via2 $x $yl
+
+    # ---- OP and ON from the preamp's right edge to the latch's inputs.
+    # ON (the lower bus) rises at the channel's right side and crosses
+    # over lower; OP rises at its left side and crosses over higher, so
+    # the two never cross. ON drops on the left of the latch's axis, OP on
+    # the right, mirror images; the band caps sit above them.
+    set xop [expr {$xa+1.4}]
+    set xon [expr {$xa-1.4}]
+    set xro [expr {$wp+1.1}]
+    set xrn [expr {$wp+1.85}]
+    vw metal3 [expr {$wp+0.3}] 0 $hl
+    via12 [expr {$wp+0.3}] 0.5
+    set yop [lindex [dict get $pre OP] 1]
+    set yon [lindex [dict get $pre ON] 1]
+    set hon [expr {$hl+2.0}]
+    set hop [expr {$hon+0.9}]
+    foreach {n xr yb h xdrop} [list OP $xro $yop $hop $xop ON $xrn $yon $hon $xon] {
+        hw metal2 [expr {$wp-0.3}] [expr {$xr+0.185}] $yb 0.26
+        via2 $xr $yb
+        vw metal3 $xr $yb $h
+        via2 $xr $h
+        hw metal2 [expr {$xr-0.185}] [expr {$xdrop+0.185}] $h
+        via2 $xdrop $h
+        vw metal3 $xdrop [expr {$hl-0.3}] $h
         # internal net name for probes (not a port)
-        box [format %.3fum [expr {$x-0.17}]] [format %.3fum [expr {($yp+$yl)/2.0}]] \
-            [format %.3fum [expr {$x+0.17}]] [format %.3fum [expr {($yp+$yl)/2.0+0.3}]]
+        box [format %.3fum [expr {$xdrop-0.15}]] [format %.3fum [expr {$h-0.6}]] \
+            [format %.3fum [expr {$xdrop+0.15}]] [format %.3fum [expr {$h-0.3}]]
         label $n c metal3
     }
 
-    # ---- VDD: a met1 strap from the latch's rail up to the preamp's,
-    # along the latch's left edge (free of met1 above the latch).
-    rect metal1 [expr {$wp-0.5}] [expr {$hp-1.0}] [expr {$wp+1.0}] $hp
-    rect metal1 $wp [expr {$hl-1.0}] [expr {$wp+1.0}] $hp
+    # ---- Band caps (CBW x CBL, sky130_fd_pr__cap_mim_m3_1, top plate
+    # first): XCOP on OP, XCON on ON, the one the mirror image of the other
+    # about the latch's axis, above the feed (the kit keeps other met3 1.2
+    # um from a bottom plate). The generator's cell has its top plate (met4
+    # over capm) on its left, its bottom plate's contact on its right:
+    # XCOP as drawn, over the OP drop, which rises to it on met4; XCON
+    # turned left to right, over the ON drop. Each bottom plate (met3, VSS)
+    # drops from its outer end to the latch's top VSS rail.
+    set cbw [dict get $sizes CBW]
+    set cbl [dict get $sizes CBL]
+    set ytop [expr {$hop+1.0}]
+    if {$cbw > 0} {
+        set hx [expr {$cbw/2.0+0.93}]
+        set hy [expr {$cbl/2.0+0.2}]
+        set yb [expr {$hop+1.5}]
+        set yc [expr {$yb+$hy}]
+        set ytop [expr {$yb+2*$hy}]
+        set xmax [expr {$xl+$wl-$xd-0.3-1.2}]
+        if {$xop-0.6+2*$hx > $xmax} {
+            error "$vname: band cap CBW = $cbw um is too wide for the latch's half (make CBL longer instead)"
+        }
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCOP w $cbw l $cbl
+        set cdef [instance list celldef XCOP]
+        select cell XCOP; delete
+        foreach {name x0 flip} [list XCOP [expr {$xop-0.6}] 0 XCON [expr {$xon+0.6-2*$hx}] 1] {
+            place $cdef $name $x0 $yb $flip
+        }
+        foreach {x h s} [list $xop $hop 1 $xon $hon -1] {
+            set xc [expr {$x-$s*0.6+$s*$hx}]
+            # top plate: the drop goes on up on met4 into it
+            via3 $x $h
+            vw metal4 $x [expr {$h-0.25}] $yc
+            # bottom plate: met3 from its contact end down to the VSS rail
+            set xb [expr {$xc+$s*($cbw/2.0+0.6)}]
+            rect metal3 [expr {$xb-0.3}] [expr {$hl-0.75}] [expr {$xb+0.3}] [expr {$yb+0.5}]
+            via12 $xb [expr {$hl-0.5}]
+        }
+    }
+    if {$ytop+0.5 > $hp-1.0} {
+        error "$vname: the feed zone and band caps need [format %.2f [expr {$ytop+1.5}]] um, the preamp is $hp um high"
+    }
 
     # ---- Ports, in the schematic's order, on metal in the top cell.
     pin VDD 1 metal1 0.2 [expr {$hp-0.8}] 1.0 [expr {$hp-0.2}]
     pin VSS 2 metal1 0.2 0.2 1.0 0.8
     set i 3
     foreach n {INP INN RP RN VBN} {
-        lassign $pre($n) x1 y1 x2 y2
-        pin $n $i metal2 $x1 $y1 $x2 $y2
+        lassign [dict get $pre $n] x y
+        pin $n $i metal2 0 [expr {$y-0.13}] 0.3 [expr {$y+0.13}]
         incr i
     }
     foreach n {CLKI Q QB} {
-        lassign $lat($n) x1 y1 x2 y2
-        pin $n $i metal2 [expr {$x1+$wp}] $y1 [expr {$x2+$wp}] $y2
+        lassign [dict get $lat $n] x y
+        pin $n $i metal2 [expr {$xl+$x-0.3}] [expr {$y-0.15}] [expr {$xl+$x}] [expr {$y+0.15}]
         incr i
     }
     select top cell
     set sb [box values]
     select clear
-    puts [format "slice: preamp %.2f x %.2f um, latch %.2f x %.2f um, slice %.2f x %.2f um" \
-              $wp $hp [lindex $lb 2] $hl [lindex $sb 2] [lindex $sb 3]]
+    puts [format "%s: %s %.2f x %.2f um, %s %.2f x %.2f um, slice %.2f x %.2f um = %.0f um2, band caps %s" \
+              $vname $pcell $wp $hp $lcell $wl $hl [lindex $sb 2] [lindex $sb 3] \
+              [expr {[lindex $sb 2]*[lindex $sb 3]}] \
+              [expr {$cbw > 0 ? "${cbw} x ${cbl} um" : "none"}]]
 
-    set out [file join $root build layout slice.gds]
+    set out [file join $root build layout $vname.gds]
     file mkdir [file dirname $out]
     gds write $out
-    puts "slice: wrote $out"
+    puts "$vname: wrote $out"
 }
 
-if {[catch {slice::draw $root} err]} {
+if {[catch {slice::draw $root $vname $suffix $variant::sizes} err]} {
     puts stderr "slice: $err"
     exit 1
 }
