@@ -37,7 +37,7 @@ its attempts. The datasheet is docs/datasheet.md.
 | preamp | spice/preamp.spice | stage 1: input pair and reference pair (degenerated, one tail each) summed on X/XB with res_high_po loads RX; stage 2: shunt-feedback pair (RF from OP/ON to X/XB, loads RL) |
 | strongarm | spice/strongarm.spice | clocked NMOS-input latch, reset high while CLKI is low, no static current |
 | srlatch | spice/srlatch.spice | two cross-coupled NAND2 behind matched input buffers (no state-dependent load on the latch) |
-| slice | spice/slice.spice, layout/slice.tcl | preamp, StrongARM and SR latch joined: Q = 1 when VINP-VINN is above its tap difference. Drawn: layout/preamp.tcl (common-centroid stage-1 pairs with dummies, mirror-symmetric X/XB), layout/latch.tcl (ABBA StrongARM pair with dummies), layout/slice.tcl (the top); picture in docs/slice_layout.png |
+| slice | spice/slice.spice, layout/slice.tcl | preamp, StrongARM and SR latch joined: Q = 1 when VINP-VINN is above its tap difference. Drawn: layout/preamp.tcl (common-centroid stage-1 pairs with dummies, mirror-symmetric X/XB), layout/latch.tcl (StrongARM over the SR latch on one axis, every shape a mirror pair), layout/slice.tcl (the top, with the band caps on OP/ON), one variant a size file in layout/variants/; picture in docs/slice_layout.png |
 | ladder | spice/ladder.spice | eight equal res_high_po segments, 20 kohm, pfet power-down switch at the VREFP end |
 | bias | spice/bias.spice | 20 uA bench current x 8 into one VBN diode; PD opens the IBIAS path and clamps VBN |
 | clkdrv | spice/clkdrv.spice | latch-based clock gate (its enable moves only while CLK and a delayed CLK are low, so no runt CLKI pulse at any phase of PD) and a tapered inverter chain into seven latches and the encoder |
@@ -107,8 +107,10 @@ machine.
     make test     # the tests: measure/ unit tests, the generated-netlist check, the slice's layout, then `signoff run` on each configuration in signoff/
 
 `make sim BENCH=preamp_ac CORNER=ss_cold` runs one bench at one corner;
-`make layout` builds build/layout/slice.gds from layout/slice.tcl (never
-committed) and `make layout-png` redraws docs/slice_layout.png from it.
+`make layout` builds build/layout/<variant>.gds from layout/slice.tcl for
+every size file in layout/variants/ (never committed; `slice` is the outer
+variant, and how to add one is in the top comment of layout/slice.tcl), and
+`make layout-png` redraws docs/slice_layout.png from build/layout/slice.gds.
 `make flow` runs the encoder through the OpenROAD flow (build/flow).
 `make datasheet` redraws the datasheet's plots and table (docs/) from the
 run folders that `make test` leaves under build/signoff/. `make
@@ -139,7 +141,7 @@ with the specification's limits, a row at each crossing.
 - rtl/, tb/, scripts/: the encoder, its self-checking Icarus bench, and the scripts that build and check it; scripts/model_bench.py (the model's command benches), scripts/datasheet.py (`make datasheet`).
 - model/: the real-number SystemVerilog model and its Icarus bench; docs/model.md gives its equations. benches/model/: the model bench's slice deck.
 - flow/: the encoder's OpenROAD flow script, its configuration and SDC.
-- layout/: the slice's Magic Tcl scripts; scripts/layout_png.py draws its picture through KLayout's Python module.
+- layout/: the slice's Magic Tcl scripts and its variants' size files (layout/variants/); scripts/layout_png.py draws its picture through KLayout's Python module.
 - tests/faults/: the planted faults, patches that signoff applies to a copy (each says so in its first lines).
 - docs/datasheet.md: the datasheet, with docs/datasheet_table.md (generated) and its plots.
 - docs/review.md: the design-review findings and the runs that answer them; docs/failures.md: design failures, cause and fix; docs/design_review.rst: the second review's cases.

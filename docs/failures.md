@@ -284,3 +284,55 @@ prints no vos_mv.
   named by its command, a cell-less deck as "schematic (the deck's own
   includes; no cell)", and the corners item is not read as a row; each case
   has a test input (tests/cases/sheet_run/).
+
+## Built-in offset of the drawn slice (comp_offset, tt, ss_cold, ss_hot, ff_hot, extracted, nominal sample; review E1)
+Seen: with no mismatch the k = 0 slice tripped early by 1.96, 1.49, 1.67
+and 2.84 mV (vos0_mv at tt, ss_cold, ss_hot, ff_hot; the schematic gives
+0.03 mV at tt), the k = +3 slice by 1.6 to 3.1 mV. Cause: the latch's
+halves were not mirror images. Rerunning the tt deck with each coupling
+capacitor averaged with its mirror twin (XP <-> XN, OUTP <-> OUTN, OP <->
+ON, X <-> XB and so on) gave 0.03 mV, so the devices were matched and the
+wiring was not: CLKI to OUTP 0.33 fF against 0.17 to OUTN (0.8 mV of the
+offset, from the OUTP/OUTN runs to the SR latch at different heights), CLKI
+to ON 0.23 against 0.15 fF to OP (0.6 mV, the ON drop over the clock
+column), XP 0.27 fF more to VSS than XN (0.6 mV: the ABBA pair put XP's
+drains next to the dummies), the XP/XN crossing on met1 under met3. Fix:
+layout/latch.tcl redrawn, the SR latch under the StrongARM on one axis and
+every shape drawn as a mirror pair, the input pair as a mirror pair, OP and
+ON dropping into their halves from above; vos0_mv 0.09 mV at all four
+corners after the three steps below.
+
+## Redrawn latch: the OP/ON feed coupled to the clock under it (comp_offset, tt, extracted, nominal sample)
+Seen: the mirror-drawn latch read vos0_mv 0.97 mV at tt, with CLKI to ON
+0.17 fF against 0.05 to OP. Cause: the kit's extraction couples facing
+edges of one metal up to 8 um apart (sidehalo 8); the OP and ON feed (met2)
+crosses above the latch's left half only, and ON, the lower line, faced the
+tail's clock bus (met2) 2.5 um under it. Averaging that one capacitor with
+its twin gave 0.03 mV. Fix: a VSS met2 shield over the latch's top rail,
+the feed 2 um above the latch.
+
+## Redrawn latch: the cross-coupling lines saw different neighbours (comp_offset, tt and ff_hot, extracted, nominal sample)
+Seen: vos0_mv -0.15 mV at tt and -0.26 mV at ff_hot, with CLKI to OUTN
+0.25 fF against 0.21 to OUTP. Cause: the cross-coupled inverters' two
+lines run one above the other; the upper one (OUTN) faced the resets'
+clock bus, the lower one the tail. Fix: a VDD met2 shield above and below
+the two lines: CLKI to OUTP and OUTN 0.212 and 0.213 fF.
+
+## Slice variants: the preamp's edge metal met the latch's left half (signoff extract, slice_k0 test variant)
+Seen: XB to CLKI 0.034 fF and X to CLKI none; adding 0.1 fF from XB to
+CLKI to the outer slice's tt run moves vos0_mv by 0.64 mV, so this would
+have been 0.2 mV. Cause: XM6's gate join (met1) at the preamp's right edge
+faced the latch's left clock column 7.2 um away with no met1 between (the
+edge straps were met3 only). Fix: VSS guards on met1 and met2 along both
+latch edges under the straps.
+
+## Slice variants: DRC of the short R_S leg and the band caps (signoff run --only drc, slice_k0 test variant)
+Seen: (1) Magic's P+ poly.1a on the 0.50 um R_S leg; (2) met1 spacing
+between the X/XB risers' via1 and the R_S heads; (3) capm.2b_a and capm.11:
+the band caps' bottom plates 0.6 um from the OP/ON drops. Cause: (1) the
+generator's 0.50 um leg leaves a 10 nm sliver in the body (0.51 to 0.58 um
+are clean); (2) with short legs the heads sit level with the stage-1
+tracks, where the via1 no longer fits between two heads; (3) the kit keeps
+other met3 1.2 um from a bottom plate. Fix: LRS at least 0.51 um (checked by
+layout/preamp.tcl); the X/XB risers on met3; the caps above the OP/ON feed,
+reached by the drops on met4.
