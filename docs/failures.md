@@ -336,3 +336,15 @@ tracks, where the via1 no longer fits between two heads; (3) the kit keeps
 other met3 1.2 um from a bottom plate. Fix: LRS at least 0.51 um (checked by
 layout/preamp.tcl); the X/XB risers on met3; the caps above the OP/ON feed,
 reached by the drops on met4.
+
+## Redrawn slice: the band widened and the noise estimate rose (preamp_ac, comp_noise, four corners, extracted)
+Seen: on the redrawn outer slice (no band caps) the bandwidth reads 693,
+631, 585 and 779 MHz at tt, ss_cold, ss_hot and ff_hot against 653, 596,
+552 and 732 MHz on the first drawing, and comp_noise 0.733, 0.637, 0.789
+and 0.852 mV against 0.707, 0.616, 0.761 and 0.820 mV (both layouts run on
+this machine with the same benches). Cause: OP and ON carry 10.2-10.4 fF of
+wiring against 12.0-12.1 fF, and comp_noise integrates the preamp's output
+noise over its whole band. Not fixed here: the outer variant keeps today's
+sizes with no band cap; its band is to be held by CBW x CBL when the
+variants are sized (review F1). The noise row at ff_hot, already pending,
+moves further from its limit; ss_hot comes within 0.011 mV of it.
