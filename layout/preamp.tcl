@@ -393,7 +393,11 @@ proc draw {cell sizes} {
     }
 
     # ================= bus band and resistor row =================
-    set yb0 [expr {max($ys0 + 2*$rhh, $yRN + 0.13) + 0.45}]
+    # The bus band sits over the RS bank, and at least 2.5 um over the
+    # gate tracks: with short legs it would come down to 0.3 um over RN,
+    # and X (its lowest bus) took 2.5 fF from RN against 0.6 fF from XB
+    # to INN (signoff extract of a test variant, LRS 0.51).
+    set yb0 [expr {max($ys0 + 2*$rhh, $yRN + 0.13 + 2.5) + 0.45}]
     # Bus order X ON OP XB. X-OP (XB-ON) coupling lies across RF, 110
     # kohm: 1.2 fF of it cost 60 MHz of the slice's bandwidth (preamp_ac
     # at tt on a copy of its deck with this cell's extracted netlist, bus
