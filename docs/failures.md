@@ -348,3 +348,11 @@ noise over its whole band. Not fixed here: the outer variant keeps today's
 sizes with no band cap; its band is to be held by CBW x CBL when the
 variants are sized (review F1). The noise row at ff_hot, already pending,
 moves further from its limit; ss_hot comes within 0.011 mV of it.
+
+## Slice variants: X coupled to a reference input with short R_S legs (signoff extract, slice_k0 test variant)
+Seen: X to RN 2.46 fF against 0.61 fF from XB to INN (0.64 fF on the outer
+slice). Cause: the bus band sits over the R_S bank; with 0.51 um legs it
+came down to the gate tracks, and X, its lowest bus, ran 0.32 um over RN
+for about 24 um. Fix: the bus band at least 2.5 um over the gate tracks
+(layout/preamp.tcl): X to RN 1.00 fF; the outer slice is unchanged (its
+legs set the band higher).
