@@ -70,13 +70,13 @@ xrx3 RX3 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.21
 irf3 0 RF3 1u
 xrf3 RF3 0 0 sky130_fd_pr__res_high_po w=0.35 l=84.2
 irx2 0 RX2 1u
-xrx2 RX2 0 0 sky130_fd_pr__res_high_po w=2.85 l=26.88
+xrx2 RX2 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.71
 irf2 0 RF2 1u
 xrf2 RF2 0 0 sky130_fd_pr__res_high_po w=0.35 l=58.85
 irx1 0 RX1 1u
-xrx1 RX1 0 0 sky130_fd_pr__res_high_po w=2.85 l=40.01
+xrx1 RX1 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.67
 irf1 0 RF1 1u
-xrf1 RF1 0 0 sky130_fd_pr__res_high_po w=0.35 l=38.19
+xrf1 RF1 0 0 sky130_fd_pr__res_high_po w=0.35 l=40.1
 .control
 save v(rx1) v(rx2) v(rx3) v(rf1) v(rf2) v(rf3)
 save xs0.op xs0.on xs1.op xs1.on xs2.op xs2.on xs3.op xs3.on

@@ -477,7 +477,9 @@ proc draw {cell sizes} {
     set ylt [expr {$ycl + $hhl - $rle}]
 
     set ytop [expr {max($ycx + $hhx, $ycf + $hhf, $ycl + $hhl) + 0.5 + 1.0}]
-    set W [expr {max($xcl2 + $pc/2.0 + 1.0, $txc + $thw + 0.5)}]
+    # The widest row sets the width: the tail row, the resistor row, or for a
+    # variant with few tail units the stage-1 row.
+    set W [expr {max($xcl2 + $pc/2.0 + 1.0, $txc + $thw + 0.5, $xs1end + 0.5)}]
 
     # ---- X, XB, OP, ON buses ----
     # X and XB rise through the RS bank, in the gaps RS1|RS2 and RS4|RS3:
@@ -520,6 +522,7 @@ proc draw {cell sizes} {
     # XM5 XM6: gate strap on the bottom contacts down to X / XB; drain by
     # met3 down to OP / ON; sources joined in met2 and dropped in met3 to
     # the S2T track of the tail, outside the pair, away from the OP/ON drops.
+    set xsrcs {}
     foreach xc [list $xc5 $xc6] xcl [list $xcl1 $xcl2] yg [list $ybX $ybXB] yo [list $ybOP $ybON] {
         # The gate drops from the right half of the strap in met1, the
         # drain in met3.
@@ -539,7 +542,17 @@ proc draw {cell sizes} {
         set yd [expr {$yc5 + 0.5}]
         set ys [expr {$yc5 - 0.5}]
         # Sources drop outward (XM5 left, XM6 right), mirror images.
-        if {$xc == $xc5} { set xsrc [expr {$xc - $hw5 - 0.3}] } else { set xsrc [expr {$xc + $hw5 + 0.3}] }
+        # Each steps outward by 0.35 um while within 0.65 um of an R_S drop
+        # or an X/XB riser that it crosses in the stage-1 and tail rows.
+        if {$xc == $xc5} { set xsrc [expr {$xc - $hw5 - 0.3}]; set st2 -0.35 } else { set xsrc [expr {$xc + $hw5 + 0.3}]; set st2 0.35 }
+        for {set try 0} {1} {incr try} {
+            set hit 0
+            foreach xo [list $xRS1 $xRS2 $xRS4 $xRS3 $xrX $xrXB] { if {abs($xsrc - $xo) < 0.65} { set hit 1 } }
+            if {!$hit} { break }
+            if {$try > 20} { error "preamp: no place for the stage-2 source drop" }
+            set xsrc [expr {$xsrc + $st2}]
+        }
+        lappend xsrcs $xsrc
         # The drain, the RL's bottom end above and the OP (ON) bus below
         # share one met3 line at the RL's end.
         set xdd [expr {$xcl - $dle}]
@@ -559,8 +572,22 @@ proc draw {cell sizes} {
     h2 $yS2T $txl [expr {max($txr, $xc6 + $hw5 + 0.3 + 0.2)}]
 
     # ---- resistor-row rings to VSS: one met3 drop to the rail ----
-    set xt [expr {$xcx - $hwx}]
-    mcon $xt [expr {$yr0 + 0.6}]
+    # The ring is contacted at RX's left edge; the drop itself moves left of
+    # it in 0.35 um steps (a met1 jog) while it lies within 0.65 um of
+    # another met3 line it crosses (the R_S drops, the X/XB risers, the
+    # stage-2 source drops): the variants move the R_S bank under it.
+    set xtc [expr {$xcx - $hwx}]
+    set xt $xtc
+    set others [concat [list $xRS1 $xRS2 $xRS4 $xRS3 $xrX $xrXB] $xsrcs]
+    for {set try 0} {1} {incr try} {
+        set hit 0
+        foreach xo $others { if {abs($xt - $xo) < 0.65} { set hit 1 } }
+        if {!$hit} { break }
+        if {$try > 20} { error "preamp: no place for the resistor row's VSS drop" }
+        set xt [expr {$xt - 0.35}]
+    }
+    mcon $xtc [expr {$yr0 + 0.6}]
+    if {$xt != $xtc} { r metal1 [expr {$xt - 0.13}] [expr {$yr0 + 0.6 - 0.16}] [expr {$xtc + 0.145}] [expr {$yr0 + 0.6 + 0.16}] }
     drop13 $xt [expr {$yr0 + 0.6}] 0.5
     via1 $xt 0.5
 

@@ -85,11 +85,12 @@ XMTB_21 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMTB_22 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Stage-1 loads ----
-* RX = 3.21 kohm (w=2.85 l=26.88, wide for matching as in the outer variant):
-* 0.93 of the current-scaled value, so V(X) stays about 1.0 V at ss_hot
-* with the larger share of current in RF.
-XRX1 VDD X VSS sky130_fd_pr__res_high_po w=2.85 l=26.88
-XRX2 VDD XB VSS sky130_fd_pr__res_high_po w=2.85 l=26.88
+* RX = 3.21 kohm (w=1.41 l=12.71): 0.93 of the current-scaled value, so V(X)
+* stays about 1.0 V at ss_hot with the larger share of current in RF; w=1.41
+* is enough here, where the larger Gm1 for the current shrinks RX's share of
+* the offset (the outer variant takes w=2.85).
+XRX1 VDD X VSS sky130_fd_pr__res_high_po w=1.41 l=12.71
+XRX2 VDD XB VSS sky130_fd_pr__res_high_po w=1.41 l=12.71
 
 * ---- Stage 2: shunt-feedback transimpedance stage ----
 * w=8.0 l=0.25 nf=2, the same density as the outer variant's stage 2.

@@ -1,28 +1,28 @@
 # Slice variant `slice`: the outer slices (k = +-3), cells slice, preamp,
-# latch. Sizes of spice/preamp.spice, one value a size; the keys are listed
-# in layout/preamp.tcl.
+# latch. Sizes of spice/preamp.spice, one value a size; the keys
+# are listed in layout/preamp.tcl.
 set sizes {
-    W1   7.5
+    W1   10.6
     NF1  2
     L1   0.35
-    NT1  22
-    NT2  14
+    NT1  31
+    NT2  20
     WT   2
     LT   0.5
-    W2   8
+    W2   11.4
     NF2  2
     L2   0.25
     WRS  2.85
-    LRS  11.9
-    WRX  1.41
-    LRX  13.75
+    LRS  8.08
+    WRX  2.85
+    LRX  20.21
     WRL  0.35
-    LRL  7.52
+    LRL  4.98
     WRF  0.35
-    LRF  118.85
-    KRL  3
-    KRF  14
+    LRF  84.2
+    KRL  1
+    KRF  10
     BP   0.8
-    CBW  0
-    CBL  0
+    CBW  2
+    CBL  2
 }
