@@ -101,7 +101,7 @@ XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 * ---- Band hold ----
 * MIM 2.0 x 2.0 um (about 8 fF) from OP and from ON to VSS: the band and
 * the 120 MHz delay of the outer variant (the variant without it is faster).
-XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 .ends preamp_k01
 

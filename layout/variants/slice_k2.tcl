@@ -23,6 +23,6 @@ set sizes {
     KRL  3
     KRF  6
     BP   0.8
-    CBW  2
-    CBL  2
+    CBW  2.2
+    CBL  2.2
 }
