@@ -98,12 +98,71 @@ def sigma(values):
     return float(np.std(v, ddof=1))
 
 
+SLICE_LINE = re.compile(r"^xs([1-7])\s+(.*\S)\s*$", re.I)
+
+
+def slice_cells(deck_text):
+    """The cell of each slice j = 1..7 in a deck: the last word of its
+    instance line "xsj ... CELL". A negative slice takes the positive
+    variant (RP and RN exchanged), so slices j and 8 - j must name one cell."""
+    cells = {}
+    for line in deck_text.splitlines():
+        m = SLICE_LINE.match(line.strip())
+        if not m:
+            continue
+        j = int(m.group(1))
+        if j in cells:
+            raise MeasureError(f"slice {j} is instantiated twice")
+        cells[j] = m.group(2).split()[-1]
+    missing = [j for j in range(1, 8) if j not in cells]
+    if missing:
+        raise MeasureError(f"no instance line for slices {missing}")
+    for j in range(1, 4):
+        if cells[j] != cells[8 - j]:
+            raise MeasureError(f"slices {j} and {8 - j} are {cells[j]} and {cells[8 - j]}: not one variant")
+    return [cells[j] for j in range(1, 8)]
+
+
+def slice_noise(figs):
+    """Each slice's input-referred noise, V rms, j = 1..7, from comp_noise's
+    totK_mv (slice k = K, preamp and latch term): slice j takes K = |j - 4|.
+    comp_noise's vn_mv is the worst of the four totals; a log in which it is
+    not (a total lost or garbled) fails."""
+    tot = np.array([last(figs, f"tot{k}_mv") for k in range(4)])
+    if np.any(tot <= 0):
+        raise MeasureError(f"comp_noise: a slice's total noise is not positive: {tot.tolist()}")
+    worst = last(figs, "vn_mv")
+    if abs(worst - np.max(tot)) > 1e-4 * np.max(tot):
+        raise MeasureError(f"comp_noise: vn_mv {worst} is not the worst of tot0..3_mv {tot.tolist()}")
+    return np.array([tot[abs(j - 4)] for j in range(1, 8)]) * 1e-3
+
+
+def variant_sigmas(draws, cells):
+    """Sigma of each variant over its own slices' draws. draws: one row a
+    mismatch sample, one column a slice j = 1..7 (V); cells: each slice's
+    cell. Returns ({cell: (sigma, number of draws)}, sigma of each slice:
+    its variant's)."""
+    d = np.asarray(draws, float)
+    if d.ndim != 2 or d.shape[1] != 7 or len(cells) != 7:
+        raise MeasureError(f"variant sigmas: draws of shape {d.shape} and {len(cells)} cells, expected 7 slices")
+    if not np.all(np.isfinite(d)):
+        raise MeasureError("variant sigmas: a draw is not finite")
+    out = {}
+    for c in dict.fromkeys(cells):
+        cols = [j for j in range(7) if cells[j] == c]
+        v = d[:, cols].ravel()
+        out[c] = (sigma(v), v.size)
+    return out, np.array([out[c][0] for c in cells])
+
+
 def write_params(path, p, comment):
-    """bukflash_params.svh from a dict of figures (units as the model says)."""
+    """bukflash_params.svh from a dict of figures (units as the model says);
+    noise (vn) and mismatch sigma (vos_sigma) one a slice, as the rest."""
+    for key in ("tap", "vos", "gain", "f0", "qp", "tdec5_ns", "tau_ns", "vn", "vos_sigma"):
+        if np.ndim(p[key]) != 1 or len(p[key]) != 7:
+            raise MeasureError(f"parameters: {key} is not one value a slice")
     lines = [f"// {c}" for c in comment]
     lines.append(f"`define BK_FCLK {p['fclk']:.6e}")
-    lines.append(f"`define BK_VN {p['vn']:.6e}")
-    lines.append(f"`define BK_VOS_SIGMA {p['vos_sigma']:.6e}")
     lines.append(f"`define BK_TCLK {p['tclk_ns']:.6f}")
     lines.append(f"`define BK_TBIAS {p['tbias_ns']:.6f}")
     for j in range(1, 8):
@@ -114,6 +173,8 @@ def write_params(path, p, comment):
         lines.append(f"`define BK_QP{j} {max(p['qp'][j - 1], 0.02):.6f}")
         lines.append(f"`define BK_TDEC5{j} {p['tdec5_ns'][j - 1]:.6f}")
         lines.append(f"`define BK_TAU{j} {p['tau_ns'][j - 1]:.6f}")
+        lines.append(f"`define BK_VN{j} {p['vn'][j - 1]:.6e}")
+        lines.append(f"`define BK_VOS_SIGMA{j} {p['vos_sigma'][j - 1]:.6e}")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 

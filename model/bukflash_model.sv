@@ -14,8 +14,10 @@
 //   BK_QPj     preamp pole pair's quality factor (<= 0.5: two real poles)
 //   BK_TDEC5j  CLKI to Q at 5 mV of input overdrive, ns
 //   BK_TAUj    latch regeneration time constant, ns
-//   BK_VN      comparator input-referred noise, rms, V (.noise estimate)
-//   BK_VOS_SIGMA  sigma of the slices' thresholds over mismatch, V (0 for model_tt)
+//   BK_VNj     slice j's input-referred noise, rms, V (comp_noise's total for
+//              its |k|, preamp and latch: a .noise estimate)
+//   BK_VOS_SIGMAj  sigma of slice j's threshold over mismatch, V: its variant's,
+//              from that variant's own draws (0 for model_tt)
 //   BK_TCLK    CLK pin to CLKI delay of the clock driver, ns
 //   BK_TBIAS   PD release to VBN within 2% of its settled value, ns
 //   BK_FCLK    clock frequency, Hz
@@ -147,43 +149,48 @@ module bukflash_model #(
     initial t_rel = 0.0;
     always @(negedge PD) t_rel = $realtime;
 
-    // Mismatch: one draw a slice from one fixed-seed stream, scaled by BK_VOS_SIGMA.
+    // Mismatch: one draw a slice from one fixed-seed stream, scaled by the
+    // sigma of the slice's variant.
     real    dvos [1:7];
+    real    vsig [1:7];
     integer oseed, j;
     initial begin
+        vsig[1] = `BK_VOS_SIGMA1; vsig[2] = `BK_VOS_SIGMA2; vsig[3] = `BK_VOS_SIGMA3;
+        vsig[4] = `BK_VOS_SIGMA4; vsig[5] = `BK_VOS_SIGMA5; vsig[6] = `BK_VOS_SIGMA6;
+        vsig[7] = `BK_VOS_SIGMA7;
         oseed = OFFSET_SEED;
         for (j = 1; j <= 7; j = j + 1)
-            dvos[j] = `BK_VOS_SIGMA * $dist_normal(oseed, 0, 1000000) / 1.0e6;
+            dvos[j] = vsig[j] * $dist_normal(oseed, 0, 1000000) / 1.0e6;
     end
 
     // Slice j takes RP = Tj, RN = T(8-j) (spice/bukflash.spice) and drives T[j].
     logic [7:1] th;
     bukflash_slice_model #(.TAP(`BK_TAP1), .VOS(`BK_VOS1), .GAIN(`BK_GAIN1), .F0(`BK_F01), .QP(`BK_QP1),
-        .TDEC5(`BK_TDEC51), .TAU(`BK_TAU1), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC51), .TAU(`BK_TAU1), .VN(NOISE_SCALE * `BK_VN1), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 1 * 7777771), .TSTEP(TSTEP))
         xs1 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[1]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[1]));
     bukflash_slice_model #(.TAP(`BK_TAP2), .VOS(`BK_VOS2), .GAIN(`BK_GAIN2), .F0(`BK_F02), .QP(`BK_QP2),
-        .TDEC5(`BK_TDEC52), .TAU(`BK_TAU2), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC52), .TAU(`BK_TAU2), .VN(NOISE_SCALE * `BK_VN2), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 2 * 7777771), .TSTEP(TSTEP))
         xs2 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[2]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[2]));
     bukflash_slice_model #(.TAP(`BK_TAP3), .VOS(`BK_VOS3), .GAIN(`BK_GAIN3), .F0(`BK_F03), .QP(`BK_QP3),
-        .TDEC5(`BK_TDEC53), .TAU(`BK_TAU3), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC53), .TAU(`BK_TAU3), .VN(NOISE_SCALE * `BK_VN3), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 3 * 7777771), .TSTEP(TSTEP))
         xs3 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[3]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[3]));
     bukflash_slice_model #(.TAP(`BK_TAP4), .VOS(`BK_VOS4), .GAIN(`BK_GAIN4), .F0(`BK_F04), .QP(`BK_QP4),
-        .TDEC5(`BK_TDEC54), .TAU(`BK_TAU4), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC54), .TAU(`BK_TAU4), .VN(NOISE_SCALE * `BK_VN4), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 4 * 7777771), .TSTEP(TSTEP))
         xs4 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[4]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[4]));
     bukflash_slice_model #(.TAP(`BK_TAP5), .VOS(`BK_VOS5), .GAIN(`BK_GAIN5), .F0(`BK_F05), .QP(`BK_QP5),
-        .TDEC5(`BK_TDEC55), .TAU(`BK_TAU5), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC55), .TAU(`BK_TAU5), .VN(NOISE_SCALE * `BK_VN5), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 5 * 7777771), .TSTEP(TSTEP))
         xs5 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[5]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[5]));
     bukflash_slice_model #(.TAP(`BK_TAP6), .VOS(`BK_VOS6), .GAIN(`BK_GAIN6), .F0(`BK_F06), .QP(`BK_QP6),
-        .TDEC5(`BK_TDEC56), .TAU(`BK_TAU6), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC56), .TAU(`BK_TAU6), .VN(NOISE_SCALE * `BK_VN6), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 6 * 7777771), .TSTEP(TSTEP))
         xs6 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[6]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[6]));
     bukflash_slice_model #(.TAP(`BK_TAP7), .VOS(`BK_VOS7), .GAIN(`BK_GAIN7), .F0(`BK_F07), .QP(`BK_QP7),
-        .TDEC5(`BK_TDEC57), .TAU(`BK_TAU7), .VN(NOISE_SCALE * `BK_VN), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
+        .TDEC5(`BK_TDEC57), .TAU(`BK_TAU7), .VN(NOISE_SCALE * `BK_VN7), .TRESET(TRESET), .TBIAS(`BK_TBIAS),
         .NSEED(NOISE_SEED * 1000003 + 7 * 7777771), .TSTEP(TSTEP))
         xs7 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[7]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[7]));
 

@@ -11,8 +11,9 @@
 //   +mode=sine  +amp= +mcyc= +nsmp= +nset=           (coherent sine, amp V peak
 //               differential, mcyc cycles in nsmp samples, nset cycles before
 //               and 3 after)
-//   +mode=wake  +vd0= +ncyc=                         (PD high for 5 cycles, released
-//               1 ns after a rising edge, constant input vd0)
+//   +mode=wake  +vd0= +ncyc= [+rel=]                 (PD high for 5 cycles, released
+//               rel ns after rising edge 5 (default 1; 0 < rel < period),
+//               constant input vd0)
 // Each mode takes +out=FILE. Every row: n (edge index), t_ns (the edge's 50%
 // crossing), vin (VINP - VINN at that instant, V), pd, d (D read 0.1 ns before
 // the edge, as measure/adcwave.clocked_codes reads it; x when unknown).
@@ -42,7 +43,7 @@ module bukflash_model_tb;
     // stimulus settings
     reg [8*16-1:0]  mode;
     reg [8*256-1:0] out;
-    real    vd0, vd1, amp, fin, t_a, t_b;
+    real    vd0, vd1, amp, fin, t_a, t_b, t_rel;
     integer nset, nramp, ntail, mcyc, nsmp, ncyc, nend, fd, n;
 
     // the differential input at time t (ns)
@@ -118,9 +119,11 @@ module bukflash_model_tb;
         end else if (mode == "wake") begin
             if (!($value$plusargs("vd0=%f", vd0) && $value$plusargs("ncyc=%d", ncyc)))
                 $fatal(1, "wake needs +vd0 +ncyc");
+            if (!$value$plusargs("rel=%f", t_rel)) t_rel = 1.0;
+            if (t_rel <= 0.0 || t_rel >= T) $fatal(1, "+rel=%f is not inside one period", t_rel);
             pd = 1'b1;
             nend = ncyc;
-            #(T0 + 5 * T + 1.0) pd = 1'b0;       // released 1 ns after rising edge 5
+            #(T0 + 5 * T + t_rel) pd = 1'b0;     // released rel ns after rising edge 5
         end else begin
             $fatal(1, "unknown +mode=%0s", mode);
         end

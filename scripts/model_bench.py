@@ -19,10 +19,19 @@ The model's parameters, all simulated here at the corner of the run:
                    each preamp's gain, -3 dB frequency, phase there, peaking
   comp_noise       benches/comp_noise.sp: the comparator noise (.noise estimate)
   bias_tran        benches/bias_tran.sp: VBN settling after PD release
+Each slice's cell (variant) is read from slice_trip's instance lines; the
+noise of slice j is comp_noise's totK_mv for K = |j - 4|.
 tt-ramp adds adc_ramp (benches/adc_ramp.sp: the whole ADC on transistors on
-the slow ramp) and runs the model on the same ramp; sine adds SEEDS
-mismatch samples of slice_trip (seven slices each) for the sigma of the
-thresholds, and runs the model on a coherent full-scale sine.
+the slow ramp), runs the model on the same ramp, and counts the model's
+wake-up at adc_wake's four release phases; sine adds SEEDS mismatch samples
+of slice_trip (seven slices each) for each variant's sigma of the
+thresholds, from its own slices' draws, and runs the model on a coherent
+full-scale sine. Cost of sine with fifteen seeds (tt, schematics of the
+variants, --jobs 1): 11 min 26 s of one core for a run that stopped at the
+end of the mismatch samples (687 s of ngspice: the slice decks 54 s, each
+sample 14-19 s, and on 12 of the 15 a wide re-search of 23-38 s after a
+last round at the edge of its levels); about 5 min without re-searches.
+Three seeds took about 2.9 min a corner (extracted slice).
 
 Any failed simulation, measure or compile, or a figure that cannot be
 parsed, exits 1 with the reason on stderr.
@@ -60,9 +69,15 @@ setcs sourcepath = ( $sourcepath '{root}' )
 NOMINAL = (0.020, 3)
 WIDE = (0.080, 3)
 # Mismatch samples (sine): +-40 mV about the nominal trip point, two rounds
-# (resolution 1.25 mV, +-0.63 mV, against a sigma of about 8 mV).
-SEEDS = (101, 102, 103)
+# (resolution 1.25 mV, +-0.63 mV, against a sigma of about 8 mV). Fifteen
+# fixed seeds give each variant at least 30 draws of its own (the outer and
+# k = +-2 variants two slices a sample, k = 0, +-1 three): 30, 30 and 45.
+SEEDS = tuple(range(101, 116))
 MISMATCH = (0.040, 2)
+# Wake-up (model_tt): PD released at benches/adc_wake.sp's four phases, ns
+# after a rising clock edge (1 ns after; 1 ns before the next; 50 ps before;
+# 50 ps after), +50 mV (code 4); model_wake_cycles is the worst, as adc_wake's.
+WAKE_RELEASES = (1.0, 3.0, 3.95, 0.05)
 # The sine (model_sine): N samples, M cycles (prime), full scale 0.4 V peak.
 NSMP, MCYC, AMP, NSET_SINE = 1024, 491, 0.4, 8
 TIMEOUT = 3600
@@ -184,6 +199,7 @@ def slice_params(pool, extra=()):
     tap = mp.ladder_taps(*[LSB * (k + mp.last(lf, f"tap_err{k}_lsb")) for k in (1, 2, 3)])
     trip = pool.submit(search, "slice_trip", tap, NOMINAL, WIDE, True).result()
     nf = mp.figures(noi.result()[0])
+    cells = mp.slice_cells(deck_body("benches/model/slice_trip.sp"))
     bf = mp.figures(bia.result()[0])
     f0, qp = zip(*[mp.pole_pair(f, g) for f, g in zip(trip["f3db"], trip["lag3_deg"])])
     tdec5 = trip["tdec5_ps"] / 1e3
@@ -194,8 +210,8 @@ def slice_params(pool, extra=()):
         "gain": trip["gain"], "f3db": trip["f3db"], "lag3_deg": trip["lag3_deg"], "peak_db": trip["peak_db"],
         "f0": np.array(f0), "qp": np.array(qp),
         "tdec5_ns": tdec5, "tau_ns": tau, "tclk_ns": trip["tclk_ps"] / 1e3,
-        "vn": mp.last(nf, "vn_mv") * 1e-3, "tbias_ns": mp.last(bf, "vbn_t98_ns"),
-        "vos_sigma": 0.0,
+        "cells": cells, "vn": mp.slice_noise(nf), "tbias_ns": mp.last(bf, "vbn_t98_ns"),
+        "vos_sigma": np.zeros(7),
     }
 
 
@@ -211,10 +227,11 @@ def print_params(p):
         print(f"peak{j}_db = {p['peak_db'][j - 1]:.4f}")
         print(f"tdec5_{j}_ps = {p['tdec5_ns'][j - 1] * 1e3:.1f}")
         print(f"tau{j}_ps = {p['tau_ns'][j - 1] * 1e3:.2f}")
-    print(f"vn_mv = {p['vn'] * 1e3:.4f}")
+        print(f"vn{j}_mv = {p['vn'][j - 1] * 1e3:.4f}")
+        print(f"vos_sigma{j}_used_mv = {p['vos_sigma'][j - 1] * 1e3:.4f}")
+    print(f"vn_mv = {np.max(p['vn']) * 1e3:.4f}")
     print(f"tclk_ps = {p['tclk_ns'] * 1e3:.1f}")
     print(f"tbias_ns = {p['tbias_ns']:.3f}")
-    print(f"vos_sigma_used_mv = {p['vos_sigma'] * 1e3:.4f}")
 
 
 # ---------------------------------------------------------------- the model
@@ -280,7 +297,9 @@ def bench_tt_ramp(jobs):
     # the same model without its comparator noise (ngspice's transient devices are silent)
     q_levels = mp.ramp_levels(mp.read_rows(run_model(p, "model_tt", args, "ramp_quiet", noise_scale=0.0)),
                               int(rs["nset"]), int(rs["nramp"]))
-    wrows = mp.read_rows(run_model(p, "model_tt", ["+mode=wake", "+vd0=0.05", "+ncyc=20"], "wake"))
+    wake = [mp.wake_cycles(mp.read_rows(run_model(p, "model_tt", ["+mode=wake", "+vd0=0.05", "+ncyc=20",
+                                                                   f"+rel={r}"], f"wake{i + 1}")), 4)
+            for i, r in enumerate(WAKE_RELEASES)]
     print(f"dev_lsb = {mp.dev_lsb(m_levels, tr_levels):.4f}")
     print(f"dev_quiet_lsb = {mp.dev_lsb(q_levels, tr_levels):.4f}")
     print(f"model_tr_err_lsb = {worst_abs(m_errs):.4f}")
@@ -288,7 +307,10 @@ def bench_tt_ramp(jobs):
     for j in range(7):
         print(f"tr{j + 1}_model_lsb = {m_errs[j]:.4f}")
         print(f"tr{j + 1}_xtor_lsb = {tr_errs[j]:.4f}")
-    print(f"model_wake_cycles = {mp.wake_cycles(wrows, 4)}")
+    print(f"model_wake_cycles = {max(wake)}")
+    for i, (r, k) in enumerate(zip(WAKE_RELEASES, wake)):
+        print(f"model_wake{i + 1}_cycles = {k}")
+        print(f"model_wake{i + 1}_phase_ns = {r}")
     print_params(p)
 
 
@@ -298,9 +320,10 @@ def bench_sine(jobs):
         futs = [pool.submit(search, f"slice_mm{s}", p["trip"], MISMATCH, WIDE, False, mismatch_header(s))
                 for s in SEEDS]
         mm = [f.result() for f in futs]
-    dthr = np.concatenate([m["trip"] - p["trip"] for m in mm])        # threshold moved by mismatch
-    vos = np.concatenate([m["trip"] - m["taps"] for m in mm])          # comparator alone, own taps
-    p["vos_sigma"] = mp.sigma(dthr)
+    dthr = np.array([m["trip"] - p["trip"] for m in mm])               # threshold moved by mismatch
+    vos = np.array([m["trip"] - m["taps"] for m in mm])                # comparator alone, own taps
+    by_cell, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"])
+    vos_cell, _ = mp.variant_sigmas(vos, p["cells"])
     args = ["+mode=sine", f"+amp={AMP}", f"+mcyc={MCYC}", f"+nsmp={NSMP}", f"+nset={NSET_SINE}"]
     rows = mp.read_rows(run_model(p, "model_sine", args, "sine"))
     _, code = mp.sampled_codes(rows, NSET_SINE, NSMP)
@@ -314,10 +337,13 @@ def bench_sine(jobs):
     print(f"enob = {spectrum.enob(sinad):.4f}")
     print(f"sinad_db = {sinad:.3f}")
     print(f"fin_mhz = {MCYC * p['fclk'] / NSMP / 1e6:.3f}")
-    print(f"thr_sigma_mv = {p['vos_sigma'] * 1e3:.4f}")
-    print(f"vos_mm_sigma_mv = {mp.sigma(vos) * 1e3:.4f}")
+    for c, (sg, n) in by_cell.items():
+        print(f"thr_sigma_{c}_mv = {sg * 1e3:.4f}")
+        print(f"vos_mm_sigma_{c}_mv = {vos_cell[c][0] * 1e3:.4f}")
+        print(f"mm_draws_{c} = {n}")
     print(f"vos_mm_mean_mv = {float(np.mean(vos)) * 1e3:.4f}")
     print(f"mm_draws = {dthr.size}")
+    print(f"mm_seeds = {len(SEEDS)}")
     print_params(p)
 
 

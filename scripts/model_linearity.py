@@ -5,7 +5,8 @@
 
 RUN_DIR is a model_sine run folder (signoff sim ... model_sine): its
 model/bukflash_params.svh holds the parameters that the slice runs of that
-corner gave, the mismatch sigma of the thresholds included. Each draw d =
+corner gave, the mismatch sigma of each slice's threshold included (its
+variant's, from that variant's own draws). Each draw d =
 1 .. DRAWS compiles the model with OFFSET_SEED = NOISE_SEED = d and runs a
 fine ramp, -440 to +440 mV over NRAMP samples (0.5 mV, 0.005 LSB, a sample),
 at a 20 ps step (the ramp moves 0.5 mV a cycle, so the preamp's settling does
@@ -80,9 +81,14 @@ def main():
         print(f"model_linearity: no {svh}: run model_sine first", file=sys.stderr)
         return 1
     with open(svh) as f:
-        sig = [l for l in f if l.startswith("`define BK_VOS_SIGMA")]
-    if len(sig) != 1 or float(sig[0].split()[2]) <= 0:
-        print("model_linearity: the parameters carry no mismatch sigma", file=sys.stderr)
+        sig = [l.split() for l in f if l.startswith("`define BK_VOS_SIGMA")]
+    try:
+        sig = {w[1]: float(w[2]) for w in sig}
+    except (IndexError, ValueError):
+        sig = {}
+    if sorted(sig) != [f"BK_VOS_SIGMA{j}" for j in range(1, 8)] or min(sig.values()) <= 0:
+        print("model_linearity: the parameters carry no mismatch sigma for each of the seven slices",
+              file=sys.stderr)
         return 1
     os.makedirs(a.out_dir, exist_ok=True)
     results = []

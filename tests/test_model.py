@@ -3,6 +3,7 @@ measure/model_post.py) and of the model itself in Icarus: known answers,
 both orders where a worst is picked, and missing or garbled input."""
 import math
 import os
+import re
 import shutil
 import subprocess
 
@@ -105,6 +106,91 @@ def test_figures_garbled_fails():
         mp.last(figs, "c")
 
 
+# ---------------------------------------------------------------- variants: cells, noise, sigma
+def test_slice_cells_of_the_trip_deck():
+    with open(os.path.join(ROOT, "benches/model/slice_trip.sp")) as f:
+        cells = mp.slice_cells(f.read())
+    assert cells == ["slice", "slice_k2", "slice_k01", "slice_k01", "slice_k01", "slice_k2", "slice"]
+
+
+def test_slice_cells_bad_decks_fail():
+    with open(os.path.join(CASES, "slice_deck_unpaired.txt")) as f:
+        text = f.read()
+    with pytest.raises(MeasureError):
+        mp.slice_cells(text)                               # slices 2 and 6 differ
+    lines = [l for l in text.splitlines() if not l.lower().startswith("xs6")]
+    with pytest.raises(MeasureError):
+        mp.slice_cells("\n".join(lines))                  # slice 6 missing
+    with pytest.raises(MeasureError):
+        mp.slice_cells(text.replace("xs6", "xs2"))         # slice 2 twice
+
+
+@pytest.mark.parametrize("tot", [[0.52, 0.57, 0.67, 0.62], [0.67, 0.62, 0.57, 0.52]])
+def test_slice_noise_by_k(tot):
+    """Slice j takes tot(|j - 4|); vn_mv is the worst, wherever it stands."""
+    log = "".join(f"tot{k}_mv = {v}\n" for k, v in enumerate(tot)) + f"vn_mv = {max(tot)}\n"
+    vn = mp.slice_noise(mp.figures(log))
+    want = [tot[3], tot[2], tot[1], tot[0], tot[1], tot[2], tot[3]]
+    assert vn == pytest.approx(np.array(want) * 1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["noise_log_no_tot2.txt", "noise_log_worst_wrong.txt"])
+def test_slice_noise_bad_logs_fail(name):
+    with open(os.path.join(CASES, name)) as f:
+        text = f.read()
+    with pytest.raises(MeasureError):
+        mp.slice_noise(mp.figures(text))
+
+
+CELLS = ["slice", "slice_k2", "slice_k01", "slice_k01", "slice_k01", "slice_k2", "slice"]
+
+
+@pytest.mark.parametrize("s_out,s_k2,s_k01", [(8e-3, 4e-3, 2e-3), (2e-3, 4e-3, 8e-3)])
+def test_variant_sigmas_known(s_out, s_k2, s_k01):
+    """Draws of +-s on each variant's slices: each variant's sigma is its own
+    (a factor of 2 apart, either order), and each slice carries its variant's."""
+    rows = 10
+    sign = np.where(np.arange(rows) % 2 == 0, 1.0, -1.0)[:, None]
+    scale = np.array([s_out, s_k2, s_k01, s_k01, s_k01, s_k2, s_out])
+    by_cell, per_slice = mp.variant_sigmas(sign * scale, CELLS)
+    n = 2 * rows
+    f = math.sqrt(n / (n - 1))                              # ddof = 1 on +-s
+    assert by_cell["slice"][0] == pytest.approx(s_out * f) and by_cell["slice"][1] == n
+    assert by_cell["slice_k2"][0] == pytest.approx(s_k2 * f) and by_cell["slice_k2"][1] == n
+    k01 = 3 * rows
+    assert by_cell["slice_k01"][0] == pytest.approx(s_k01 * math.sqrt(k01 / (k01 - 1)))
+    assert by_cell["slice_k01"][1] == k01
+    assert per_slice == pytest.approx(np.array([by_cell[c][0] for c in CELLS]))
+
+
+def test_variant_sigmas_bad_input_fails():
+    good = np.ones((5, 7)) * np.arange(5)[:, None] * 1e-3
+    with pytest.raises(MeasureError):
+        mp.variant_sigmas(good[:, :6], CELLS)               # a slice missing
+    bad = good.copy()
+    bad[2, 3] = np.nan
+    with pytest.raises(MeasureError):
+        mp.variant_sigmas(bad, CELLS)                       # a failed draw
+    with pytest.raises(MeasureError):
+        mp.variant_sigmas(good[:1], CELLS)                  # one sample: two draws of the outer variant
+
+
+def test_write_params_one_a_slice(tmp_path):
+    p = {"fclk": 250e6, "tclk_ns": 0.6, "tbias_ns": 10.0, "tap": np.linspace(-0.3, 0.3, 7),
+         "vos": np.zeros(7), "gain": np.full(7, 6.0), "f0": np.full(7, 1e9), "qp": np.full(7, 0.5),
+         "tdec5_ns": np.full(7, 0.3), "tau_ns": np.full(7, 0.02),
+         "vn": np.array([7, 6, 5, 4, 5, 6, 7]) * 1e-4, "vos_sigma": np.array([8, 7, 6, 6, 6, 7, 8]) * 1e-3}
+    path = str(tmp_path / "p.svh")
+    mp.write_params(path, p, ["test"])
+    with open(path) as f:
+        defs = {w[1]: float(w[2]) for w in (l.split() for l in f) if w[0] == "`define"}
+    assert defs["BK_VN1"] == pytest.approx(7e-4) and defs["BK_VN4"] == pytest.approx(4e-4)
+    assert defs["BK_VOS_SIGMA7"] == pytest.approx(8e-3) and defs["BK_VOS_SIGMA3"] == pytest.approx(6e-3)
+    p["vn"] = 0.7e-3                                        # one figure for all: refused
+    with pytest.raises(MeasureError):
+        mp.write_params(path, p, ["test"])
+
+
 # ---------------------------------------------------------------- rows, dev, wake
 @pytest.mark.parametrize("a,b,worst", [([0, 0, 0.02, 0, 0, 0, -0.05], [0, 0, 0, 0, 0, 0, 0], 0.5),
                                        ([0, 0, 0, 0, 0, 0, 0], [0, 0, 0.02, 0, 0, 0, -0.05], 0.5),
@@ -200,3 +286,48 @@ def test_model_power_down_and_wake(tmp_path):
     inpd = (rows["pd"] == 1) & (rows["d"] >= 0)
     assert np.all(rows["d"][inpd] == 0)
     assert mp.wake_cycles(rows, 4) == 5
+
+
+def params_with(tmp_path, name, changes):
+    """A copy of tests/cases/model's parameters with some macros changed."""
+    with open(os.path.join(CASES, "bukflash_params.svh")) as f:
+        text = f.read()
+    for key, val in changes.items():
+        text, n = re.subn(rf"(?m)^`define {key} \S+$", f"`define {key} {val}", text)
+        assert n == 1, key
+    d = tmp_path / name
+    d.mkdir()
+    (d / "bukflash_params.svh").write_text(text)
+    return str(d)
+
+
+def test_model_sigma_is_per_slice(tmp_path):
+    """A mismatch sigma on slice 5 alone moves transition 5 by its draw and no
+    other (slice 3 keeps the case's +25 mV); twice the sigma moves it twice as
+    far. 1 mV a sample (0.01 LSB); moves against the run without mismatch."""
+    args = ["+mode=ramp", "+vd0=-0.44", "+vd1=0.44", "+nset=12", "+nramp=880", "+ntail=4"]
+    errs = []
+    for sg in (0.0, 0.04, 0.08):
+        d = params_with(tmp_path, f"s{sg}", {"BK_VOS_SIGMA5": sg})
+        rows = run_model(tmp_path, d, args)
+        errs.append(transitions.transition_errors_lsb(mp.ramp_levels(rows, 12, 880)))
+    move = [e - errs[0] for e in errs[1:]]
+    for m in move:
+        assert np.delete(m, 4) == pytest.approx(np.zeros(6), abs=1e-9)
+    assert errs[0][2] - errs[0][0] == pytest.approx(0.25, abs=0.011)
+    assert abs(move[0][4]) > 0.05                       # the fixed draw is not near zero
+    assert move[1][4] == pytest.approx(2 * move[0][4], abs=0.021)
+
+
+@pytest.mark.parametrize("rel,expect", [(1.0, 5), (3.0, 6), (3.95, 6), (0.05, 5)])
+def test_model_wake_at_adc_wake_phases(tmp_path, rel, expect):
+    """The release phase counts: with BK_TBIAS 10 ns, a release 1 ns or 50 ps
+    after a rising edge is ready (10 ns on) before the third edge after that
+    one (12 ns), a release 3 or 3.95 ns after it only before the fourth."""
+    rows = run_model(tmp_path, CASES, ["+mode=wake", "+vd0=0.05", "+ncyc=20", f"+rel={rel}"])
+    assert mp.wake_cycles(rows, 4) == expect
+
+
+def test_model_wake_release_outside_a_period_fails(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        run_model(tmp_path, CASES, ["+mode=wake", "+vd0=0.05", "+ncyc=20", "+rel=4.5"])

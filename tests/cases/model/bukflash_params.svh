@@ -1,8 +1,6 @@
 // Test parameters for tests/test_model.py, written by hand: an ADC with ideal
 // taps, no noise, no mismatch, and a +25 mV offset on slice 3 alone.
 `define BK_FCLK 2.5e8
-`define BK_VN 0.0
-`define BK_VOS_SIGMA 0.0
 `define BK_TCLK 0.6
 `define BK_TBIAS 10.0
 `define BK_TAP1 -0.300
@@ -12,6 +10,8 @@
 `define BK_QP1 0.5
 `define BK_TDEC51 0.3
 `define BK_TAU1 0.02
+`define BK_VN1 0.0
+`define BK_VOS_SIGMA1 0.0
 `define BK_TAP2 -0.200
 `define BK_VOS2 0.0
 `define BK_GAIN2 6.0
@@ -19,6 +19,8 @@
 `define BK_QP2 0.5
 `define BK_TDEC52 0.3
 `define BK_TAU2 0.02
+`define BK_VN2 0.0
+`define BK_VOS_SIGMA2 0.0
 `define BK_TAP3 -0.100
 `define BK_VOS3 0.025
 `define BK_GAIN3 6.0
@@ -26,6 +28,8 @@
 `define BK_QP3 0.5
 `define BK_TDEC53 0.3
 `define BK_TAU3 0.02
+`define BK_VN3 0.0
+`define BK_VOS_SIGMA3 0.0
 `define BK_TAP4 0.000
 `define BK_VOS4 0.0
 `define BK_GAIN4 6.0
@@ -33,6 +37,8 @@
 `define BK_QP4 0.5
 `define BK_TDEC54 0.3
 `define BK_TAU4 0.02
+`define BK_VN4 0.0
+`define BK_VOS_SIGMA4 0.0
 `define BK_TAP5 0.100
 `define BK_VOS5 0.0
 `define BK_GAIN5 6.0
@@ -40,6 +46,8 @@
 `define BK_QP5 0.5
 `define BK_TDEC55 0.3
 `define BK_TAU5 0.02
+`define BK_VN5 0.0
+`define BK_VOS_SIGMA5 0.0
 `define BK_TAP6 0.200
 `define BK_VOS6 0.0
 `define BK_GAIN6 6.0
@@ -47,6 +55,8 @@
 `define BK_QP6 0.5
 `define BK_TDEC56 0.3
 `define BK_TAU6 0.02
+`define BK_VN6 0.0
+`define BK_VOS_SIGMA6 0.0
 `define BK_TAP7 0.300
 `define BK_VOS7 0.0
 `define BK_GAIN7 6.0
@@ -54,3 +64,5 @@
 `define BK_QP7 0.5
 `define BK_TDEC57 0.3
 `define BK_TAU7 0.02
+`define BK_VN7 0.0
+`define BK_VOS_SIGMA7 0.0

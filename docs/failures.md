@@ -315,3 +315,25 @@ as in sa_range.
   power row allows.
 - Fix: open. The four crossings are rows in signoff/crossings.toml and
   listed in signoff/pending; the slices sized by threshold are to close them.
+
+## Decision times of the inner variants at 0.5 mV (model_sine and model_tt's slice_trip, tt, schematic)
+- Seen: slice_trip's delay round (inputs alternating +-5 mV, then +-0.5 mV
+  about each slice's trip point) failed on slice 2 (slice_k2): Q2 kept 1 at
+  -0.5 mV after a 1 at +0.5 mV, so `meas tq` found no crossing and the bench
+  exited 1. The preamp output V(OP)-V(ON) at CLKI's rising edge read +7.5 mV
+  at +0.5 mV and +1.4 mV at -0.5 mV: the staircase search had placed the trip
+  where it is about +4.4 mV, while the alternating pattern decides 1 at
+  +1.4 mV. At each CLKI rise slice_k2's V(OP)-V(ON) kicks by about +5 mV
+  whatever the input (slice's, the outer variant: +4.5 or -5.2 mV, with
+  the input's sign). At +-1.5 mV every slice toggled, but slice_k01's
+  decision at 1.5 mV then read 2.6 ps faster than at 5 mV (289.6 against
+  287.0 ps), so no regeneration constant could be fitted.
+- Cause: a decision-history dependence of the inner variants' threshold of
+  about 0.5-1 mV at the input, from an asymmetric latch kickback on OP/ON,
+  seen on the schematics without wiring; not yet seen extracted (their
+  layouts are being drawn).
+- Fix: open, for the variants' design: the kick on OP/ON made symmetric
+  (as the outer slice's); slice_trip's delay round is left as it is, so that
+  it keeps failing on it. The model figures of this branch were made on a
+  scratch copy whose delay round used +-1.5 mV and a regeneration constant
+  floored at 5 ps (docs/model.md says which).

@@ -13,13 +13,27 @@ model, and without the file it does not compile.
 
 | part | model | parameter, from |
 |---|---|---|
-| threshold | thr_j = TAP_j + VOS_j + sigma x n_j, n_j one fixed-seed Gaussian draw | TAP_j: ladder_dc's tap differences V(Tj) - V(T(8-j)); VOS_j: slice_trip's trip point less TAP_j; sigma: 0 in model_tt, the mismatch runs' sigma in model_sine |
-| preamp | y = GAIN_j H_j(s) [(VINP - VINN) - thr_j], H = 1/(1 + s/(Q W0) + s^2/W0^2), integrated every 5 ps (two exact first-order steps when Q <= 0.5) | GAIN_j, and W0, Q fitted to slice_trip's -3 dB frequency and the phase lag there |
-| decision | at each rising CLKI edge: Q = sign(y/GAIN + e), e a Gaussian draw of rms VN, taking TDEC5 + TAU ln(5 mV/|v|); a decision longer than the high phase is cut by the reset and Q holds | VN: comp_noise's vn_mv (.noise estimate); TDEC5, TAU: slice_trip's CLKI-to-Q times at 5 and 0.5 mV |
+| threshold | thr_j = TAP_j + VOS_j + sigma_j x n_j, n_j one fixed-seed Gaussian draw | TAP_j: ladder_dc's tap differences V(Tj) - V(T(8-j)); VOS_j: slice_trip's trip point less TAP_j; sigma_j: 0 in model_tt; in model_sine the sigma of slice j's variant over that variant's own mismatch draws |
+| preamp | y = GAIN_j H_j(s) [(VINP - VINN) - thr_j], H = 1/(1 + s/(Q W0) + s^2/W0^2), integrated every 5 ps (two exact first-order steps when Q <= 0.5) | GAIN_j, and W0, Q fitted to slice_trip's -3 dB frequency and the phase lag there, slice j's own |
+| decision | at each rising CLKI edge: Q = sign(y/GAIN + e), e a Gaussian draw of rms VN_j, taking TDEC5 + TAU ln(5 mV/|v|); a decision longer than the high phase is cut by the reset and Q holds | VN_j: comp_noise's totK_mv for K = abs(j - 4), that slice's preamp with its latch term (.noise estimate); TDEC5, TAU: slice_trip's CLKI-to-Q times at 5 and 0.5 mV |
 | SR latch | Q holds until the next decision | |
 | clock driver | CLKI = CLK AND en, delayed TCLK; en follows PD only while CLK is low | TCLK: slice_trip's CLK-to-CLKI delay |
 | power-down | PD high: CLKI low (no decision), encoder reset (D = 0); after the release every decision is 0 until TBIAS has passed | TBIAS: bias_tran's vbn_t98_ns |
 | encoder | rtl/encoder.sv | |
+
+## The variants
+
+The slices are sized by threshold in three variants, each a listed cell:
+`slice` (k = +-3), `slice_k2` (k = +-2) and `slice_k01` (k = 0, +-1); a
+negative slice is the positive variant with RP and RN exchanged.
+benches/model/slice_trip.sp instantiates each slice on the variant that
+spice/bukflash.spice puts at its threshold, so every per-slice parameter
+(trip point, gain, pole pair, decision times) comes from that slice's own
+variant. The bench reads each slice's cell from slice_trip's instance lines
+(measure/model_post.py, slice_cells) and stops on a deck where slice j and
+slice 8 - j are not one cell. The noise of slice j is comp_noise's total for
+its |k| (tot0_mv .. tot3_mv), and its mismatch sigma is its variant's
+(below).
 
 ## Benches
 
@@ -40,22 +54,79 @@ project's, in a folder of its own under `$SIGNOFF_DIR`.
   transistors' transient is silent), model_tr_err_lsb, tr_err_lsb, each
   transition of both, the
   model's wake-up count (model_wake_cycles) and every parameter.
-- **model_sine** (every corner): the same slice runs, then three mismatch
+- **model_sine** (every corner): the same slice runs, then fifteen mismatch
   samples of slice_trip (a copy of the header with MC_MM_SWITCH=1 and
-  `.option seed` 101, 102, 103; seven slices each, 21 draws) searched to
-  1.25 mV about the nominal trip points: thr_sigma_mv is the sigma of the
-  trip points' move from nominal (comparator and ladder mismatch), the
-  sigma the model draws from; vos_mm_sigma_mv is the comparator alone
-  (trip point less its own taps), comparable with comp_offset. The model
-  then converts a coherent sine, 491 cycles in 1024 samples (119.87 MHz),
-  0.4 V differential peak; prints enob and sinad_db and writes
-  model_codes.csv (n,code) and model_spectrum.csv (freq_hz,dbfs, bins 0 to
-  fs/2) in the run folder.
+  `.option seed` 101 .. 115; seven slices each, 105 draws) searched to
+  1.25 mV about the nominal trip points. Each variant's sigma comes from its
+  own slices' draws: the outer and k = +-2 variants two slices a sample (30
+  draws each), k = 0, +-1 three (45 draws). thr_sigma_CELL_mv is the sigma
+  of the variant's trip points' move from nominal (comparator and ladder
+  mismatch), the sigma the model draws from for that variant's slices;
+  vos_mm_sigma_CELL_mv is the comparator alone (trip point less its own
+  taps), comparable with comp_offset's 30 samples; mm_draws_CELL the number
+  of draws. The model then converts a coherent sine, 491 cycles in 1024
+  samples (119.87 MHz), 0.4 V differential peak; prints enob and sinad_db
+  and writes model_codes.csv (n,code) and model_spectrum.csv (freq_hz,dbfs,
+  bins 0 to fs/2) in the run folder.
 
 measure/spectrum.py (SINAD, ENOB, dBFS spectrum) and measure/model_post.py
 (parameters, the model's rows, dev_lsb, wake-up) are tested by
 tests/test_model.py, which also runs the model itself in Icarus on
 tests/cases/model/bukflash_params.svh.
+
+## Wake-up: the model against adc_wake
+
+The model's power-down is a gate: after PD falls, every decision is 0 until
+BK_TBIAS has passed, and BK_TBIAS is bias_tran's vbn_t98_ns, the time VBN
+takes to come within 2% of its settled value. The transistors need far less:
+a slice decides a 50 mV input right once its tail carries part of its
+current. adc_wake at tt (schematic of every cell, slices sized by
+threshold; VBN settles to 0.757 V, within 2% in 15.3 ns), VBN at each
+sampling edge after a release against the decision of that edge:
+
+| release (phase after a rising edge) | cycles | sampling edges decided wrong (VBN) | first edge decided right (VBN) |
+|---|---|---|---|
+| 1: 1.008 ns | 4 | edge 1 (0%) | edge 2, 7.0 ns (49%) |
+| 2: 3.008 ns | 5 | edge 2, 5.0 ns (19%) | edge 3, 9.0 ns (72%) |
+| 3: 3.958 ns | 6 | edge 3, 8.05 ns (62%) | edge 4, 12.05 ns (91%) |
+| 4: 0.057 ns | 5 | edge 2, 7.95 ns (61%) | edge 3, 11.95 ns (90%) |
+
+(cycles counts to the code after edge k, so the sample of edge k - 2: the
+encoder's two cycles.) So a 50 mV decision goes wrong at 61-62% of VBN and
+right from 72% on (49% in the first release, from power-up), 7-12 ns after
+the release, against the model's gate at 15.3 ns. With the gate at 98% the
+model reads 7 cycles at the 1 ns phase where the transistors read 4.
+
+The first figures compared unlike things: the model was released at one
+phase (1 ns after an edge) and compared with adc_wake's worst of four
+phases. model_tt now releases the model at adc_wake's four phases (+rel in
+the testbench; WAKE_RELEASES in scripts/model_bench.py) and prints each
+count (model_wakeI_cycles, model_wakeI_phase_ns) and the worst
+(model_wake_cycles), as adc_wake does. The gate is left at vbn_t98_ns: it
+is the bias block's own settling, and the model's wake-up reads 1-2 cycles
+pessimistic against the transistors' at every phase; the worst over the
+four phases is one cycle above adc_wake's. model_tt at tt (schematics of
+every cell, BK_TBIAS 15.33 ns): 6, 7, 7, 6 at the four phases, worst 7;
+adc_wake at tt (the same schematics): 4, 5, 6, 5, worst 6. The model's counts for other
+gates, on tests/cases/model's parameters (BK_TCLK 0.6 ns) at the four
+phases in adc_wake's order:
+
+| BK_TBIAS | counts at the four phases | worst |
+|---|---|---|
+| 7 ns | 4 5 5 4 | 5 |
+| 8 ns | 5 5 5 4 | 5 |
+| 10 ns | 5 6 6 5 | 6 |
+| 12 ns (VBN at about 90%) | 6 6 6 5 | 6 |
+| 14 ns | 6 7 7 6 | 7 |
+| 16.4 ns | 7 7 7 6 | 7 |
+| transistors (adc_wake, tt, schematic) | 4 5 6 5 | 6 |
+
+No single gate gives the transistors' counts at every phase: their ready
+time moves with the phase (a slice whose preamp is still settling decides
+later when its edge comes sooner). A gate at VBN's 90% crossing would give
+the transistors' worst; it is not taken, since the level at which a slice
+is ready depends on the tail device's threshold, which moves with the corner,
+and the model would then read optimistic wherever that level is higher.
 
 ## The linearity record (make model-linearity; not CI)
 
@@ -78,6 +149,16 @@ parameters of the same run.
 | model_sine, ss_hot | enob = 2.954, sinad_db 19.54 | thr_sigma_mv 6.36, 2 min 26 s |
 | model_sine, ff_hot | enob = 2.938, sinad_db 19.45 | thr_sigma_mv 6.58, vn_mv 0.82, 3 min 18 s |
 | model-linearity, tt (200 draws of model_sine tt's parameters) | INL worst 0.23 LSB, median of the draws' worst 0.11; DNL worst 0.36, median 0.13 | no missing code; every draw within 0.35 LSB; 9 min 25 s of one core |
+
+Slices sized by threshold, schematics of the variants (their layouts are
+being drawn), on a scratch copy whose slice_trip delay round used +-1.5 mV
+in place of +-0.5 mV (docs/failures.md: the inner variants' decision
+history), so the regeneration constants are not the model's figures:
+
+| bench, corner | figure | other figures |
+|---|---|---|
+| model_tt, tt, schematic | dev_lsb = 0.0315 (limit 0.1) | dev_quiet_lsb 0.0315; tr_err_lsb 0.0610, model's 0.0612; noise by slice 0.715 (k = +-3), 0.752 (+-2), 0.773 (+-1), 0.721 mV (0); -3 dB 950, 1061, 1191 MHz by variant (outer, k2, k01); model_wake_cycles 7 (4 phases: 6 7 7 6; adc_wake 4 5 6 5, worst 6) |
+| model_sine, tt, schematic | no figure: stopped at seed 107's wide re-search (slices 5 and 6, last round at the edge of its levels) | 11 min 26 s of one core to that point |
 
 An ideal 3-bit quantiser gives ENOB 2.95 on the same record
 (tests/test_model.py): at 6 mV of threshold sigma and 0.7 mV of noise the
