@@ -336,4 +336,10 @@ as in sa_range.
   (as the outer slice's); slice_trip's delay round is left as it is, so that
   it keeps failing on it. The model figures of this branch were made on a
   scratch copy whose delay round used +-1.5 mV and a regeneration constant
-  floored at 5 ps (docs/model.md says which).
+  floored at 5 ps (docs/model.md says which). On that copy model_sine
+  still stopped: in 12 of the 15 mismatch samples a slice's last round
+  landed at the edge of its levels (a later round disagreeing with an
+  earlier one by a level, as a history-dependent threshold does), and the
+  wide re-search of seed 107 did the same on slices 5 and 6 (trips 0.106 and
+  0.205 V, within 8 mV of nominal), which the script reports as "outside
+  +-80 mV".

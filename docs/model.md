@@ -172,6 +172,7 @@ CLKI to Q 539-541 ps at 5 mV, regeneration tau 31-32 ps; noise 0.707 mV
 Not yet understood: slice_trip's AC run reads the -3 dB frequency about 3%
 above preamp_ac's at each corner run (677 against 653 MHz at tt). It drives
 all seven slices at once, as the ADC's input does, where preamp_ac drives
-two slices. The mismatch sigma of the 21 draws (6.1 mV at tt, comparator
-alone) is below comp_offset's 30 samples (8.1 mV at k = +3). The same three
-seeds serve every corner, so the corners' sigmas are not independent.
+two slices. The mismatch sigma of the first 21 draws (6.1 mV at tt, comparator
+alone, one pool for all slices) was below comp_offset's 30 samples (8.1 mV
+at k = +3); each variant now has its own 30 or more. The same seeds serve
+every corner, so the corners' sigmas are not independent.
