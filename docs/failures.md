@@ -387,3 +387,30 @@ came down to the gate tracks, and X, its lowest bus, ran 0.32 um over RN
 for about 24 um. Fix: the bus band at least 2.5 um over the gate tracks
 (layout/preamp.tcl): X to RN 1.00 fF; the outer slice is unchanged (its
 legs set the band higher).
+## Decision times of the inner variants at 0.5 mV (model_sine and model_tt's slice_trip, tt, schematic)
+- Seen: slice_trip's delay round (inputs alternating +-5 mV, then +-0.5 mV
+  about each slice's trip point) failed on slice 2 (slice_k2): Q2 kept 1 at
+  -0.5 mV after a 1 at +0.5 mV, so `meas tq` found no crossing and the bench
+  exited 1. The preamp output V(OP)-V(ON) at CLKI's rising edge read +7.5 mV
+  at +0.5 mV and +1.4 mV at -0.5 mV: the staircase search had placed the trip
+  where it is about +4.4 mV, while the alternating pattern decides 1 at
+  +1.4 mV. At each CLKI rise slice_k2's V(OP)-V(ON) kicks by about +5 mV
+  whatever the input (slice's, the outer variant: +4.5 or -5.2 mV, with
+  the input's sign). At +-1.5 mV every slice toggled, but slice_k01's
+  decision at 1.5 mV then read 2.6 ps faster than at 5 mV (289.6 against
+  287.0 ps), so no regeneration constant could be fitted.
+- Cause: a decision-history dependence of the inner variants' threshold of
+  about 0.5-1 mV at the input, from an asymmetric latch kickback on OP/ON,
+  seen on the schematics without wiring; not yet seen extracted (their
+  layouts are being drawn).
+- Fix: open, for the variants' design: the kick on OP/ON made symmetric
+  (as the outer slice's); slice_trip's delay round is left as it is, so that
+  it keeps failing on it. The model figures of this branch were made on a
+  scratch copy whose delay round used +-1.5 mV and a regeneration constant
+  floored at 5 ps (docs/model.md says which). On that copy model_sine
+  still stopped: in 12 of the 15 mismatch samples a slice's last round
+  landed at the edge of its levels (a later round disagreeing with an
+  earlier one by a level, as a history-dependent threshold does), and the
+  wide re-search of seed 107 did the same on slices 5 and 6 (trips 0.106 and
+  0.205 V, within 8 mV of nominal), which the script reports as "outside
+  +-80 mV".
