@@ -99,9 +99,9 @@ enc-bench:
 flow: setup
 	bash flow/enc_flow.sh
 
-# The slice cells: today's one drawn slice; a variant sized by threshold is
-# one more name here (listed in signoff/, with its layout).
-SLICES ?= slice
+# The slice cells: every drawn variant (layout/variants/), each listed in
+# signoff/ with its layout.
+SLICES ?= $(VARIANTS)
 comma := ,
 empty :=
 space := $(empty) $(empty)

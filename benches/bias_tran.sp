@@ -20,9 +20,9 @@ xbias VDD 0 IBIAS PD VBN bias
 vin IN 0 {vcm}
 xs1 VDD 0 IN IN IN IN VBN 0 Q1 QB1 slice
 xs2 VDD 0 IN IN IN IN VBN 0 Q2 QB2 slice_k2
-xs3 VDD 0 IN IN IN IN VBN 0 Q3 QB3 slice_k01
-xs4 VDD 0 IN IN IN IN VBN 0 Q4 QB4 slice_k01
-xs5 VDD 0 IN IN IN IN VBN 0 Q5 QB5 slice_k01
+xs3 VDD 0 IN IN IN IN VBN 0 Q3 QB3 slice_k1
+xs4 VDD 0 IN IN IN IN VBN 0 Q4 QB4 slice_k1
+xs5 VDD 0 IN IN IN IN VBN 0 Q5 QB5 slice_k1
 xs6 VDD 0 IN IN IN IN VBN 0 Q6 QB6 slice_k2
 xs7 VDD 0 IN IN IN IN VBN 0 Q7 QB7 slice
 .save v(vbn) i(vdd)

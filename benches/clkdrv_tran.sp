@@ -51,9 +51,9 @@ xclk VDD 0 CLK PD CLKI CLKIB clkdrv
 vbn VBN 0 0.7
 xs1 VDD 0 IN IN IN IN VBN CLKI Q1 QB1 slice
 xs2 VDD 0 IN IN IN IN VBN CLKI Q2 QB2 slice_k2
-xs3 VDD 0 IN IN IN IN VBN CLKI Q3 QB3 slice_k01
-xs4 VDD 0 IN IN IN IN VBN CLKI Q4 QB4 slice_k01
-xs5 VDD 0 IN IN IN IN VBN CLKI Q5 QB5 slice_k01
+xs3 VDD 0 IN IN IN IN VBN CLKI Q3 QB3 slice_k1
+xs4 VDD 0 IN IN IN IN VBN CLKI Q4 QB4 slice_k1
+xs5 VDD 0 IN IN IN IN VBN CLKI Q5 QB5 slice_k1
 xs6 VDD 0 IN IN IN IN VBN CLKI Q6 QB6 slice_k2
 xs7 VDD 0 IN IN IN IN VBN CLKI Q7 QB7 slice
 vin IN 0 {vcm}

@@ -2,7 +2,7 @@
 * no periodic noise analysis and its devices are silent in transient). The
 * slice with CLKI low: the preamp is the time-invariant part and carries its
 * latch's input as load. Four slices, one at each positive threshold on the
-* variant that the whole ADC uses there (k = 0 and +1 on slice_k01, +2 on
+* variant that the whole ADC uses there (k = 0 on slice_k0, +1 on slice_k1, +2 on
 * slice_k2, +3 on slice; a negative slice is the same circuit with RP and RN
 * exchanged), inputs biased at their thresholds, references from the real
 * ladder (its tap noise included), VBN from the real bias block fed 20 uA by
@@ -84,12 +84,12 @@ vp0 P0S 0 dc {vcm} ac 0.5
 vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
 vp1 P1S 0 dc {vcm+0.05} ac 0.5
 vn1 N1S 0 dc {vcm-0.05} ac 0.5 180
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
 vp2 P2S 0 dc {vcm+0.10} ac 0.5
 vn2 N2S 0 dc {vcm-0.10} ac 0.5 180
 rp2 P2S INP2 {rsrc}

@@ -4,8 +4,9 @@
 * by the locked row; each other slice variant keeps its own signed value a
 * sample under its own name (review F3: a per-sample worst over the variants
 * would fold the distribution): vos2_mv (k = +2, slice_k2), vos1_mv (k = +1,
-* slice_k01) and vos0_mv (k = 0, slice_k01), each held by a sigma row of the
-* project's own. Four slices with their references from the real ladder, VBN from the real bias block (bench pfet
+* slice_k1) and vos0_mv (k = 0, slice_k0), each held by a sigma row of the
+* project's own. Four slices with their references from the real ladder,
+* VBN from the real bias block (bench pfet
 * current source), CLKI from a bench clock buffer (two inverters, 250 MHz,
 * 70 ps edges through 50 ohm: the macro's clock driver, with its gating latch
 * and delay line, tripled the run time and is judged by clkdrv_tran), Q
@@ -68,8 +69,8 @@ rin0 IN0S IN0 {rsrc}
 *   slice  VDD VSS INP INN RP RN VBN CLKI Q QB
 xs3 VDD 0 IP3 IN3 T7 T1 VBN CLKI Q3 QB3 slice
 xs2 VDD 0 IP2 IN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
-xs1 VDD 0 IP1 IN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
-xs0 VDD 0 IP0 IN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+xs1 VDD 0 IP1 IN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
+xs0 VDD 0 IP0 IN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
 * Q loaded by the encoder's flip-flop input.
 xl3 CLKI Q3 0 0 VDD VDD LQ3 sky130_fd_sc_hd__dfxtp_1
 xl2 CLKI Q2 0 0 VDD VDD LQ2 sky130_fd_sc_hd__dfxtp_1

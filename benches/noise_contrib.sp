@@ -30,12 +30,12 @@ vp0 P0S 0 dc {vcm} ac 0.5
 vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
 vp1 P1S 0 dc {vcm+0.05} ac 0.5
 vn1 N1S 0 dc {vcm-0.05} ac 0.5 180
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
 vp2 P2S 0 dc {vcm+0.10} ac 0.5
 vn2 N2S 0 dc {vcm-0.10} ac 0.5 180
 rp2 P2S INP2 {rsrc}

@@ -1,7 +1,7 @@
 * preamp_ac: small-signal response of each slice variant's preamplifier into
 * its StrongARM latch, CLKI low (latch in reset, as it sits while the preamp
 * settles). Four slices, one at each positive threshold, each on the variant
-* that the whole ADC uses there: k = 0 and k = +1 on slice_k01, k = +2 on
+* that the whole ADC uses there: k = 0 on slice_k0, k = +1 on slice_k1, k = +2 on
 * slice_k2, k = +3 on slice (the outer variant); a negative slice is its
 * positive variant with RP and RN exchanged, the same circuit. Each input is
 * biased at its own threshold, references from the real ladder (1.3/0.9 V
@@ -22,7 +22,7 @@
 * the shunt feedback's low-frequency loop gain loop_gainV = RX (1 + A2)/RF,
 * with A2 = (OP-ON)/(X-XB) at 1 MHz (stage2_gainV_vv), and zxV_kohm =
 * RX/(1 + loop_gainV), the impedance of X against RX alone (rxV_kohm); V is
-* 3 (slice), 2 (slice_k2) and 1 (slice_k01, read at k = +1).
+* 3 (slice), 2 (slice_k2) and 1 (slice_k1); slice_k0 has slice_k1's resistors.
 * Writes preamp_ac.dat (frequency, gain0_db .. gain3_db) for the datasheet.
 * RX and RF are read at the corner from replicas of each variant's resistors
 * (spice/preamp*.spice: same w and l, keep them equal) carrying 1 uA.
@@ -48,12 +48,12 @@ vp0 P0S 0 dc {vcm} ac 0.5
 vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
 vp1 P1S 0 dc {vcm+0.05} ac 0.5
 vn1 N1S 0 dc {vcm-0.05} ac 0.5 180
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
 vp2 P2S 0 dc {vcm+0.10} ac 0.5
 vn2 N2S 0 dc {vcm-0.10} ac 0.5 180
 rp2 P2S INP2 {rsrc}
@@ -266,7 +266,7 @@ echo "gain_vv = $&gain_vv"
 echo "peak_db = $&peak_db"
 echo "bw_ratio_max = $&bw_ratio_max"
 echo "dly_dev_ps = $&dly_dev_ps"
-* Loop gain and Z_X of each variant (variant 1, slice_k01, read at k = +1).
+* Loop gain and Z_X of each variant (slice_k0 has slice_k1's).
 let a2_1 = vm(xs1.op, xs1.on)/vm(xs1.xpre.x, xs1.xpre.xb)
 meas ac a2lf1 find a2_1 at=1e6
 let lg1 = op1.rxv1*(1+a2lf1)/op1.rfv1

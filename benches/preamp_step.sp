@@ -1,7 +1,7 @@
 * preamp_step: small-signal step response of the slice's preamplifier into
 * its StrongARM latch, CLKI low; the stability check of the shunt-feedback
 * stage. Four slices, one at each positive threshold on the variant that the
-* whole ADC uses there (k = 0 and +1 on slice_k01, +2 on slice_k2, +3 on
+* whole ADC uses there (k = 0 on slice_k0, +1 on slice_k1, +2 on slice_k2, +3 on
 * slice), references from the real ladder, VBN from the real bias block fed
 * 20 uA by a pfet current source. Each slice's input steps by 10 mV
 * differential across its threshold (from -5 mV to +5 mV about it; each leg
@@ -29,12 +29,12 @@ vp0 P0S 0 pwl(0 {vcm+0.00-0.0025} {ts} {vcm+0.00-0.0025} {ts+tr} {vcm+0.00+0.002
 vn0 N0S 0 pwl(0 {vcm-0.00+0.0025} {ts} {vcm-0.00+0.0025} {ts+tr} {vcm-0.00-0.0025})
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k01
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
 vp1 P1S 0 pwl(0 {vcm+0.05-0.0025} {ts} {vcm+0.05-0.0025} {ts+tr} {vcm+0.05+0.0025})
 vn1 N1S 0 pwl(0 {vcm-0.05+0.0025} {ts} {vcm-0.05+0.0025} {ts+tr} {vcm-0.05-0.0025})
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k01
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
 vp2 P2S 0 pwl(0 {vcm+0.10-0.0025} {ts} {vcm+0.10-0.0025} {ts+tr} {vcm+0.10+0.0025})
 vn2 N2S 0 pwl(0 {vcm-0.10+0.0025} {ts} {vcm-0.10+0.0025} {ts+tr} {vcm-0.10-0.0025})
 rp2 P2S INP2 {rsrc}

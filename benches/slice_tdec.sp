@@ -1,8 +1,8 @@
 * slice_tdec: latch decision of the slice as drawn, CLKI to Q at 0.5 mV past its trip point
 * Design review E2: the decision delay that the encoder's SDC takes as input
 * delay, from the extracted slice (sa_range's figure is the schematic latch
-* alone). One slice of each variant: k = 0 (slice_k01), k = +2 (slice_k2)
-* and k = +3 (slice), with their references from the real ladder (1.3/0.9 V
+* alone). One slice of each variant: k = 0 (slice_k0), k = +1 (slice_k1),
+* k = +2 (slice_k2) and k = +3 (slice), with their references from the real ladder (1.3/0.9 V
 * through 50 ohm each) and VBN from the real bias block fed 20 uA by a pfet
 * current source, as benches/preamp_ac.sp builds them. The clock comes from
 * a 50 ohm source with 60 ps edges into a bench inverter (1.5/3 um, the
@@ -48,6 +48,8 @@ vck CKS 0 pulse({vdd} 0 1n 60p 60p {0.5/fclk-60p} {1/fclk})
 rck CKS CKG {rsrc}
 xmcn0 CLKI0 CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmcp0 CLKI0 CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcn1 CLKI1 CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcp1 CLKI1 CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmcn2 CLKI2 CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmcp2 CLKI2 CKG VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmcn3 CLKI3 CKG 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -65,9 +67,18 @@ bp0 P0S 0 v = vcm + (v(c0) + 1m*v(en)*v(alt))/2
 bn0 N0S 0 v = vcm - (v(c0) + 1m*v(en)*v(alt))/2
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI0 Q0 QB0 slice_k01
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI0 Q0 QB0 slice_k0
 cwq0 Q0 0 8f
 xl0 CLKI0 Q0 VDD 0 0 VDD VDD LQ0 sky130_fd_sc_hd__dfrtn_1
+* ---- k = +1: RP = T5, RN = T3 ----
+vc1 C1 0 dc 0
+bp1 P1S 0 v = vcm + (v(c1) + 1m*v(en)*v(alt))/2
+bn1 N1S 0 v = vcm - (v(c1) + 1m*v(en)*v(alt))/2
+rp1 P1S INP1 {rsrc}
+rn1 N1S INN1 {rsrc}
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI1 Q1 QB1 slice_k1
+cwq1 Q1 0 8f
+xl1 CLKI1 Q1 VDD 0 0 VDD VDD LQ1 sky130_fd_sc_hd__dfrtn_1
 * ---- k = +2: RP = T6, RN = T2 ----
 vc2 C2 0 dc 0
 bp2 P2S 0 v = vcm + (v(c2) + 1m*v(en)*v(alt))/2
@@ -86,10 +97,10 @@ rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI3 Q3 QB3 slice
 cwq3 Q3 0 8f
 xl3 CLKI3 Q3 VDD 0 0 VDD VDD LQ3 sky130_fd_sc_hd__dfrtn_1
-.save v(vdd) v(clki0) v(clki2) v(clki3) v(q0) v(q2) v(q3)
+.save v(vdd) v(clki0) v(clki1) v(clki2) v(clki3) v(q0) v(q1) v(q2) v(q3)
 .control
 set tdw = 0
-foreach k 0 2 3
+foreach k 0 1 2 3
   * 1. trip point of slice k: +-10 mV about k x 100 mV
   let wlo = $k*0.1 - 0.01
   let whi = $k*0.1 + 0.01

@@ -17,7 +17,7 @@
 * Three variants share one floorplan and one set of device kinds:
 *   preamp      k = +-3  1.4 x the first sizing's current, full degeneration
 *   preamp_k2   k = +-2  1.0 x, I x R_S/2 at 0.65 of the outer's
-*   preamp_k01  k = 0, +-1  0.65 x, I x R_S/2 at 0.35 of the outer's
+*   preamp_k1  k = 0, +-1  0.65 x, I x R_S/2 at 0.35 of the outer's
 * Each inner variant has RF lowered to hold the outer's gain (its Gm1 is
 * larger for its current) and a MIM capacitor on OP and ON that holds its band
 * and its delay at 120 MHz on the outer's (review F2, F4); RL is re-centred

@@ -110,7 +110,7 @@ def test_figures_garbled_fails():
 def test_slice_cells_of_the_trip_deck():
     with open(os.path.join(ROOT, "benches/model/slice_trip.sp")) as f:
         cells = mp.slice_cells(f.read())
-    assert cells == ["slice", "slice_k2", "slice_k01", "slice_k01", "slice_k01", "slice_k2", "slice"]
+    assert cells == ["slice", "slice_k2", "slice_k1", "slice_k1", "slice_k1", "slice_k2", "slice"]
 
 
 def test_slice_cells_bad_decks_fail():
@@ -142,7 +142,7 @@ def test_slice_noise_bad_logs_fail(name):
         mp.slice_noise(mp.figures(text))
 
 
-CELLS = ["slice", "slice_k2", "slice_k01", "slice_k01", "slice_k01", "slice_k2", "slice"]
+CELLS = ["slice", "slice_k2", "slice_k1", "slice_k1", "slice_k1", "slice_k2", "slice"]
 
 
 @pytest.mark.parametrize("s_out,s_k2,s_k01", [(8e-3, 4e-3, 2e-3), (2e-3, 4e-3, 8e-3)])
@@ -158,8 +158,8 @@ def test_variant_sigmas_known(s_out, s_k2, s_k01):
     assert by_cell["slice"][0] == pytest.approx(s_out * f) and by_cell["slice"][1] == n
     assert by_cell["slice_k2"][0] == pytest.approx(s_k2 * f) and by_cell["slice_k2"][1] == n
     k01 = 3 * rows
-    assert by_cell["slice_k01"][0] == pytest.approx(s_k01 * math.sqrt(k01 / (k01 - 1)))
-    assert by_cell["slice_k01"][1] == k01
+    assert by_cell["slice_k1"][0] == pytest.approx(s_k01 * math.sqrt(k01 / (k01 - 1)))
+    assert by_cell["slice_k1"][1] == k01
     assert per_slice == pytest.approx(np.array([by_cell[c][0] for c in CELLS]))
 
 

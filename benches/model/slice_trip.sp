@@ -113,9 +113,9 @@ rn7 N7S INN7 {rsrc}
 *   slice VDD VSS INP   INN   RP RN VBN CLKI Q  QB
 xs1 VDD 0 INP1 INN1 T1 T7 VBN CLKI Q1 QB1 slice
 xs2 VDD 0 INP2 INN2 T2 T6 VBN CLKI Q2 QB2 slice_k2
-xs3 VDD 0 INP3 INN3 T3 T5 VBN CLKI Q3 QB3 slice_k01
-xs4 VDD 0 INP4 INN4 T4 T4 VBN CLKI Q4 QB4 slice_k01
-xs5 VDD 0 INP5 INN5 T5 T3 VBN CLKI Q5 QB5 slice_k01
+xs3 VDD 0 INP3 INN3 T3 T5 VBN CLKI Q3 QB3 slice_k1
+xs4 VDD 0 INP4 INN4 T4 T4 VBN CLKI Q4 QB4 slice_k0
+xs5 VDD 0 INP5 INN5 T5 T3 VBN CLKI Q5 QB5 slice_k1
 xs6 VDD 0 INP6 INN6 T6 T2 VBN CLKI Q6 QB6 slice_k2
 xs7 VDD 0 INP7 INN7 T7 T1 VBN CLKI Q7 QB7 slice
 * Q loaded by the encoder's flip-flop input (a kit flip-flop clocked by CLKI),

@@ -1,21 +1,18 @@
-* bukflash preamplifier, variant preamp_k01 (slices k = 0, +-1): the outer
-* variant's Cherry-Hooper (spice/preamp.spice, whose header gives the
-* topology, the variants and the reasons they share) sized for a threshold
-* nearer the middle. Hand-written. The cell `slice_k01` uses it.
+* bukflash preamplifier, variant preamp_k0 (slice k = 0): the sizes of
+* preamp_k1 (spice/preamp_k1.spice, whose header gives the reasons) with
+* a larger band cap. Hand-written. The cell `slice_k0` uses it.
 *
-* At its trip this slice carries at most 100 mV across each stage-1 pair, so
-* its linear range I x R_S/2 is 0.35 of the outer's 0.28 V, at 0.65 x the
-* first sizing's current. Less degeneration gives a larger Gm1 for the
-* current; RF is lowered to hold the outer variant's gain, which widens the
-* band (review F2), and the MIM capacitors on OP and ON bring the band and
-* the delay at 120 MHz back to the outer variant's at every corner (F4).
-* RL is re-centred (0.96 of the scaled value) because the lower RF pulls
-* V(OP) towards V(X), lowest at the ff, 85 C, 1.71 V, res-high crossing.
-* One variant serves k = 0 and +-1: its linear range is sized for the
-* 100 mV of k = +-1, and k = 0 needs none; a variant for k = 0 alone (the
-* shortest leg) would free about 0.1 mW more, which no row needs.
+* At its trip the k = 0 slice carries nothing across its stage-1 pairs, so
+* at preamp_k1's sizes its gain and band are a little higher than at
+* k = +1: it ran about 10 ps ahead of k = +1 at 120 MHz, and its band
+* reached 1.16 times the outer variant's at the ff, -40 C, 1.89 V,
+* res-high corner of the ranges. The 2.4 um caps (against 2.2) hold it
+* with the others. A k = 0 variant with the shortest R_S leg and less
+* current was tried and dropped: its strong feedback (RF about 21 kohm)
+* tracks the corners unlike the outer variant (band 1.3 times the outer's
+* at that corner, 42 ps ahead; docs/failures.md).
 * Resistor lengths and junction areas as in spice/preamp.spice.
-.subckt preamp_k01 VDD VSS INP INN RP RN VBN OP ON
+.subckt preamp_k0 VDD VSS INP INN RP RN VBN OP ON
 
 * ---- Stage 1: input pair (INP, INN) ----
 * Each device two repeated instances (w=6.0 l=0.35 nf=2) for the
@@ -99,9 +96,9 @@ XRF1 OP X VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 
 * ---- Band hold ----
-* MIM 2.0 x 2.0 um (about 8 fF) from OP and from ON to VSS: the band and
+* MIM 2.4 x 2.4 um (about 12 fF) from OP and from ON to VSS: the band and
 * the 120 MHz delay of the outer variant (the variant without it is faster).
-XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-.ends preamp_k01
+XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+.ends preamp_k0
 

@@ -1,5 +1,5 @@
-# Slice variant `slice_k01`: the slices k = 0 and +-1, cells slice_k01,
-# preamp_k01, latch_k01. Sizes of spice/preamp_k01.spice, one value a size; the keys
+# Slice variant `slice_k1`: the slices k = +-1, cells slice_k1,
+# preamp_k1, latch_k1. Sizes of spice/preamp_k1.spice, one value a size; the keys
 # are listed in layout/preamp.tcl.
 set sizes {
     W1   6.0
@@ -23,6 +23,6 @@ set sizes {
     KRL  3
     KRF  4
     BP   0.8
-    CBW  2.3
-    CBL  2.3
+    CBW  2.2
+    CBL  2.2
 }

@@ -1,0 +1,28 @@
+# Slice variant `slice_k0`: the slice k = 0, cells slice_k0,
+# preamp_k0, latch_k0. Sizes of spice/preamp_k0.spice, one value a size; the keys
+# are listed in layout/preamp.tcl.
+set sizes {
+    W1   6.0
+    NF1  2
+    L1   0.35
+    NT1  14
+    NT2  9
+    WT   2
+    LT   0.5
+    W2   5.1
+    NF2  2
+    L2   0.25
+    WRS  2.85
+    LRS  5.98
+    WRX  1.41
+    LRX  20.67
+    WRL  0.35
+    LRL  11.73
+    WRF  0.35
+    LRF  40.1
+    KRL  3
+    KRF  4
+    BP   0.8
+    CBW  2.4
+    CBL  2.4
+}

@@ -414,3 +414,36 @@ legs set the band higher).
   wide re-search of seed 107 did the same on slices 5 and 6 (trips 0.106 and
   0.205 V, within 8 mV of nominal), which the script reports as "outside
   +-80 mV".
+
+## Slices sized by threshold: sizing slips (preamp_ac, comp_noise, comp_offset; schematic, then extracted)
+- The first sizing of the variants was made in a scratch sweep of ngspice
+  decks that had no `set ngbehavior=hsa`: without it the kit's nfet reads w
+  as the width of one finger, so every nf=2 device ran at twice its width.
+  Seen: the outer variant's gain read 6.54 V/V in the sweep and 6.03 in
+  `signoff sim preamp_ac --corner tt` on the same netlist. Cause: signoff
+  writes `set ngbehavior=hsa` into the run's .spiceinit, as the kit asks.
+  Fix: the sweep takes the same line; every size was fitted again (the
+  first variant files were never committed).
+- The outer variant at 1.4 x the current with RX still at w = 1.41 um read
+  an offset sigma of 9.5 mV at k = +3 (comp_offset, tt, schematic, 30
+  samples) against 10: the shorter RX of the larger current matches worse.
+  Fix: RX at w = 2.85 um in the outer variant (6.1 mV, extracted).
+- The inner variants at the first sizing missed the new 85 C, res-low
+  crossings of docs/ranges.md (ss, 85 C, 1.71 V, res low: about 0.79 mV
+  for k = +-2 and +-1 in the sweep, plus the latch term). Fix: the 10 kohm
+  ladder (its tap noise is largest at k = +-2): 0.758 mV there, extracted.
+- slice_k01 at NT1 15, NT2 9 could not be drawn (the tail row takes one odd
+  tail only); at W1 = 4.8 um its stage-1 finger (2.4 um) did not span the
+  row's six tracks; and the stage-1 row, wider than its tail row, ran into
+  the latch (DRC at the latch's corner, VDD shorted to the substrate in
+  LVS). Fix: NT1 14, NT2 9, W1 6.0 um, and the cell's width taken from its
+  widest row (layout/preamp.tcl).
+- slice_k2 and slice_k01: met3 spacing errors in the tail row, where the
+  resistor row's VSS drop and a stage-2 source drop fell within 0.06 um of
+  an R_S drop once the R_S bank moved. Fix: both drops step clear of the
+  R_S drops and the X/XB risers (layout/preamp.tcl).
+- With equal 2 x 2 um band caps the inner variants ran up to 34 ps ahead
+  of the outer one at 120 MHz (ff, -40 C, 1.71 V, res high; band ratio
+  1.21), the outer variant's band falling more at the res-high corners
+  (least feedback). Fix: 2.3 um (slice_k01) and 2.2 um (slice_k2) caps:
+  within 20 ps at the corners and the crossings run, band ratio 1.14 at most.

@@ -24,7 +24,7 @@ model, and without the file it does not compile.
 ## The variants
 
 The slices are sized by threshold in three variants, each a listed cell:
-`slice` (k = +-3), `slice_k2` (k = +-2) and `slice_k01` (k = 0, +-1); a
+`slice` (k = +-3), `slice_k2` (k = +-2) and `slice_k1` (k = 0, +-1); a
 negative slice is the positive variant with RP and RN exchanged.
 benches/model/slice_trip.sp instantiates each slice on the variant that
 spice/bukflash.spice puts at its threshold, so every per-slice parameter
