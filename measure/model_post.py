@@ -137,19 +137,23 @@ def slice_noise(figs):
     return np.array([tot[abs(j - 4)] for j in range(1, 8)]) * 1e-3
 
 
-def variant_sigmas(draws, cells):
+def variant_sigmas(draws, cells, same=None):
     """Sigma of each variant over its own slices' draws. draws: one row a
     mismatch sample, one column a slice j = 1..7 (V); cells: each slice's
-    cell. Returns ({cell: (sigma, number of draws)}, sigma of each slice:
-    its variant's)."""
+    cell; same: {cell: cell whose devices it shares} (variants that differ
+    only in what does not mismatch pool their draws). Returns ({cell: (sigma,
+    number of draws)}, sigma of each slice: its variant's)."""
     d = np.asarray(draws, float)
     if d.ndim != 2 or d.shape[1] != 7 or len(cells) != 7:
         raise MeasureError(f"variant sigmas: draws of shape {d.shape} and {len(cells)} cells, expected 7 slices")
     if not np.all(np.isfinite(d)):
         raise MeasureError("variant sigmas: a draw is not finite")
+    same = same or {}
+    group = [same.get(c, c) for c in cells]
     out = {}
     for c in dict.fromkeys(cells):
-        cols = [j for j in range(7) if cells[j] == c]
+        g = same.get(c, c)
+        cols = [j for j in range(7) if group[j] == g]
         v = d[:, cols].ravel()
         out[c] = (sigma(v), v.size)
     return out, np.array([out[c][0] for c in cells])

@@ -64,15 +64,20 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 # Nominal search: +-20 mV about each tap difference (nine levels 5 mV apart),
-# three rounds (resolution 0.08 mV: +-0.04 mV); a trip point outside it is
-# searched again over +-80 mV, three rounds (0.31 mV: +-0.16 mV).
+# three rounds (each round 1/7 of the last's step; resolution 0.12 mV:
+# +-0.06 mV); a trip point outside it is searched again over +-80 mV, three
+# rounds (0.47 mV: +-0.23 mV).
 NOMINAL = (0.020, 3)
 WIDE = (0.080, 3)
 # Mismatch samples (sine): +-40 mV about the nominal trip point, two rounds
-# (resolution 1.25 mV, +-0.63 mV, against a sigma of about 8 mV). Fifteen
-# fixed seeds give each variant at least 30 draws of its own (the outer and
-# k = +-2 variants two slices a sample, k = 0, +-1 three): 30, 30 and 45.
+# (resolution 1.6 mV, +-0.8 mV, against a sigma of about 6 mV). Fifteen
+# fixed seeds give each variant at least 30 draws (the outer, k = +-2 and
+# k = +-1 variants two slices a sample; k = 0 one, pooled with k = +-1, whose
+# devices it shares: 45).
 SEEDS = tuple(range(101, 116))
+# slice_k0 is slice_k1 with a larger band cap: the same devices and so the
+# same mismatch; its draws are pooled with slice_k1's.
+SAME_DEVICES = {"slice_k0": "slice_k1"}
 MISMATCH = (0.040, 2)
 # Wake-up (model_tt): PD released at benches/adc_wake.sp's four phases, ns
 # after a rising clock edge (1 ns after; 1 ns before the next; 50 ps before;
@@ -322,8 +327,8 @@ def bench_sine(jobs):
         mm = [f.result() for f in futs]
     dthr = np.array([m["trip"] - p["trip"] for m in mm])               # threshold moved by mismatch
     vos = np.array([m["trip"] - m["taps"] for m in mm])                # comparator alone, own taps
-    by_cell, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"])
-    vos_cell, _ = mp.variant_sigmas(vos, p["cells"])
+    by_cell, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"], SAME_DEVICES)
+    vos_cell, _ = mp.variant_sigmas(vos, p["cells"], SAME_DEVICES)
     args = ["+mode=sine", f"+amp={AMP}", f"+mcyc={MCYC}", f"+nsmp={NSMP}", f"+nset={NSET_SINE}"]
     rows = mp.read_rows(run_model(p, "model_sine", args, "sine"))
     _, code = mp.sampled_codes(rows, NSET_SINE, NSMP)

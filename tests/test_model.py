@@ -110,7 +110,7 @@ def test_figures_garbled_fails():
 def test_slice_cells_of_the_trip_deck():
     with open(os.path.join(ROOT, "benches/model/slice_trip.sp")) as f:
         cells = mp.slice_cells(f.read())
-    assert cells == ["slice", "slice_k2", "slice_k1", "slice_k1", "slice_k1", "slice_k2", "slice"]
+    assert cells == ["slice", "slice_k2", "slice_k1", "slice_k0", "slice_k1", "slice_k2", "slice"]
 
 
 def test_slice_cells_bad_decks_fail():
@@ -331,3 +331,25 @@ def test_model_wake_at_adc_wake_phases(tmp_path, rel, expect):
 def test_model_wake_release_outside_a_period_fails(tmp_path):
     with pytest.raises(subprocess.CalledProcessError):
         run_model(tmp_path, CASES, ["+mode=wake", "+vd0=0.05", "+ncyc=20", "+rel=4.5"])
+
+
+CELLS4 = ["slice", "slice_k2", "slice_k1", "slice_k0", "slice_k1", "slice_k2", "slice"]
+
+
+@pytest.mark.parametrize("s_k1,s_k0", [(2e-3, 6e-3), (6e-3, 2e-3)])
+def test_variant_sigmas_pooled(s_k1, s_k0):
+    """slice_k0 shares slice_k1's devices: with `same` both take the pooled
+    sigma of their three slices; without it each keeps its own."""
+    rows = 10
+    sign = np.where(np.arange(rows) % 2 == 0, 1.0, -1.0)[:, None]
+    scale = np.array([4e-3, 4e-3, s_k1, s_k0, s_k1, 4e-3, 4e-3])
+    d = sign * scale
+    alone, _ = mp.variant_sigmas(d, CELLS4)
+    assert alone["slice_k0"][1] == rows and alone["slice_k1"][1] == 2 * rows
+    assert alone["slice_k0"][0] == pytest.approx(s_k0 * math.sqrt(rows / (rows - 1)))
+    pooled, per_slice = mp.variant_sigmas(d, CELLS4, {"slice_k0": "slice_k1"})
+    v = d[:, [2, 3, 4]].ravel()
+    want = float(np.std(v, ddof=1))
+    assert pooled["slice_k0"] == pooled["slice_k1"] == (pytest.approx(want), 3 * rows)
+    assert per_slice[3] == pytest.approx(want) and per_slice[2] == pytest.approx(want)
+    assert pooled["slice"][0] == pytest.approx(alone["slice"][0])

@@ -18,9 +18,12 @@
 * falling edge (50 ps ramp; the preamp, tau about 0.25 ns, settles in the 2 ns
 * left), sampled at rising edges 1..9. The decision of edge i is Q read 0.1 ns
 * before edge i+1. The count z of 0 decisions places the trip point in
-* (L_(z-1), L_z]; the next round searches that interval with w / 8. z = 0
-* or 9 (the trip point outside the levels) is printed as a flag, and the
-* script fails on it. After round r the interval is 8 w_j / 8^r wide.
+* (L_(z-1), L_z]; the next round searches that interval with w / 7, from one
+* of its steps below L_(z-1): a trip point within a hair of L_(z-1), where
+* the drawn slice (no built-in offset) puts the outer slices' trips on the
+* tap difference, may decide either way there. z = 0 or 9 (the trip point
+* outside the levels) is printed as a flag, and the script fails on it.
+* After round r the interval is 8 w_j / 7^r wide.
 *
 * With full = 1 (the nominal run) two more runs follow; a mismatch sample
 * (full = 0) stops after the search.
@@ -205,8 +208,8 @@ while r le nround
     if z eq 9
       let z = 8
     end
-    let const.lo$k = const.lo$k + (z - 1)*const.w$k
-    let const.w$k = const.w$k/8
+    let const.lo$k = const.lo$k + (z - 1)*const.w$k - const.w$k/7
+    let const.w$k = const.w$k/7
   end
   let const.r = const.r + 1
   echo "next round $&const.r of $&nround"
