@@ -24,14 +24,12 @@ noise of slice j is comp_noise's totK_mv for K = |j - 4|.
 tt-ramp adds adc_ramp (benches/adc_ramp.sp: the whole ADC on transistors on
 the slow ramp), runs the model on the same ramp, and counts the model's
 wake-up at adc_wake's four release phases; sine adds SEEDS mismatch samples
-of slice_trip (seven slices each) for each variant's sigma of the
-thresholds, from its own slices' draws, and runs the model on a coherent
-full-scale sine. Cost of sine with fifteen seeds (tt, schematics of the
-variants, --jobs 1): 11 min 26 s of one core for a run that stopped at the
-end of the mismatch samples (687 s of ngspice: the slice decks 54 s, each
-sample 14-19 s, and on 12 of the 15 a wide re-search of 23-38 s after a
-last round at the edge of its levels); about 5 min without re-searches.
-Three seeds took about 2.9 min a corner (extracted slice).
+of slice_trip (seven slices each) for the thresholds' sigma, pooled over
+every slice's draws (each variant's own printed for the record), and runs
+the model on a coherent full-scale sine. Cost of sine (tt, extracted
+slices, --jobs 1): fifteen seeds took 580 s of ngspice (the slice decks
+about 100 s, each sample about 30 s on a loaded machine); five, about 4.5
+min.
 
 Any failed simulation, measure or compile, or a figure that cannot be
 parsed, exits 1 with the reason on stderr.
@@ -70,14 +68,15 @@ setcs sourcepath = ( $sourcepath '{root}' )
 NOMINAL = (0.020, 3)
 WIDE = (0.080, 3)
 # Mismatch samples (sine): +-40 mV about the nominal trip point, two rounds
-# (resolution 1.6 mV, +-0.8 mV, against a sigma of about 6 mV). Fifteen
-# fixed seeds give each variant at least 30 draws (the outer, k = +-2 and
-# k = +-1 variants two slices a sample; k = 0 one, pooled with k = +-1, whose
-# devices it shares: 45).
-SEEDS = tuple(range(101, 116))
-# slice_k0 is slice_k1 with a larger band cap: the same devices and so the
-# same mismatch; its draws are pooled with slice_k1's.
-SAME_DEVICES = {"slice_k0": "slice_k1"}
+# (resolution 1.6 mV, +-0.8 mV, against a sigma of about 6 mV). Five fixed
+# seeds give 35 draws (seven slices each). The model draws every slice's
+# offset from their pooled sigma: the variants' own sigmas differ less than
+# 10-15 draws resolve (comp_offset, 30 samples a variant, extracted, tt:
+# 5.2-6.1 mV), and fifteen seeds, 30 draws a variant, took about 10 min a
+# corner against about 4.5 for five. Each variant's own sigma is printed for
+# the record (thr_sigma_CELL_mv, with its draws).
+SEEDS = tuple(range(101, 106))
+POOLED = "all"
 MISMATCH = (0.040, 2)
 # Wake-up (model_tt): PD released at benches/adc_wake.sp's four phases, ns
 # after a rising clock edge (1 ns after; 1 ns before the next; 50 ps before;
@@ -327,8 +326,9 @@ def bench_sine(jobs):
         mm = [f.result() for f in futs]
     dthr = np.array([m["trip"] - p["trip"] for m in mm])               # threshold moved by mismatch
     vos = np.array([m["trip"] - m["taps"] for m in mm])                # comparator alone, own taps
-    by_cell, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"], SAME_DEVICES)
-    vos_cell, _ = mp.variant_sigmas(vos, p["cells"], SAME_DEVICES)
+    by_cell, _ = mp.variant_sigmas(dthr, p["cells"])
+    vos_cell, _ = mp.variant_sigmas(vos, p["cells"])
+    _, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"], {c: POOLED for c in p["cells"]})
     args = ["+mode=sine", f"+amp={AMP}", f"+mcyc={MCYC}", f"+nsmp={NSMP}", f"+nset={NSET_SINE}"]
     rows = mp.read_rows(run_model(p, "model_sine", args, "sine"))
     _, code = mp.sampled_codes(rows, NSET_SINE, NSMP)
@@ -346,6 +346,7 @@ def bench_sine(jobs):
         print(f"thr_sigma_{c}_mv = {sg * 1e3:.4f}")
         print(f"vos_mm_sigma_{c}_mv = {vos_cell[c][0] * 1e3:.4f}")
         print(f"mm_draws_{c} = {n}")
+    print(f"thr_sigma_mv = {float(p['vos_sigma'][0]) * 1e3:.4f}")
     print(f"vos_mm_mean_mv = {float(np.mean(vos)) * 1e3:.4f}")
     print(f"mm_draws = {dthr.size}")
     print(f"mm_seeds = {len(SEEDS)}")

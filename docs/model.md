@@ -13,7 +13,7 @@ model, and without the file it does not compile.
 
 | part | model | parameter, from |
 |---|---|---|
-| threshold | thr_j = TAP_j + VOS_j + sigma_j x n_j, n_j one fixed-seed Gaussian draw | TAP_j: ladder_dc's tap differences V(Tj) - V(T(8-j)); VOS_j: slice_trip's trip point less TAP_j; sigma_j: 0 in model_tt; in model_sine the sigma of slice j's variant over that variant's own mismatch draws |
+| threshold | thr_j = TAP_j + VOS_j + sigma_j x n_j, n_j one fixed-seed Gaussian draw | TAP_j: ladder_dc's tap differences V(Tj) - V(T(8-j)); VOS_j: slice_trip's trip point less TAP_j; sigma_j: 0 in model_tt; in model_sine the sigma of every slice's mismatch draws, pooled |
 | preamp | y = GAIN_j H_j(s) [(VINP - VINN) - thr_j], H = 1/(1 + s/(Q W0) + s^2/W0^2), integrated every 5 ps (two exact first-order steps when Q <= 0.5) | GAIN_j, and W0, Q fitted to slice_trip's -3 dB frequency and the phase lag there, slice j's own |
 | decision | at each rising CLKI edge: Q = sign(y/GAIN + e), e a Gaussian draw of rms VN_j, taking TDEC5 + TAU ln(5 mV/|v|); a decision longer than the high phase is cut by the reset and Q holds | VN_j: comp_noise's totK_mv for K = abs(j - 4), that slice's preamp with its latch term (.noise estimate); TDEC5, TAU: slice_trip's CLKI-to-Q times at 5 and 0.5 mV |
 | SR latch | Q holds until the next decision | |
@@ -32,8 +32,8 @@ spice/bukflash.spice puts at its threshold, so every per-slice parameter
 variant. The bench reads each slice's cell from slice_trip's instance lines
 (measure/model_post.py, slice_cells) and stops on a deck where slice j and
 slice 8 - j are not one cell. The noise of slice j is comp_noise's total for
-its |k| (tot0_mv .. tot3_mv), and its mismatch sigma is its variant's
-(below).
+its |k| (tot0_mv .. tot3_mv); its mismatch sigma is the pooled one
+(below), since the variants' own differ less than their draws resolve.
 
 ## Benches
 
@@ -54,17 +54,19 @@ project's, in a folder of its own under `$SIGNOFF_DIR`.
   transistors' transient is silent), model_tr_err_lsb, tr_err_lsb, each
   transition of both, the
   model's wake-up count (model_wake_cycles) and every parameter.
-- **model_sine** (every corner): the same slice runs, then fifteen mismatch
+- **model_sine** (every corner): the same slice runs, then five mismatch
   samples of slice_trip (a copy of the header with MC_MM_SWITCH=1 and
-  `.option seed` 101 .. 115; seven slices each, 105 draws) searched to
-  1.25 mV about the nominal trip points. Each variant's sigma comes from its
-  own slices' draws: the outer and k = +-2 variants two slices a sample (30
-  draws each), k = 0, +-1 three (45 draws). thr_sigma_CELL_mv is the sigma
-  of the variant's trip points' move from nominal (comparator and ladder
-  mismatch), the sigma the model draws from for that variant's slices;
-  vos_mm_sigma_CELL_mv is the comparator alone (trip point less its own
-  taps), comparable with comp_offset's 30 samples; mm_draws_CELL the number
-  of draws. The model then converts a coherent sine, 491 cycles in 1024
+  `.option seed` 101 .. 105; seven slices each, 35 draws) searched to
+  1.6 mV about the nominal trip points. thr_sigma_mv is the sigma of the
+  trip points' move from nominal (comparator and ladder mismatch) over all
+  35 draws, the sigma the model draws every slice's offset from: the
+  variants' own sigmas (comp_offset, 30 samples a variant, extracted, tt:
+  5.2-6.1 mV) differ less than 10-15 draws resolve. For the record each
+  variant's own is printed: thr_sigma_CELL_mv, vos_mm_sigma_CELL_mv (the
+  comparator alone, trip point less its own taps, comparable with
+  comp_offset's) and mm_draws_CELL, the number of its draws (fifteen seeds,
+  30 draws a variant, took about 10 min a corner against about 4.5 for
+  five). The model then converts a coherent sine, 491 cycles in 1024
   samples (119.87 MHz), 0.4 V differential peak; prints enob and sinad_db
   and writes model_codes.csv (n,code) and model_spectrum.csv (freq_hz,dbfs,
   bins 0 to fs/2) in the run folder.
