@@ -284,3 +284,33 @@ prints no vos_mv.
   named by its command, a cell-less deck as "schematic (the deck's own
   includes; no cell)", and the corners item is not read as a row; each case
   has a test input (tests/cases/sheet_run/).
+
+## Bias wake generator: VBN stepped when the boost ended (bias_tran, tt, extracted slices, bias schematic)
+Attempts on the way to spice/bias.spice's wake boost (issue part 5, the
+bias lever), each a scratch run of bias_tran at tt unless named:
+- Seen: +13 mV on VBN at the end of the boost, with the generator's pfet
+  and its 28-unit diode both on VBN and switched off together. Cause: the
+  two stop at different instants (the pfet's gate takes about 0.3 ns to
+  rise, the diode stops at once), and 280 uA for a fraction of a ns is tens
+  of fC on 3 pF. Fix: the generator drives a node of its own (Y) joined to
+  VBN by a switch S; Y and VBN settle to the same voltage, so S opens with
+  no current through it, and the generator stops behind the open switch.
+- Seen: +3 to +4 mV after S opened. Cause, two of them: the generator was
+  stopped while a slow edge still held S half on, so Y's rise leaked
+  through it; and the generator was stopped by a switch in its 14-unit
+  mirror's source, whose gate charge (about 13 fC) went onto NIB and was
+  copied onto VBN by the rest chain. Fix: S and the generator stop at two
+  thresholds of one timer ramp (0.8 and 1.2 V), and the mirror is stopped at
+  its gate (a small switch from NIB, the gate then clamped).
+- Seen: t98 43.9 ns at ss_cold against 18.2 for the old 1:8 mirror. Cause:
+  at 1.71 V and -40 C an svt nfet with VDD on its gate hardly passes 0.8 V
+  (about 12.7 kohm at w=2): the mirror's gate switch (w=0.42) stalled 0.1 V
+  under NIB, and S (w=10) left VBN 20 mV behind Y. Fix: both lvt (2.6 kohm
+  at w=2, ss_cold), the gate switch at w=2 and S at w=20: t98 14.7 ns at
+  ss_cold.
+- Seen: a +1.2 mV bump just before S opened. Cause: S's half-size dummy was
+  driven from a node that switches before S's gate, so its channel formed
+  before S's charge came out. Fix: the dummy's gate is S's gate inverted.
+- Seen: t98 18.5 ns at tt with a 100 fF timer, which ended the boost 17 ns
+  after the release with VBN still 2.5% low; the 20 uA rest chain then took
+  over. Fix: 250 fF, about 40 ns.
