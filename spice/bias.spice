@@ -9,8 +9,9 @@
 * at tt); every diode and mirror here runs at that density, so VBN is the
 * tails' own gate voltage for 10 uA a unit.
 *
-* Wake boost. A 2-unit VBN diode fed 20 uA charges the tails' gates (about
-* 3 pF with the decoupling below) in tens of ns. From PD's fall until a
+* Wake boost. A 2-unit VBN diode fed 20 uA charges VBN (the tails' gates
+* about 3.2 pF, 4.6 pF with the decoupling below: an AC run of the node at
+* 1 GHz, tt, seven extracted slices) in tens of ns. From PD's fall until a
 * timer ends (about 40 ns), a generator copies the bench current 14 x 2 =
 * 28 times into a 28-unit diode of its own (node Y, 280 uA, 1/gm about
 * 0.35 kohm) and a switch S joins Y to VBN. Y and VBN settle to the same
@@ -26,9 +27,17 @@
 * and NP, NPB to VDD: no static current in PD. The timer's inverters sit at
 * the rails in PD and at rest.
 *
-* Figures: bias_tran (seven extracted slices as load) and adc_wake, adc_pd,
-* adc_sine (whole ADC, extracted slice, this schematic); see
-* docs/datasheet.md and docs/failures.md.
+* Figures (signoff sim; seven extracted slices as load, this schematic):
+*   bias_tran, tt / ss_cold / ss_hot / ff_hot: VBN settled 0.7574 / 0.7984 /
+*   0.7539 / 0.7193 V (the 1:8 mirror's within 0.04%); within 2% 12.2 /
+*   14.7 / 13.4 / 11.5 ns after the release (17.1-18.2 before); overshoot
+*   0.04 mV; clocked ripple 0.55 / 0.42 / 0.50 / 0.73 mV peak-to-peak; VDD
+*   at rest 3.47 mA at tt against 3.74.
+*   adc_wake, worst of four PD phases: 5 / 6 / 6 / 5 cycles (6 / 7 / 6 / 6
+*   before); adc_pd at ff_hot 2.33 uA; adc_sine at tt 7.30 mW (7.78 before).
+*   Two slices more on VBN (29% more load, a scratch copy of bias_tran):
+*   16.9 ns at ss_cold, 0.75 mV ripple at ff_hot.
+* Attempts that failed on the way: docs/failures.md.
 .subckt bias VDD VSS IBIAS PD VBN
 
 * ---- PD inverter and the IBIAS switch (design review R8) ----
@@ -68,8 +77,9 @@ XMCP NP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMCN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VBN decoupling, about 1 pF (nfet MOS cap, 120 um2; l=1 in 24 fingers so
 * the channel's resistance stays near 10 ohm): the tails' clock kickback is
-* a charge, so its ripple falls as VBN's capacitance rises (3 pF of tail
-* gates without it, 0.94 mV peak-to-peak at ff_hot against the 1 mV limit).
+* a charge, so its ripple falls as VBN's capacitance rises: 0.94 mV
+* peak-to-peak at ff_hot without it (a scratch run of bias_tran), 0.73 with
+* it, against the 1 mV limit.
 XCD VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * ---- Wake generator: on from the release until the timer ends ----

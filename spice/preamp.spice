@@ -65,8 +65,8 @@
 * R_S 0.36, reference pair 0.32, input pair 0.30, RX 0.29 mV.
 * Currents: stage 1 2 x 22 units, stage 2 14 units, 58 units of about
 * 8.6 uA (tt, at the tails' low drain voltage): about 0.50 mA a preamp at tt,
-* about 6.4 mW for seven (bias_tran, tt: 3.74 mA at rest for the seven
-* preamps, the bias block's 0.18 mA and the bench's 20 uA).
+* about 6.2 mW for seven (bias_tran, tt: 3.47 mA at rest for the seven
+* preamps, the bias block's 40 uA and the bench's 20 uA).
 *
 * Resistors: res_high_po at the widths the kit's generator draws (0.35,
 * 0.69, 1.41, 2.85 um); R = 325 ohm/sq x (l+0.247)/weff + 345.8/(weff+0.156)

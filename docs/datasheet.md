@@ -26,8 +26,8 @@ X/XB, into a shunt-feedback transimpedance stage), a StrongARM latch and a
 NAND SR latch, compare the input with seven tap pairs of a res_high_po
 ladder. A bubble-correcting thermometer-to-binary encoder (majority of each
 bit and its neighbours, then a ones count) gives D[2:0], registered, two
-cycles after the sample. A mirror bias multiplies the bench current into the
-tails; PD cuts every static current, the ladder's included, and holds the
+cycles after the sample. A mirror bias copies the bench current into the
+tails' VBN diode, with a wake boost for the first 40 ns after PD falls; PD cuts every static current, the ladder's included, and holds the
 internal clock CLKI low.
 
 ## Pins
@@ -74,20 +74,24 @@ at (k - 4) x 100 mV, one LSB = 100 mV.
   0.012 ns at ss_100C_1v60 and 1.06 ns at ff_n40C_1v95, hold slack 0.150 and
   0.071 ns, no routing or antenna violation (enc_flow).
 - Wake-up, PD release to the first right code with a mid-scale input, worst
-  of four release phases: 6 cycles tt, 7 ss_cold, 6 ss_hot, 6 ff_hot (adc_wake,
+  of four release phases: 5 cycles tt, 6 ss_cold, 6 ss_hot, 5 ff_hot (adc_wake,
   whole ADC, extracted); limit 8.
+- VBN after PD release (bias_tran, seven extracted slices as load): within
+  2% in 12.2 ns tt, 14.7 ss_cold, 13.4 ss_hot, 11.5 ff_hot; overshoot
+  0.04 mV at every corner (limit 5 mV); peak-to-peak ripple with the clock
+  running 0.55, 0.42, 0.50, 0.73 mV (limit 1 mV).
 
 ## Power
 
 Active power at tt (adc_sine, whole ADC, extracted, 121 MHz full-scale
-sine): 7.78 mW against the 8 mW limit, of which the macro's VDD 7.70 mW, the
+sine): 7.30 mW against the 8 mW limit, of which the macro's VDD 7.22 mW, the
 IBIAS source 0.036 mW and the two references 0.045 mW. The VDD part splits
-into 6.73 mW at rest (the seven preamplifiers and the bias block with the
-clock low, bias_tran at tt: 3.74 mA, the bench's IBIAS source included) and
+into 6.25 mW at rest (the seven preamplifiers and the bias block with the
+clock low, bias_tran at tt: 3.47 mA, the bench's IBIAS source included) and
 about 1.0 mW of clocked power (clock driver, StrongARM and SR latches,
 encoder), the difference of the two runs.
 
-Power-down current (VDD, IBIAS source and VREFP): 2.20 uA at ff_hot against
+Power-down current (VDD, IBIAS source and VREFP): 2.33 uA at ff_hot against
 5 uA (adc_pd, whole ADC, extracted).
 
 ## Main figures

@@ -177,6 +177,19 @@ minutes of one core.
   4.2-4.5 cycles, and at ss_cold the CLK-low and just-before-edge releases
   give 7 cycles (limit 8). A larger bias mirror ratio would buy this back at
   some active power, which now stands at 7.78 mW at tt (limit 8).
+- The bias lever of the noise plan (D1): the two 160 uA branches of the
+  1:8 mirror are replaced by a 1:1 rest chain (20 uA a branch) and a wake
+  generator (280 uA into a 28-unit diode of its own, joined to VBN by a
+  switch for about 40 ns after the release). adc_sine at tt: 7.78 -> 7.30
+  mW; bias_tran's rest current at tt 3.74 -> 3.47 mA. VBN within 2% after
+  the release 17.1/18.2/17.9/16.9 -> 12.2/14.7/13.4/11.5 ns (tt, ss_cold,
+  ss_hot, ff_hot), so adc_wake's worst phase gives 5, 6, 6, 5 cycles
+  against 6, 7, 6, 6. VBN at rest moves by at most 0.3 mV (ss_cold); its
+  overshoot is 0.04 mV and its clocked ripple 0.42-0.73 mV (limits 5 and 1
+  mV); adc_pd at ff_hot 2.20 -> 2.33 uA; comp_noise at ff_hot 0.820 ->
+  0.819 mV. With two slices more on VBN (29% more load, a scratch copy of
+  bias_tran) VBN settles in 16.9 ns at ss_cold, overshoot 0.04 mV, ripple
+  0.75 mV at ff_hot. All runs: signoff sim, extracted slice, bias schematic.
 - comp_offset runs on the extracted slice with mismatch (signoff simulates
   the drawn slice wherever it has a layout); the specification names the
   schematic slice. DC mismatch runs of the preamp alone gave about the same
