@@ -18,8 +18,9 @@
 * voltage (both diodes at 10 uA a unit), so S carries no current when the
 * timer opens it: VBN is not stepped however far the two branches' currents
 * differ, and the generator is switched off a few ns later behind the open
-* switch. The ordering is by threshold on one timer ramp (S at about 0.8 V,
-* the generator at about 1.2 V), so it holds at every corner.
+* switch. The ordering is by threshold on one timer ramp: S opens as T
+* crosses 0.77-0.84 V, the generator stops at 0.86-0.94 V, 0.9-5.6 ns later
+* (bias_tran, scratch runs at the four corners; 0.9 ns at ss_cold).
 * No self-biased loop: every current is a copy of IBIAS, and PD clamps every
 * node, so there is no start-up state.
 *
@@ -120,9 +121,10 @@ XMT T NP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=2.38 p
 XCT VDD T VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCT T PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * S's gate: T -> A -> AB -> BST. XI1 is long and narrow (l=1, w=0.42): T
-* ramps through its threshold for a few ns, so its crowbar current is
-* kept to a few uA. XI3's weak pull-down (w=0.42 l=0.5) turns S off in
-* about 0.3 ns.
+* ramps through its threshold for a few ns, and the small device keeps the
+* crowbar current of that time small. XI3's weak pull-down (w=0.42 l=0.5)
+* turns S off slowly enough for most of its channel charge to leave
+* through Y: BST falls 90-10% in 0.38-0.64 ns over the four corners.
 XI1P A T VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI1N A T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI2P AB A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -131,9 +133,9 @@ XI3P BST AB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XI3N BST AB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI7P BSTX BST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI7N BSTX BST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Generator enable: T -> C -> CB -> BST2. XI4 is skewed (strong pfet,
-* l=2 nfet) to a threshold near 1.2 V, so the generator stops a few ns
-* after S has opened.
+* Generator enable: T -> C -> CB -> BST2. XI4 is skewed (pfet w=1 l=0.5,
+* nfet l=2) to a threshold above XI1's, so the generator stops after S has
+* opened (T at 0.86-0.94 V against 0.77-0.84 V).
 XI4P C T VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI4N C T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI5P CB C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

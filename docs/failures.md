@@ -300,8 +300,10 @@ bias lever), each a scratch run of bias_tran at tt unless named:
   through it; and the generator was stopped by a switch in its 14-unit
   mirror's source, whose gate charge (about 13 fC) went onto NIB and was
   copied onto VBN by the rest chain. Fix: S and the generator stop at two
-  thresholds of one timer ramp (0.8 and 1.2 V), and the mirror is stopped at
-  its gate (a small switch from NIB, the gate then clamped).
+  thresholds of one timer ramp (T at 0.77-0.84 and 0.86-0.94 V over the
+  four corners, the generator 0.9-5.6 ns after S), with a sharper edge on
+  S's gate, and the mirror is stopped at its gate (a small switch from NIB,
+  the gate then clamped).
 - Seen: t98 43.9 ns at ss_cold against 18.2 for the old 1:8 mirror. Cause:
   at 1.71 V and -40 C an svt nfet with VDD on its gate hardly passes 0.8 V
   (about 12.7 kohm at w=2): the mirror's gate switch (w=0.42) stalled 0.1 V
