@@ -66,9 +66,9 @@ rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
 * Replicas of RX and RF of each variant, 1 uA each.
 irx3 0 RX3 1u
-xrx3 RX3 0 0 sky130_fd_pr__res_high_po w=2.85 l=20.21
+xrx3 RX3 0 0 sky130_fd_pr__res_high_po w=2.85 l=18.91
 irf3 0 RF3 1u
-xrf3 RF3 0 0 sky130_fd_pr__res_high_po w=0.35 l=84.2
+xrf3 RF3 0 0 sky130_fd_pr__res_high_po w=0.35 l=79.03
 irx2 0 RX2 1u
 xrx2 RX2 0 0 sky130_fd_pr__res_high_po w=1.41 l=12.71
 irf2 0 RF2 1u

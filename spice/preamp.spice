@@ -15,9 +15,9 @@
 * Slices sized by threshold. Slice k carries k x 100 mV across both stage-1
 * pairs at its trip, so the degeneration that linearity needs falls with |k|.
 * Three variants share one floorplan and one set of device kinds:
-*   preamp      k = +-3  1.4 x the first sizing's current, full degeneration
+*   preamp      k = +-3  1.5 x the first sizing's current, full degeneration
 *   preamp_k2   k = +-2  1.0 x, I x R_S/2 at 0.65 of the outer's
-*   preamp_k1  k = 0, +-1  0.65 x, I x R_S/2 at 0.35 of the outer's
+*   preamp_k01  k = 0, +-1  0.65 x, I x R_S/2 at 0.35 of the outer's
 * Each inner variant has RF lowered to hold the outer's gain (its Gm1 is
 * larger for its current) and a MIM capacitor on OP and ON that holds its band
 * and its delay at 120 MHz on the outer's (review F2, F4); RL is re-centred
@@ -26,10 +26,10 @@
 * leg) would free about 0.1 mW more, which no row needs.
 *
 * This, the outer variant, is the first sizing (C1-C6 of the review of the
-* first cut) scaled by 1.4 in current: 31 + 31 + 20 tail units against
-* 22 + 22 + 14, every device width x 1.4 and every resistor / 1.4, so gain,
+* first cut) scaled by 1.5 in current: 33 + 33 + 22 tail units against
+* 22 + 22 + 14, every device width x 1.5 and every resistor / 1.5, so gain,
 * linear range (I x R_S/2 = 0.28 V) and node voltages stay; every noise term
-* that scales with current falls by 1.4 in power. The band, which would widen
+* that scales with current falls by 1.5 in power. The band, which would widen
 * with the current (the latch and wiring loads do not scale), is held near
 * the first sizing's by the 2 x 2 um MIM capacitors on OP and ON (review F1):
 * the noise then falls as the band is held.
@@ -60,20 +60,20 @@
 .subckt preamp VDD VSS INP INN RP RN VBN OP ON
 
 * ---- Stage 1: input pair (INP, INN) ----
-* Each device is two repeated instances (w=10.6 l=0.35 nf=2, 21.2 um in all)
-* for a common-centroid layout: 1.4 x the first sizing's 7.5, so the current
+* Each device is two repeated instances (w=11.2 l=0.35 nf=2, 22.4 um in all)
+* for a common-centroid layout: 1.5 x the first sizing's 7.5, so the current
 * density and Vgs stay (near weak inversion, low Vgs for the tail's
-* headroom). L=0.35 and 3.7 um2 a half for the kit's Vt mismatch.
-XM1A X INP S1 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-XM1B X INP S1 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-XM2A XB INN S2 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-XM2B XB INN S2 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-* Degeneration legs R_S/2 = 1.06 kohm (w=2.85 l=8.08): 1.5 kohm / 1.4, so
+* headroom). L=0.35 and 3.9 um2 a half for the kit's Vt mismatch.
+XM1A X INP S1 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XM1B X INP S1 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XM2A XB INN S2 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XM2B XB INN S2 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+* Degeneration legs R_S/2 = 1.0 kohm (w=2.85 l=7.51): 1.5 kohm / 1.5, so
 * I x R_S/2 stays 0.28 V. w=2.85 for matching: the legs' mismatch moves the
 * trip by (dR/R) x I R_S/4 each, and narrow res_high_po matches poorly.
-XRS1 S1 TA VSS sky130_fd_pr__res_high_po w=2.85 l=8.08
-XRS2 S2 TA VSS sky130_fd_pr__res_high_po w=2.85 l=8.08
-* Input pair tail: 31 units (10 uA a unit at the bias diode's density).
+XRS1 S1 TA VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+XRS2 S2 TA VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+* Input pair tail: 33 units (10 uA a unit at the bias diode's density).
 XMTA_1 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTA_2 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTA_3 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -105,16 +105,18 @@ XMTA_28 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMTA_29 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTA_30 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTA_31 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA_32 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA_33 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Stage 1: reference pair (RP, RN), a copy of the input pair ----
 * Same devices, legs and tail as the input pair, so both transfers are equal
 * and the slice trips where INP-INN = RP-RN.
-XM3A XB RP S3 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-XM3B XB RP S3 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-XM4A X RN S4 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-XM4B X RN S4 VSS sky130_fd_pr__nfet_01v8 w=10.6 l=0.35 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36
-XRS3 S3 TB VSS sky130_fd_pr__res_high_po w=2.85 l=8.08
-XRS4 S4 TB VSS sky130_fd_pr__res_high_po w=2.85 l=8.08
+XM3A XB RP S3 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XM3B XB RP S3 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XM4A X RN S4 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XM4B X RN S4 VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XRS3 S3 TB VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+XRS4 S4 TB VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
 XMTB_1 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTB_2 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTB_3 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -146,25 +148,28 @@ XMTB_28 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMTB_29 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTB_30 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTB_31 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB_32 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB_33 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Stage-1 loads ----
-* RX = 2.45 kohm (w=2.85 l=20.21), 3.45 kohm / 1.4: V(X) stays about
+* RX = 2.3 kohm (w=2.85 l=18.91), 3.45 kohm / 1.5: V(X) stays about
 * 0.6 V under VDD, enough for stage 2's Vgs plus its tail at ss_cold.
 * w=2.85 for matching: RX mismatch is an input offset of about
 * (dRX/RX) x 0.6 V, and the shorter RX of the larger current matches worse
 * (comp_offset's k = +3 sigma, schematic, tt: 9.5 mV with RX at w=1.41
-* l=9.42, 30 samples; at w=0.69 the first sizing read 13-15 mV). The wider
+* l=9.42, 30 samples, at 1.4 x the current; at w=0.69 the first sizing read
+* 13-15 mV). The wider
 * resistor adds a few fF on X, about 2 % of the band.
-XRX1 VDD X VSS sky130_fd_pr__res_high_po w=2.85 l=20.21
-XRX2 VDD XB VSS sky130_fd_pr__res_high_po w=2.85 l=20.21
+XRX1 VDD X VSS sky130_fd_pr__res_high_po w=2.85 l=18.91
+XRX2 VDD XB VSS sky130_fd_pr__res_high_po w=2.85 l=18.91
 
 * ---- Stage 2: shunt-feedback transimpedance stage ----
-* w=11.4 l=0.25 nf=2 (1.4 x 8): near weak inversion, so gm2 is set by the
+* w=12.6 l=0.25 nf=2 (22/14 x 8): near weak inversion, so gm2 is set by the
 * current; its Vt mismatch reaches the input about one to one (GX/Gm1
 * above); L=0.25 gives A2 of 5-6 against about 4.5 at L=0.15.
-XM5 OP X S2T VSS sky130_fd_pr__nfet_01v8 w=11.4 l=0.25 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
-XM6 ON XB S2T VSS sky130_fd_pr__nfet_01v8 w=11.4 l=0.25 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
-* Stage-2 tail: 20 units. More stage-2 current lowers stage 2's own noise
+XM5 OP X S2T VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.25 nf=2 ad=1.827 as=3.654 pd=13.18 ps=26.36
+XM6 ON XB S2T VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.25 nf=2 ad=1.827 as=3.654 pd=13.18 ps=26.36
+* Stage-2 tail: 22 units. More stage-2 current lowers stage 2's own noise
 * (the largest contributor in the first cut) and moves the OP pole up.
 XMT2_1 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2_2 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -186,21 +191,23 @@ XMT2_17 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 XMT2_18 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2_19 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2_20 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RL = 5.9 kohm (w=0.35 l=4.98), 8.5 kohm / 1.4: the output common mode
+XMT2_21 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2_22 S2T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RL = 5.4 kohm (w=0.35 l=4.44), 8.5 kohm x 14/22: the output common mode
 * stays inside the StrongARM's 1.05-1.5 V tested range (sa_range) at every
 * corner and crossing; a fixed current into res_high_po moves it with the
 * resistor corner and the supply.
-XRL1 VDD OP VSS sky130_fd_pr__res_high_po w=0.35 l=4.98
-XRL2 VDD ON VSS sky130_fd_pr__res_high_po w=0.35 l=4.98
-* RF = 85 kohm (w=0.35 l=84.2), 120 kohm / 1.4: sets the gain and the pole
+XRL1 VDD OP VSS sky130_fd_pr__res_high_po w=0.35 l=4.44
+XRL2 VDD ON VSS sky130_fd_pr__res_high_po w=0.35 l=4.44
+* RF = 80 kohm (w=0.35 l=79.03), 120 kohm / 1.5: sets the gain and the pole
 * pair, which stays overdamped. Minimum width for the least capacitance per
 * ohm (the kit's model puts about 0.14 fF/um on it).
-XRF1 OP X VSS sky130_fd_pr__res_high_po w=0.35 l=84.2
-XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=84.2
+XRF1 OP X VSS sky130_fd_pr__res_high_po w=0.35 l=79.03
+XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=79.03
 
 * ---- Band hold ----
 * MIM 2 x 2 um (about 8 fF, the kit's smallest) from OP and from ON to VSS:
-* holds the band that 1.4 x the current would widen (review F1), which
+* holds the band that 1.5 x the current would widen (review F1), which
 * lowers the integrated noise, and sets the delay the inner variants match.
 XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2

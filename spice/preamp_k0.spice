@@ -98,7 +98,7 @@ XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 * ---- Band hold ----
 * MIM 2.4 x 2.4 um (about 12 fF) from OP and from ON to VSS: the band and
 * the 120 MHz delay of the outer variant (the variant without it is faster).
-XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 .ends preamp_k0
 

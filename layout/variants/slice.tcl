@@ -2,26 +2,26 @@
 # latch. Sizes of spice/preamp.spice, one value a size; the keys
 # are listed in layout/preamp.tcl.
 set sizes {
-    W1   10.6
+    W1   11.2
     NF1  2
     L1   0.35
-    NT1  31
-    NT2  20
+    NT1  33
+    NT2  22
     WT   2
     LT   0.5
-    W2   11.4
+    W2   12.6
     NF2  2
     L2   0.25
     WRS  2.85
-    LRS  8.08
+    LRS  7.51
     WRX  2.85
-    LRX  20.21
+    LRX  18.91
     WRL  0.35
-    LRL  4.98
+    LRL  4.44
     WRF  0.35
-    LRF  84.2
+    LRF  79.03
     KRL  1
-    KRF  10
+    KRF  8
     BP   0.8
     CBW  2
     CBL  2

@@ -23,6 +23,6 @@ set sizes {
     KRL  3
     KRF  4
     BP   0.8
-    CBW  2.4
-    CBL  2.4
+    CBW  2.25
+    CBL  2.25
 }

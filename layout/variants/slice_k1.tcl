@@ -23,6 +23,6 @@ set sizes {
     KRL  3
     KRF  4
     BP   0.8
-    CBW  2.2
-    CBL  2.2
+    CBW  2.1
+    CBL  2.1
 }
