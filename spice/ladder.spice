@@ -5,12 +5,13 @@
 .subckt ladder VDD VSS VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7
 * Power-down switch at the 1.3 V end (design review R3): a PMOS with its gate
 * at PD sees VSG = 1.3 V when on at every corner; an NMOS or a PMOS at the
-* 0.9 V end does not turn on at ss_cold. W/L = 240/0.15 (24 fingers of 10 um)
-* gives about 27 ohm on, widened with the 10 kohm ladder: with the bench's
-* 2 x 50 ohm, 1.3% of the ladder, about 0.04 LSB at k = 3.
+* 0.9 V end does not turn on at ss_cold. W/L = 400/0.15 (40 fingers of 10 um)
+* gives about 16 ohm on, widened with the 10 kohm ladder: with the bench's
+* 2 x 50 ohm, 1.2% of the ladder, about 0.035 LSB at k = 3 (w = 240 read
+* 0.051 LSB at the ss, -40 C, 1.71 V crossings, ladder_dc).
 * In PD its gate is at VDD, VSG = -0.5 V: off, the ladder open at one end.
-* ad/as/pd/ps for nf=24: drains on 12 strips, sources on 13 (2 ends), each 0.29 x 10 um, perimeter 2 x (10 + 0.29) a strip.
-XMSW VTOP PD VREFP VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+* ad/as/pd/ps for nf=40: drains on 20 strips, sources on 21 (2 ends), each 0.29 x 10 um, perimeter 2 x (10 + 0.29) a strip.
+XMSW VTOP PD VREFP VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 * Eight equal segments, same width, length and orientation for matching:
 * w = 2.85 um (a width the kit's generator draws), l = 9.71 um gives about
 * 1.25 kohm (about 325 ohm/sq body plus its heads), 10 kohm in all: 40 uA

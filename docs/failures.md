@@ -479,3 +479,44 @@ bias lever), each a scratch run of bias_tran at tt unless named:
 - Seen: t98 18.5 ns at tt with a 100 fF timer, which ended the boost 17 ns
   after the release with VBN still 2.5% low; the 20 uA rest chain then took
   over. Fix: 250 fF, about 40 ns.
+
+## Band of the inner variants against the outer one over 1.15 at a cold, res-high crossing (preamp_ac, extracted slices) - still missed at one crossing
+The project's row preamp_bw_spread holds each inner variant's -3 dB band at
+most 1.15 times the outer variant's (review F2); preamp_delay_match holds
+their delays at 120 MHz within 20 ps of it (F4). Attempts:
+1. Equal 2 x 2 um band caps on every variant (outer at 1.4 x the first
+   sizing's current): band ratio 1.21 and delays 34 ps apart at ff, -40 C,
+   1.71 V, res high (preamp_ac, crossings.toml).
+2. Caps 2.3 um (k = 0 and +-1 on one variant) and 2.2 um (k = +-2):
+   delays within 19 ps at the corners and crossings run, but 1.158 at ff,
+   -40 C, 1.89 V, res high in the whole ranges (make ranges), k = 0 about
+   10 ps ahead of k = +1 on the same cell.
+3. k = 0 on a variant of its own (slice_k0, 2.25 um), k = +-1 2.1 um,
+   k = +-2 2.2 um, the outer variant at 1.5 x: delays within 16 ps over all
+   24 corners of the ranges; band ratio 1.14 or under everywhere but 1.16 at
+   ff, -40 C, 1.89 V, res high (slice_k0: 645 against 556 MHz).
+Analysis: the inner variants run at about four times the outer's loop gain
+(preamp_ac loop_gain1 0.6-0.8 against 0.17-0.25): less degeneration gives
+them more Gm1 for their current, and RF is lowered to hold the common gain.
+Their band then moves 25-30 ps against the outer's between the hot,
+res-low corners (where they are slower) and the cold, res-high ones (where
+they are faster); a band cap shifts that swing but does not narrow it, and
+a sweep of the degeneration (I x R_S/2 at 0.35, 0.5 and 0.65 of the
+outer's, preamp sweep, schematic with the extracted slice's wire loads) gave
+the same 25-32 ps swing. The caps centre it on the delay row, which is what
+a fast input sees (F4); the band ratio is left 0.01 over at one crossing.
+Listed in signoff/pending. Next step: an outer variant with more feedback
+of its own (lower RF at more Gm1), so that all four track the resistor
+corner alike.
+
+## Comparator noise met with the slices sized by threshold (comp_noise, extracted slices, .noise estimate)
+The seventh attempt on the noise row (six above, the last in issue 6),
+following the plan's "noise at the same power": slices in four variants by
+threshold, the outer one at 1.5 x the first sizing's current with its band
+held by 8 fF MIM capacitors (F1), the inner ones with less degeneration and
+less current, their bands and delays held on the outer's (F2, F4); a 10 kohm
+ladder (tap noise at k = +-2); the bias block's 0.48 mW moved to the slices.
+The worst of every corner of the ranges is 0.757 mV (ss, 85 C, 1.71 V, res
+low, k = +2, make ranges), 0.71 mV at ff_hot, against the 0.78 mV target
+and the 0.8 mV row, with adc_sine at about 7.4 mW at tt; CI's figures are in
+docs/review.md. The row is no longer pending.
