@@ -6,7 +6,7 @@
 * differential gain at 1 MHz is printed as ncgainK_vv. The post
 * (measure/noise_contrib.py) groups the devices of the extracted slices by
 * the nets they connect (input pair, reference pair, R_S, RX, stage 2, RF,
-* RL, tails, latch, ladder and the bench's sources, bias), refers them to
+* RL, tails, latch, ladder, the bench's own sources, bias), refers them to
 * the input and prints the worst slice's contributors. Not a row: `make
 * noise-contrib` runs it at the worst corner for the record (docs/review.md).
 * The latch's own term (comp_noise's sa_vn_mv over the gain) is not here.

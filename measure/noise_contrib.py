@@ -5,7 +5,8 @@ integrated noise summary of slice K = 0..3, one "name = value" a line, each
 device's output noise in V rms), run.log (the gains ncgainK_vv it echoed) and
 cells.spice (the netlists signoff simulated). Each device of an extracted
 slice is put in a class by the nets it connects (CLASSES below); devices
-outside the slices by their instance path (ladder, bench sources, bias).
+outside the slices by their instance path (ladder, bias) or as the
+bench deck's own resistors (its 50 ohm sources).
 Contributions add as powers; each class is referred to the input by the
 slice's gain at 1 MHz.
 
@@ -90,17 +91,18 @@ def classify(model, nets):
         raise MeasureError(f"unclassified resistor between {a} and {b}")
     if model.startswith("sky130_fd_pr__cap_mim"):
         return "latch_rest"
-    d, g = nets[0], nets[1]
+    # the extraction may write a MOS's drain and source either way round
+    g, ds = nets[1], {nets[0], nets[2]}
     if g in ("inp", "inn"):
         return "input_pair"
     if g in ("rp", "rn"):
         return "ref_pair"
     if g == "vbn":
-        if d in ("xpre_ta", "xpre_tb"):
+        if ds & {"xpre_ta", "xpre_tb"}:
             return "tail1"
-        if d == "xpre_s2t":
+        if "xpre_s2t" in ds:
             return "tail2"
-    if g in ("xpre_x", "xpre_xb") and d in ("op", "on"):
+    if g in ("xpre_x", "xpre_xb") and ds & {"op", "on"}:
         return "stage2"
     return "latch_rest"
 
@@ -110,10 +112,16 @@ def breakdown(devs, inst_slice, subs):
     `inst_slice` (e.g. xs3), from the device summary."""
     out = {}
     for path, p in devs.items():
-        # m.xs3.x12.msky130_fd_pr__nfet_01v8 (a MOS), r.xs3.x9.x0.rbody (a
-        # resistor's body or head), r.rp3 (a bench resistor)
+        # m.xs3.x12.msky130_fd_pr__nfet_01v8 (a MOS in a subcircuit),
+        # r.xs3.x9.x0.rbody (a resistor's body or head in one), rp3 (a
+        # resistor of the bench deck itself)
         parts = path.split(".")
-        if parts[0] not in ("m", "r") or len(parts) < 2:
+        if len(parts) == 1:
+            if not re.fullmatch(r"r\w+", parts[0]):
+                raise MeasureError(f"{path}: not a device path")
+            out["bench_sources"] = out.get("bench_sources", 0.0) + p
+            continue
+        if parts[0] not in ("m", "r"):
             raise MeasureError(f"{path}: not a device path")
         top = parts[1]
         if top == inst_slice:
@@ -123,8 +131,8 @@ def breakdown(devs, inst_slice, subs):
             cls = classify(*subs[dev])
         elif top.startswith("xs"):
             cls = "other_slices"
-        elif top == "xlad" or re.fullmatch(r"r(rp|rn|p\d|n\d)", top):
-            cls = "ladder_sources"
+        elif top == "xlad":
+            cls = "ladder"
         elif top in ("xbias", "xmib", "xmpr"):
             cls = "bias"
         else:
@@ -157,11 +165,12 @@ def figures(folder):
     netlist = read("run.sp")
     per = {}
     for k in SLICES:
-        m = re.search(rf"^xs{k}\s.*\s(\S+)\s*$", netlist, re.M | re.I)
-        if not m or m.group(1).lower() not in cells:
+        m = re.search(rf"^xs{k}[ \t].*$", netlist, re.M | re.I)
+        cell = m.group(0).split()[-1].lower() if m else None
+        if cell not in cells:
             raise MeasureError(f"run.sp: slice xs{k} is not an extracted slice of cells.spice")
         total, devs = read_summary(read(f"noise_k{k}.txt"))
-        cls = breakdown(devs, f"xs{k}", cells[m.group(1).lower()])
+        cls = breakdown(devs, f"xs{k}", cells[cell])
         summed = math.sqrt(sum(cls.values()))
         if abs(summed - total) > 0.01 * total:
             raise MeasureError(f"slice {k}: the classes add to {summed:.4g} V, ngspice's total is {total:.4g} V")

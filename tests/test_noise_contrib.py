@@ -56,6 +56,10 @@ def test_classes_by_nets():
     assert nc.classify("sky130_fd_pr__nfet_01v8", ["xpre_x", "inp", "xpre_s1", "vss"]) == "input_pair"
     assert nc.classify("sky130_fd_pr__nfet_01v8", ["xpre_x", "rn", "xpre_s4", "vss"]) == "ref_pair"
     assert nc.classify("sky130_fd_pr__nfet_01v8", ["xpre_s2t", "vbn", "vss", "vss"]) == "tail2"
+    # drain and source either way round, as the extraction writes them
+    assert nc.classify("sky130_fd_pr__nfet_01v8", ["vss", "vbn", "xpre_tb", "vss"]) == "tail1"
+    assert nc.classify("sky130_fd_pr__nfet_01v8", ["xpre_s2t", "xpre_x", "op", "vss"]) == "stage2"
+    assert nc.classify("sky130_fd_pr__nfet_01v8", ["op", "xpre_x", "xpre_s2t", "vss"]) == "stage2"
     with pytest.raises(MeasureError):
         nc.classify("sky130_fd_pr__res_high_po_0p35", ["op", "on", "vss"])
 
