@@ -198,29 +198,60 @@ minutes of one core.
 - A half-length RF (a layout slip LVS does not see) leaves the preamp's gain
   at 4.34 V/V at ff_hot, inside its row: no row catches it (docs/failures.md).
 
+# The noise at the same power: D1, E1-E3, F1-F5
+
+The findings of the third review (the plan beyond the specification, D1-D5),
+the fourth (the drawn slice and the whole ADC on it, E1-E3) and the fifth
+(the slices sized by threshold, F1-F5), each with the test or run that
+answers it and its result. D2-D5 review the 4-bit interpolating mode, which
+is not built yet (the next issue); they are listed here with no answer.
+Figures are from `signoff sim` or `signoff run` on the extracted slices (the
+four variants; ladder, bias and clock driver from their schematics) at the
+corner named, unless another netlist is named; CI's run repeats them (the
+core-minutes table below is from it).
+
+| # | finding | answered by | result |
+|---|---|---|---|
+| D1 | the noise levers were sized as amplitude, and the bias block's power counted at half | comp_noise at ff_hot and every crossing after the levers, with its contributors (make noise-contrib); adc_sine p_mw at tt after each lever | bias lever: 7.78 -> 7.30 mW (adc_sine, tt, the first sizing's slice); the slices sized by threshold and the 10 kohm ladder then 7.41 mW with the noise at 0.705 mV at ff_hot and 0.757 mV at the worst corner of the whole ranges (ss, 85 C, 1.71 V, res low, k = +2; docs/ranges.md) against the 0.78 mV target. Contributors there (k = +2, preamp part 0.743 mV): stage 2 0.37, reference pair 0.31, input pair 0.31, R_S 0.30, RX 0.24, ladder 0.19, stage-1 tails 0.15, RL 0.10, RF 0.09, the bench's 50 ohm sources 0.05 mV (make noise-contrib); the latch term adds 0.15 mV in quadrature. The smaller latches and clock driver were not needed |
+| D2 | 4-bit power over 8 mW | not built (4-bit mode) | - |
+| D3 | 6 fF on OP/ON for the extra latches takes the band under 500 MHz | not built (4-bit mode) | today's outer variant reads 512.5 MHz at its worst corner (ff, 85 C, 1.71 V, res high), 526.9 at ss_hot |
+| D4 | a one-hot Gray-ROM encoder breaks the 3-bit rows | not built (4-bit mode) | - |
+| D5 | the extrapolated end thresholds err by about twice the first estimate | not built (4-bit mode) | - |
+| E1 | the drawn slice trips +1.5 to +2.8 mV early with no mismatch | the StrongARM and the SR latch redrawn as mirror pairs (layout/latch.tcl), the OP/ON feed and the latch's crossings shielded (layout/slice.tcl); row comp_trip_k0 (k = 0 slice, nominal run of comp_offset, within +-0.3 mV at every corner); comp_offset prints the mean beside each sigma (stretch rows) | comp_trip_k0 0.088 mV at tt; XP/XN 3.58/3.58 fF, OUTP/OUTN to CLKI 0.212/0.213 fF, OP/ON to CLKI 0.042/0.042 fF (signoff extract, outer variant); means over 30 samples at tt: +0.12 (k = +3), -0.82 (k = +2), +1.60 (k = +1), +0.93 mV (k = 0), each within 1.3 sigma/sqrt(30) of zero |
+| E2 | the latch decision was quoted from the schematic latch, and the extracted slice misses 0.8 ns at ss_cold | slice_tdec (one extracted slice of each variant at 0.5 mV past its own trip point, worst direction); row latch_decision at most the SDC's 1.05 ns; flow/encoder.sdc takes 1.05 ns for the T inputs; enc_flow prints the T paths' slack (t_setup_slow_ns, t_setup_fast_ns) | slice_tdec 0.54 ns tt, 0.77 ns ss_cold (the redrawn latch; the first drawn slice read 0.91 at ss_cold); enc_flow with 1.05 ns: setup slow +0.005 ns (the count path, not a T path), T paths +0.546 ns slow, +0.814 fast (docs/failures.md: placement density 0.60) |
+| E3 | the extracted wiring stays nominal at the cap corners | make capcorner (below) | ss_hot x1.19: 499.1 MHz, under 500 (listed); ff_hot x0.81: 0.730 mV |
+| F1 | scaling the outer slice's current cuts its noise power by 6-12%, not 23%, unless its band is held | the outer variant (slice) at 1.5 x the first sizing's current with 2 x 2 um MIM caps on OP/ON; comp_noise's tot3_mv | k = +3: 0.669 mV at ff_hot, 0.736 at ss, 85 C, 1.71 V, res low (the first sizing: 0.820 and 0.885) |
+| F2 | lowering RF to hold an inner variant's gain widens its band 1.3-2.3 times | band caps on every inner variant; preamp_ac prints each variant's bandwidth and the project rows preamp_bw_spread (<= 1.15 x the outer's) | 1.14 or under at every corner of the ranges but ff, -40 C, 1.89 V, res high: 1.16 (pending, three attempts in docs/failures.md) |
+| F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | tt, 30 samples: 6.10, 5.80, 5.17, 5.87 mV (the first sizing: 8.15 at k = +3) |
+| F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md); the 4-bit sine is not built |
+| F5 | only `slice` was a listed cell; the layout script had fixed names | layout/variants/ (one size file a variant), every cell named after its variant and one GDS a variant; slice, slice_k2, slice_k1 and slice_k0 listed in every configuration; each passes DRC and LVS in signoff/slice.toml, with its own bandwidth row | every whole-ADC run takes the four variants extracted (cells.spice of each run folder) |
+
 ## E3: wiring at the cap corners
 
 Magic's extraction gives nominal wiring capacitance; a corner's cap =
-"low"/"high" moves only the kit's device models. `make capcorner`
-(scripts/capcorner.py) takes the extracted slice (`signoff extract
-signoff/slice.toml slice`: 209 wiring capacitors, 229.8 fF), scales every
+"low"/"high" moves only the kit's device models (the MIM band caps
+included, which are kit devices). `make capcorner` (scripts/capcorner.py)
+takes each extracted slice variant (`signoff extract signoff/slice.toml
+CELL`; 190-191 wiring capacitors, 206-230 fF a variant), scales every
 wiring capacitor by the corner's factor (devices untouched), and runs the
-bench at its corner on it through signoff, with the scaled netlist as the
-cell's `extracted` in a scratch configuration under build/capcorner; the
-unscaled figure is the same run with the netlist as Magic wrote it. Netlist:
-extracted slice, ladder and bias from their schematics.
+bench at its corner on them through signoff, with the scaled netlists as the
+cells' `extracted` in a scratch configuration under build/capcorner; the
+unscaled figure is the same run with the netlists as Magic wrote them.
+Netlist: the four extracted slice variants, ladder and bias from their
+schematics; run on the design as it landed (four variants, outer at 1.5 x).
 
 | bench | corner | factor | figure | scaled | unscaled |
 |---|---|---|---|---|---|
-| preamp_ac | ss_hot | x1.19 | bw_mhz (limit >= 500) | 516.6 | 552.3 |
-| preamp_ac | ss_hot | x1.19 | gain_vv | 5.892 | 5.892 |
+| preamp_ac | ss_hot | x1.19 | bw_mhz (limit >= 500) | 499.1 | 526.9 |
+| preamp_ac | ss_hot | x1.19 | gain_vv | 5.939 | 5.939 |
 | preamp_ac | ss_hot | x1.19 | peak_db | 0 | 0 |
-| comp_noise | ff_hot | x0.81 | vn_mv (limit <= 0.8) | 0.857 | 0.820 |
-| comp_noise | ff_hot | x0.81 | vn0_mv | 0.742 | 0.709 |
-| comp_noise | ff_hot | x0.81 | vn3_mv | 0.845 | 0.808 |
+| preamp_ac | ss_hot | x1.19 | bw_ratio_max (project, <= 1.15) | 1.038 | 1.052 |
+| preamp_ac | ss_hot | x1.19 | dly_dev_ps (project, <= 20) | 18.7 | 12.9 |
+| comp_noise | ff_hot | x0.81 | vn_mv (limit <= 0.8) | 0.730 | 0.705 |
+| comp_noise | ff_hot | x0.81 | tot2_mv (k = +2, the worst) | 0.730 | 0.705 |
 
-No row is moved past its limit by the scaling: the bandwidth at ss_hot falls
-6.5% to 517 MHz, 3% above 500; the noise at ff_hot, already over its limit
-and pending, rises 4.5% (less wiring capacitance widens the preamp's noise
-band). The variants' bandwidth band (review F2) is to be held with this
-margin in view.
+One row is moved past its limit by the scaling: the outer variant's
+bandwidth at ss_hot falls 5.3% to 499.1 MHz against 500 (it is the slowest
+variant at every corner; 526.9 MHz with the wiring as extracted). Listed in
+signoff/pending (a finding of this run, not a CI row). The noise at ff_hot
+rises 3.6% to 0.730 mV, inside both the 0.8 mV row and the 0.78 mV target.
