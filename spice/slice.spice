@@ -1,6 +1,6 @@
-* bukflash comparator slice slice (k = +-3, the outer variant): Cherry-
-* Hooper preamplifier (preamp), StrongARM latch, NAND SR latch. Q = 1 when
-* (INP-INN) > (RP-RN); slice k takes RP = T(4+k), RN = T(4-k) and fires
+* bukflash comparator slice slice (k = +-3, the outer variant):
+* Cherry-Hooper preamplifier (preamp), StrongARM latch, NAND SR latch. Q = 1
+* when (INP-INN) > (RP-RN); slice k takes RP = T(4+k), RN = T(4-k) and fires
 * above k x 100 mV. Hand-written.
 * The StrongARM's OUTP falls when its INP (= OP) is above its INN (= ON);
 * OUTP sets the SR latch (SB), OUTN resets it (RB).

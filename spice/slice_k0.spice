@@ -1,7 +1,7 @@
 * bukflash comparator slice slice_k0 (k = 0): Cherry-Hooper preamplifier
-* (preamp_k0), StrongARM latch, NAND SR latch. Q = 1 when (INP-INN) > (RP-
-* RN); slice k takes RP = T(4+k), RN = T(4-k) and fires above k x 100 mV.
-* Hand-written.
+* (preamp_k0), StrongARM latch, NAND SR latch. Q = 1 when (INP-INN) >
+* (RP-RN); slice k takes RP = T(4+k), RN = T(4-k) and fires above k x 100
+* mV. Hand-written.
 * The StrongARM's OUTP falls when its INP (= OP) is above its INN (= ON);
 * OUTP sets the SR latch (SB), OUTN resets it (RB).
 .subckt slice_k0 VDD VSS INP INN RP RN VBN CLKI Q QB
