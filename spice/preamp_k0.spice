@@ -6,8 +6,9 @@
 * at preamp_k1's sizes its gain and band are a little higher than at
 * k = +1: it ran about 10 ps ahead of k = +1 at 120 MHz, and its band
 * reached 1.16 times the outer variant's at the ff, -40 C, 1.89 V,
-* res-high corner of the ranges. The 2.4 um caps (against 2.2) hold it
-* with the others. A k = 0 variant with the shortest R_S leg and less
+* res-high corner of the ranges. The 2.25 um caps (against 2.1) centre its
+* delay on the outer variant's; its band there still reads 1.16 times the
+* outer's (signoff/pending). A k = 0 variant with the shortest R_S leg and less
 * current was tried and dropped: its strong feedback (RF about 21 kohm)
 * tracks the corners unlike the outer variant (band 1.3 times the outer's
 * at that corner, 42 ps ahead; docs/failures.md).
@@ -96,7 +97,7 @@ XRF1 OP X VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 
 * ---- Band hold ----
-* MIM 2.4 x 2.4 um (about 12 fF) from OP and from ON to VSS: the band and
+* MIM 2.25 x 2.25 um (about 10 fF) from OP and from ON to VSS: the band and
 * the 120 MHz delay of the outer variant (the variant without it is faster).
 XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25

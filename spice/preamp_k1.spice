@@ -100,7 +100,7 @@ XRF1 OP X VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 
 * ---- Band hold ----
-* MIM 2.2 x 2.2 um (about 10 fF) from OP and from ON to VSS: the band and
+* MIM 2.1 x 2.1 um (about 9 fF) from OP and from ON to VSS: the band and
 * the 120 MHz delay of the outer variant (the variant without it is faster).
 XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1

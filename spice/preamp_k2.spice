@@ -119,7 +119,7 @@ XRF1 OP X VSS sky130_fd_pr__res_high_po w=0.35 l=58.85
 XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=58.85
 
 * ---- Band hold ----
-* MIM 2.0 x 2.0 um (about 8 fF) from OP and from ON to VSS: the band and
+* MIM 2.2 x 2.2 um (about 10 fF) from OP and from ON to VSS: the band and
 * the 120 MHz delay of the outer variant (the variant without it is faster).
 XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

@@ -24,11 +24,24 @@ Seven comparator slices, each a differential Cherry-Hooper preamplifier (a
 transadmittance stage of two NMOS pairs, input and reference, summed on
 X/XB, into a shunt-feedback transimpedance stage), a StrongARM latch and a
 NAND SR latch, compare the input with seven tap pairs of a res_high_po
-ladder. A bubble-correcting thermometer-to-binary encoder (majority of each
-bit and its neighbours, then a ones count) gives D[2:0], registered, two
-cycles after the sample. A mirror bias copies the bench current into the
-tails' VBN diode, with a wake boost for the first 40 ns after PD falls; PD cuts every static current, the ladder's included, and holds the
-internal clock CLKI low.
+ladder. The slices are sized by threshold, in four drawn variants: the
+outer slices (k = +-3, cell `slice`) carry the most degeneration and the
+most current, the inner ones (`slice_k2`, `slice_k1`, `slice_k0`) less of
+both, each with MIM capacitors on its outputs that hold its band and its
+delay at 120 MHz on the outer slices' (a slice k < 0 is its positive
+variant with the reference taps exchanged). A bubble-correcting
+thermometer-to-binary encoder (majority of each bit and its neighbours,
+then a ones count) gives D[2:0], registered, two cycles after the sample. A
+mirror bias copies the bench current into the tails' VBN diode, with a wake
+boost for the first 40 ns after PD falls; PD cuts every static current, the
+ladder's included, and holds the internal clock CLKI low.
+
+| variant | slices | stage-1 tail units, stage-2 | I x R_S/2 | band caps on OP, ON |
+|---|---|---|---|---|
+| slice (spice/preamp.spice) | k = +-3 | 33 + 33, 22 | 0.28 V | 2 x 2 um MIM (8 fF) |
+| slice_k2 (spice/preamp_k2.spice) | k = +-2 | 22 + 22, 14 | 0.18 V | 2.2 x 2.2 um (10 fF) |
+| slice_k1 (spice/preamp_k1.spice) | k = +-1 | 14 + 14, 9 | 0.10 V | 2.1 x 2.1 um (9 fF) |
+| slice_k0 (spice/preamp_k0.spice) | k = 0 | 14 + 14, 9 | 0.10 V | 2.25 x 2.25 um (10 fF) |
 
 ## Pins
 
@@ -36,7 +49,7 @@ internal clock CLKI low.
 |---|---|---|---|
 | VDD, VSS | supply | 1.71-1.89 V | one supply for the analog blocks and the encoder |
 | VINP, VINN | analog in | 1.1 V common mode, 0.8 V peak-to-peak differential full scale | designed for 50 ohm sources; Cin below |
-| VREFP, VREFN | reference in | 1.3 V and 0.9 V | 20 uA through the ladder (20 kohm) when active, leakage in PD |
+| VREFP, VREFN | reference in | 1.3 V and 0.9 V | 40 uA through the ladder (10 kohm) when active, leakage in PD |
 | IBIAS | current in | 20 uA into the bias diode, about 0.76 V | opened by a series switch in PD |
 | CLK | digital in | 0 / VDD, 250 MHz | sample at the rising edge |
 | PD | digital in | 0 / VDD | 1 = power-down: static currents off, CLKI low, encoder reset (D = 0) |

@@ -442,6 +442,13 @@ legs set the band higher).
   resistor row's VSS drop and a stage-2 source drop fell within 0.06 um of
   an R_S drop once the R_S bank moved. Fix: both drops step clear of the
   R_S drops and the X/XB risers (layout/preamp.tcl).
+- A k = 0 variant of its own with the shortest R_S leg (l = 0.51 um,
+  about 0.2 kohm) and 12 + 12 + 8 tail units needed RF of about 21 kohm to
+  hold the common gain; its strong feedback tracked the corners unlike the
+  outer variant: band 1.3 times the outer's and 42 ps ahead at ff, -40 C,
+  1.89 V, res high, gain 3.98 V/V at ss, 85 C, 1.71 V, res low (preamp
+  sweep, schematic with the extracted slice's wire loads). Dropped:
+  slice_k0 takes slice_k1's sizes with a larger band cap.
 - With equal 2 x 2 um band caps the inner variants ran up to 34 ps ahead
   of the outer one at 120 MHz (ff, -40 C, 1.71 V, res high; band ratio
   1.21), the outer variant's band falling more at the res-high corners
