@@ -14,16 +14,16 @@
 *
 * Slices sized by threshold. Slice k carries k x 100 mV across both stage-1
 * pairs at its trip, so the degeneration that linearity needs falls with |k|.
-* Three variants share one floorplan and one set of device kinds:
+* Four variants share one floorplan and one set of device kinds:
 *   preamp      k = +-3  1.5 x the first sizing's current, full degeneration
 *   preamp_k2   k = +-2  1.0 x, I x R_S/2 at 0.65 of the outer's
-*   preamp_k01  k = 0, +-1  0.65 x, I x R_S/2 at 0.35 of the outer's
+*   preamp_k1   k = +-1  0.65 x, I x R_S/2 at 0.35 of the outer's
+*   preamp_k0   k = 0    preamp_k1's sizes with a larger band cap
 * Each inner variant has RF lowered to hold the outer's gain (its Gm1 is
 * larger for its current) and a MIM capacitor on OP and ON that holds its band
 * and its delay at 120 MHz on the outer's (review F2, F4); RL is re-centred
 * for V(OP). A negative slice uses its positive variant with RP and RN
-* exchanged (spice/bukflash.spice). A fourth variant (k = 0 alone, shortest
-* leg) would free about 0.1 mW more, which no row needs.
+* exchanged (spice/bukflash.spice).
 *
 * This, the outer variant, is the first sizing (C1-C6 of the review of the
 * first cut) scaled by 1.5 in current: 33 + 33 + 22 tail units against
