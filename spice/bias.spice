@@ -120,6 +120,14 @@ XMSX VBN BSTX VBN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.
 XMT T NP VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=2.38 ps=2.38
 XCT VDD T VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCT T PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Keeper: a weak pull-up of T (w=0.42 l=20, about 0.65 uA at tt), off in PD.
+* Without it a macro that never sees PD has no DC state for T but the
+* leakage's: a DC operating point with T half way (0.87 V) kept the
+* generator's gate switch and its clamp both half on, which sank the bench
+* current from NIB and held VBN at 3 mV (comp_offset, ff_hot, mismatch
+* samples 15 and 20; docs/failures.md). With it T rests at VDD; it shortens
+* the timer by about a tenth.
+XMTK T PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * S's gate: T -> A -> AB -> BST. XI1 is long and narrow (l=1, w=0.42): T
 * ramps through its threshold for a few ns, and the small device keeps the
 * crowbar current of that time small. XI3's weak pull-down (w=0.42 l=0.5)

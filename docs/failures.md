@@ -527,3 +527,22 @@ The worst of every corner of the ranges is 0.757 mV (ss, 85 C, 1.71 V, res
 low, k = +2, make ranges), 0.71 mV at ff_hot, against the 0.78 mV target
 and the 0.8 mV row, with adc_sine at about 7.4 mW at tt; CI's figures are in
 docs/review.md. The row is no longer pending.
+
+## Bias block: VBN at 3 mV in two mismatch samples (comp_offset, ff_hot, samples 15 and 20, extracted slices, bias schematic)
+- Seen: in CI's run every slice of those two samples kept one decision for
+  all eleven steps of the search, and the deck stopped on a trip point at
+  the end of its window (2 of 120 runs gave no value). The same samples'
+  model_sine runs at tt and ff_hot (seed 105) failed their trip searches.
+  In the operating point VBN was 3 mV, NIB 0.18 V and the wake timer's node
+  T 0.87 V.
+- Cause: with PD low from the start, T has no DC drive but leakage (its
+  charging pfet mirrors a rest chain that was off), and the solver settled
+  T half way: the generator's gate switch (XMG1) and its clamp (XMG2) both
+  half on sank the bench current from NIB, so the rest chain stayed off and
+  kept T where it was. A state of the bias block's own loop, not reached
+  from a supply ramp (bias_start on a scratch copy without the fix).
+- Fix: a keeper on T (XMTK, pfet w=0.42 l=20, about 0.65 uA, off in PD), so
+  T rests at VDD whenever PD is low; the timer ends about a tenth sooner.
+  The failing sample's deck then gives VBN 0.71 V; bias_tran's rows are
+  unchanged (overshoot 0.05-0.06 mV, ripple 0.25-0.46 mV). bias_start (a
+  supply ramp with PD low, every corner) shows the start-up.
