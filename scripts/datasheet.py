@@ -73,15 +73,18 @@ def same_netlist(runs):
 
 
 # ---------------------------------------------------------------- 1. preamp AC
+# preamp_ac's curves: one slice of each variant at its threshold.
+AC_CURVES = ("gain0_db", "gain1_db", "gain2_db", "gain3_db")
+AC_SLICE = {"gain0_db": "k = 0", "gain1_db": "k = +1", "gain2_db": "k = +2", "gain3_db": "k = +3"}
 def plot_preamp_ac(roots, out):
-    """Differential gain of the slice with the lower bandwidth at each corner (the one
+    """Differential gain of the slice with the lowest bandwidth at each corner (the one
     bw_mhz reports), its -3 dB point marked; checked against the run's printed bw_mhz."""
     fig, ax = plt.subplots(figsize=SIZE)
     runs = []
     for corner in CORNERS:
         d = find_run(roots, "preamp_ac", corner)
         runs.append(d)
-        f, curves = load_ac(os.path.join(d, "preamp_ac.dat"))
+        f, curves = load_ac(os.path.join(d, "preamp_ac.dat"), AC_CURVES)
         bws = {k: f_3db(f, g) for k, g in curves.items()}
         worse = min(bws, key=bws.get)
         bw = bws[worse]
@@ -90,7 +93,7 @@ def plot_preamp_ac(roots, out):
             raise MeasureError(f"{d}: -3 dB point {bw / 1e6:.1f} MHz from the curve, "
                                f"the run printed bw_mhz = {said / 1e6:.1f}")
         g = curves[worse]
-        slice_k = "k = 0" if worse == "gain0_db" else "k = +3"
+        slice_k = AC_SLICE[worse]
         line, = ax.semilogx(f, g, label=f"{corner}: {bw / 1e6:.0f} MHz ({slice_k})")
         ax.plot([bw], [g[0] - 20 * np.log10(np.sqrt(2))], "o", color=line.get_color(), ms=5)
     ax.set_xlabel("frequency (Hz)")
@@ -99,7 +102,7 @@ def plot_preamp_ac(roots, out):
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8, loc="lower left")
     caption(fig, f"preamp_ac at {', '.join(CORNERS)}; {same_netlist(runs)}",
-            "the slice with the lower bandwidth at each corner; 1 V differential AC through 50 ohm")
+            "the slice with the lowest bandwidth at each corner; 1 V differential AC through 50 ohm")
     return save(fig, out, "preamp_ac.png")
 
 

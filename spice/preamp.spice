@@ -34,6 +34,20 @@
 * the first sizing's by the 2 x 2 um MIM capacitors on OP and ON (review F1):
 * the noise then falls as the band is held.
 *
+* Figures of the four variants, extracted, each slice at its threshold
+* (preamp_ac and comp_noise at tt / ss_cold / ss_hot / ff_hot; comp_noise a
+* .noise estimate with the latch term):
+*   variant     gain (V/V)            -3 dB (MHz)        120 MHz delay (ps)  noise (mV)
+*   slice       6.13 6.47 6.02 5.34   632 565 527 725    339 376 403 301     0.57 0.49 0.60 0.67
+*   slice_k2    6.10 6.44 5.99 5.32   646 580 533 733    337 373 405 300     0.60 0.51 0.64 0.71
+*   slice_k1    6.07 6.46 5.94 5.33   676 612 551 755    341 375 415 307     0.59 0.50 0.63 0.70
+*   slice_k0    6.39 6.91 6.18 5.61   683 616 554 765    341 377 416 307     0.54 0.45 0.58 0.64
+* Loop gain RX (1 + A2)/RF at tt: 0.21 (slice), 0.36 (slice_k2), 0.71
+* (slice_k1). Worst of the whole ranges (make ranges): noise 0.757 mV
+* (slice_k2 at ss, 85 C, 1.71 V, res low), band 512 MHz (slice at ff, 85 C,
+* 1.71 V, res high). Preamp current at rest (bias_tran, tt, the seven with
+* the bias block and the bench's source): 3.53 mA.
+*
 * Linearity at the outer thresholds (C1). At k = +-3 each stage-1 pair
 * carries 300 mV; with one tail per pair and a leg R_S/2 from each source to
 * it, a side starves at about I x R_S/2 + a few nVt. Headroom sets the
