@@ -5,18 +5,18 @@ sky130_fd_sc_hd logic) for the wideband receive path of a baseband data
 chip.
 
 Every figure here names the run that made it: the bench, the corner and the
-netlist. "Extracted" is the drawn comparator slice (layout/slice.tcl,
-extracted by signoff, capacitance only) placed seven times into the whole ADC,
-with the ladder, bias, clock driver and encoder from their schematics (the
-encoder as its kit-cell netlist); "schematic" is a run with no drawn part;
-"model" is the real-number SystemVerilog model (model/bukflash_model.sv)
-with its parameters from the same bench's slice runs. Unless a line says
-otherwise, figures are from CI's `signoff run` (.ci/run in a fresh clone, commit
-9f2db64) of the three configurations
-in signoff/ (bukflash, slice, crossings). The comparator noise is a .noise
-estimate (ngspice has no periodic noise analysis; its devices are silent in
-transient) and is labelled as one. The offset is untrimmed: the macro has no
-trim.
+netlist. "Extracted" is the four drawn comparator slice variants
+(layout/slice.tcl with layout/variants/, extracted by signoff, capacitance
+only) placed into the whole ADC at their thresholds, with the ladder, bias,
+clock driver and encoder from their schematics (the encoder as its kit-cell
+netlist); "schematic" is a run with no drawn part; "model" is the
+real-number SystemVerilog model (model/bukflash_model.sv) with its
+parameters from the same bench's slice runs. Unless a line says otherwise,
+figures are from CI's `signoff run` (.ci/run in a fresh clone, commit
+CICOMMIT) of the three configurations in signoff/ (bukflash, slice,
+crossings). The comparator noise is a .noise estimate (ngspice has no
+periodic noise analysis; its devices are silent in transient) and is
+labelled as one. The offset is untrimmed: the macro has no trim.
 
 ## What it is
 
@@ -78,31 +78,39 @@ at (k - 4) x 100 mV, one LSB = 100 mV.
 - CLK to CLKI (the clock driver): 0.53 ns at tt, 0.69 ns ss_cold, 0.70 ns
   ss_hot, 0.44 ns ff_hot (clkdrv_tran, clock driver schematic, seven
   extracted slices as load).
-- Latch decision, CLKI to Q: 0.38 ns tt, 0.52 ns ss_cold, 0.49 ns ss_hot,
-  0.31 ns ff_hot (sa_range, extracted slice).
+- Latch decision, CLKI to Q at 0.5 mV past the slice's own trip point, the
+  worst of one slice of each variant: 0.55 ns tt, 0.77 ns ss_cold, 0.76 ns
+  ss_hot, 0.44 ns ff_hot (slice_tdec, extracted); the encoder's SDC takes
+  1.05 ns for the T inputs (row latch_decision, design review E2).
 - CLKI to D settled: 0.28 ns tt, 0.40 ns ss_cold and ss_hot, 0.22 ns ff_hot
   (enc_spice, the encoder's kit-cell netlist behind the clock driver), so
   CLK to D is 0.82 ns at tt and 1.10 ns at ss_cold, the sums of the two runs.
-- Encoder, routed in the stock OpenROAD flow with a 5% derate: setup slack
-  0.012 ns at ss_100C_1v60 and 1.06 ns at ff_n40C_1v95, hold slack 0.150 and
-  0.071 ns, no routing or antenna violation (enc_flow).
+- Encoder, routed in the stock OpenROAD flow with a 5% derate and 1.05 ns
+  of input delay on T: setup slack 0.005 ns at ss_100C_1v60 and 0.814 ns at
+  ff_n40C_1v95, hold slack 0.165 and 0.076 ns, no routing or antenna
+  violation (enc_flow); the T paths themselves keep 0.546 ns at the slow
+  corner (t_setup_slow_ns), the slow corner's worst is the full-cycle count.
 - Wake-up, PD release to the first right code with a mid-scale input, worst
-  of four release phases: 5 cycles tt, 6 ss_cold, 6 ss_hot, 5 ff_hot (adc_wake,
+  of four release phases: 6 cycles tt, 6 ss_cold, 6 ss_hot, 5 ff_hot (adc_wake,
   whole ADC, extracted); limit 8.
 - VBN after PD release (bias_tran, seven extracted slices as load): within
-  2% in 12.2 ns tt, 14.7 ss_cold, 13.4 ss_hot, 11.5 ff_hot; overshoot
-  0.04 mV at every corner (limit 5 mV); peak-to-peak ripple with the clock
-  running 0.55, 0.42, 0.50, 0.73 mV (limit 1 mV).
+  2% in 12.1 ns tt, 14.6 ss_cold, 13.2 ss_hot, 11.4 ff_hot; overshoot
+  0.05-0.06 mV (limit 5 mV); peak-to-peak ripple with the clock running
+  0.33, 0.25, 0.30, 0.46 mV (limit 1 mV). From a supply ramp with PD held
+  low VBN comes up to its rest value (bias_start, every corner).
 
 ## Power
 
 Active power at tt (adc_sine, whole ADC, extracted, 121 MHz full-scale
-sine): 7.30 mW against the 8 mW limit, of which the macro's VDD 7.22 mW, the
-IBIAS source 0.036 mW and the two references 0.045 mW. The VDD part splits
-into 6.25 mW at rest (the seven preamplifiers and the bias block with the
-clock low, bias_tran at tt: 3.47 mA, the bench's IBIAS source included) and
-about 1.0 mW of clocked power (clock driver, StrongARM and SR latches,
-encoder), the difference of the two runs.
+sine): 7.41 mW against the 8 mW limit, of which the macro's VDD, the IBIAS
+source and the two references (2.2 V x 40 uA through the 10 kohm ladder)
+take 7.28, 0.036 and 0.087 mW. The VDD part splits into 6.36 mW at rest (the seven
+preamplifiers and the bias block with the clock low, bias_tran at tt:
+3.53 mA, the bench's IBIAS source included) and about 1.0 mW of clocked
+power (clock driver, StrongARM and SR latches, encoder), the difference of
+the two runs. The preamplifiers take 0.79 mA each in the outer slices,
+0.56 mA in the k = +-2 ones and 0.38 mA in the three middle ones (the
+preamp sweep at tt, schematic with the extracted wire loads).
 
 Power-down current (VDD, IBIAS source and VREFP): 2.33 uA at ff_hot against
 5 uA (adc_pd, whole ADC, extracted).
@@ -111,18 +119,28 @@ Power-down current (VDD, IBIAS source and VREFP): 2.33 uA at ff_hot against
 
 | figure | typical (tt) | worst | limit | run |
 |---|---|---|---|---|
-| preamp -3 dB bandwidth into its latch | 653 MHz | 552 MHz ss_hot | >= 500 MHz | preamp_ac, extracted |
-| preamp gain | 6.02 V/V | 5.28 V/V ff_hot | >= 4 V/V | preamp_ac, extracted |
-| comparator noise (.noise estimate) | 0.71 mV | 0.82 mV ff_hot | <= 0.8 mV | comp_noise, extracted: missed at ff_hot |
-| comparator offset sigma, untrimmed, k = +3 | 8.15 mV | 8.55 mV ff_hot | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slice with mismatch |
-| offset sigma, k = 0 slice (project row) | 7.57 mV | 7.87 mV ff_hot | <= 10 mV | comp_offset, as above |
-| worst transition error, slow ramp | 0.036 LSB | 0.062 LSB ff_hot | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
-| model against transistors, worst transition level | 0.031 LSB | (tt only) | <= 0.1 LSB | model_tt, model against the whole ADC (extracted) |
-| model ENOB, 119.87 MHz full-scale | 2.95 bits | 2.94 bits ff_hot | >= 2.7 bits (stretch) | model_sine, model |
-| wake-up, worst of four PD phases | 6 cycles | 7 cycles ss_cold | <= 8 cycles | adc_wake, whole ADC, extracted |
-| encoder slack, setup / hold | slow 0.012 / 0.150 ns, fast 1.062 / 0.071 ns | | >= 0 ns | enc_flow, routed and extracted |
-| input capacitance, each input | 186 fF | 187 fF ss_hot | reported | adc_cin, whole ADC, extracted |
-| slice area | 3666 um2 (79.45 x 46.14 um) | | reported | slice.area_um2, drawn layout |
+| preamp -3 dB bandwidth into its latch, worst slice | 632 MHz | 527 MHz ss_hot; 512 MHz at ff, 85 C, 1.71 V, res high | >= 500 MHz | preamp_ac, extracted |
+| preamp gain, worst slice | 6.08 V/V | 5.32 V/V ff_hot | >= 4 V/V | preamp_ac, extracted |
+| comparator noise (.noise estimate), worst slice | 0.60 mV | 0.70 mV ff_hot; 0.76 mV at ss, 85 C, 1.71 V, res low | <= 0.8 mV | comp_noise, extracted |
+| comparator offset sigma, untrimmed, k = +3 | OFF3TT | OFF3W | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slices with mismatch |
+| offset sigma, k = +2, +1, 0 slices (project rows) | OFFINTT | OFFINW | <= 10 mV | comp_offset, as above |
+| worst transition error, slow ramp | 0.036 LSB | 0.036 LSB | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
+| model against transistors, worst transition level | 0.032 LSB | (tt only) | <= 0.1 LSB | model_tt, model against the whole ADC (extracted) |
+| model ENOB, 119.87 MHz full-scale | ENOBTT | ENOBW | >= 2.7 bits (stretch) | model_sine, model |
+| wake-up, worst of four PD phases | 6 cycles | 6 cycles | <= 8 cycles | adc_wake, whole ADC, extracted |
+| encoder slack, setup / hold | slow 0.005 / 0.165 ns, fast 0.814 / 0.076 ns | | >= 0 ns | enc_flow, routed and extracted |
+| input capacitance, each input | 202 fF | 202 fF ff_hot | reported | adc_cin, whole ADC, extracted |
+| slice area | 4344 um2 (92.6 x 46.9 um), the outer variant; slice_k2 2790, slice_k1 and slice_k0 2834 um2 | | reported | CELL.area_um2, drawn layouts |
+
+Each slice variant at its threshold (extracted; tt / ss_cold / ss_hot /
+ff_hot; the noise with its latch term):
+
+| variant | slices | gain (V/V) | -3 dB (MHz) | delay at 120 MHz (ps) | noise (mV) |
+|---|---|---|---|---|---|
+| slice | k = +-3 | 6.13 6.47 6.02 5.34 | 632 565 527 725 | 339 376 403 301 | 0.57 0.49 0.60 0.67 |
+| slice_k2 | k = +-2 | 6.10 6.44 5.99 5.32 | 646 580 533 733 | 337 373 405 300 | 0.60 0.51 0.64 0.71 |
+| slice_k1 | k = +-1 | 6.07 6.46 5.94 5.33 | 676 612 551 755 | 341 375 415 307 | 0.59 0.50 0.63 0.70 |
+| slice_k0 | k = 0 | 6.39 6.91 6.18 5.61 | 683 616 554 765 | 341 377 416 307 | 0.54 0.45 0.58 0.64 |
 
 The full table of every row, with its worst and typical figure over the
 corners and the crossings, its netlist and its verdict, is
@@ -152,7 +170,8 @@ Made by `make datasheet` (scripts/datasheet.py) from the run folders of
 CI's `signoff run`; each caption names its run.
 
 - docs/preamp_ac.png: the preamplifier's differential gain into its latch at
-  the four corners, -3 dB points marked (preamp_ac, extracted).
+  the four corners, the slice with the lowest band at each, -3 dB points
+  marked (preamp_ac, extracted).
 - docs/adc_ramp.png: the code transfer of the slow ramp with the ideal
   staircase (adc_ramp, tt, whole ADC, extracted).
 - docs/comp_offset.png: the offset histogram of the 30 mismatch samples at tt
@@ -161,11 +180,16 @@ CI's `signoff run`; each caption names its run.
   full-scale input (model_sine, tt, model).
 - docs/adc_wake.png: the wake-up at the worst release phase (adc_wake, tt,
   whole ADC, extracted).
-- docs/slice_layout.png: the drawn slice (layout/slice.tcl, rendered by
-  scripts/layout_png.py through KLayout's Python module).
+- docs/slice_layout.png: the drawn outer slice (layout/slice.tcl with
+  layout/variants/slice.tcl, rendered by scripts/layout_png.py through
+  KLayout's Python module).
 
 ## What is not met
 
-Listed in signoff/pending with its best figure and its attempts
-(docs/failures.md): the comparator noise at ff_hot (0.82 mV against 0.8) and
-at the ff, 85 C, 1.71 V, res-low crossing (0.83 mV).
+Every row of the specification is met. Listed in signoff/pending with its
+best figure and its attempts (docs/failures.md): the project's own row on
+the inner variants' band over the outer one's, 1.16 against 1.15 at ff,
+-40 C, 1.89 V, res high (their delays at 120 MHz, which a fast input sees,
+are within 16 ps there and everywhere). Outside CI, the extracted wiring
+scaled by the cap corner's 1.19 takes the outer slice's band at ss_hot to
+499.1 MHz (docs/review.md, E3).
