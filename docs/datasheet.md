@@ -104,13 +104,11 @@ at (k - 4) x 100 mV, one LSB = 100 mV.
 Active power at tt (adc_sine, whole ADC, extracted, 121 MHz full-scale
 sine): 7.41 mW against the 8 mW limit, of which the macro's VDD, the IBIAS
 source and the two references (2.2 V x 40 uA through the 10 kohm ladder)
-take 7.28, 0.036 and 0.087 mW. The VDD part splits into 6.36 mW at rest (the seven
-preamplifiers and the bias block with the clock low, bias_tran at tt:
+take 7.28, 0.036 and 0.087 mW. The VDD part splits into 6.36 mW at rest
+(the seven preamplifiers and the bias block with the clock low, bias_tran at tt:
 3.53 mA, the bench's IBIAS source included) and about 1.0 mW of clocked
 power (clock driver, StrongARM and SR latches, encoder), the difference of
-the two runs. The preamplifiers take 0.79 mA each in the outer slices,
-0.56 mA in the k = +-2 ones and 0.38 mA in the three middle ones (the
-preamp sweep at tt, schematic with the extracted wire loads).
+the two runs.
 
 Power-down current (VDD, IBIAS source and VREFP): 2.33 uA at ff_hot against
 5 uA (adc_pd, whole ADC, extracted).
