@@ -14,8 +14,8 @@
 *
 * Trip point by successive approximation (one run keeps its mismatch across
 * alter): each slice's input is a DC differential voltage through its 50 ohm
-* sources; a transient of three clock cycles from the operating point gives
-* the decision of the third rising edge (Q read 0.1 ns before the fourth),
+* sources; a transient of two clock cycles from the operating point gives
+* the decision of the second rising edge (Q read 0.1 ns before the third),
 * and the window halves on it: Q = 1 means the input is above the trip
 * point. Eleven steps over +-60 mV about each slice's nominal threshold (7
 * sigma of the 8.5 mV that DC mismatch runs of the preamp give) leave a
@@ -27,7 +27,9 @@
 * The up-and-down ramp of 164 cycles that this replaces gave the same
 * offsets within 0.4 mV on four tt samples (its step was 1 mV) and a sigma
 * of 8.14 against 8.15 mV over 30 (comp_offset, tt, extracted slice), at
-* 2.2 against 0.16 core-minutes a run in CI's runs.
+* 2.2 against 0.16 core-minutes a run in CI's runs (two slices then). Two
+* cycles a step in place of three gave the same four offsets to 0.01 mV on
+* eight tt samples, extracted, at 0.76 of the time.
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}
@@ -116,18 +118,18 @@ repeat 11
   alter vin1 dc = -h1
   alter vip0 dc = h0
   alter vin0 dc = -h0
-  tran 50p 12.4n
-  meas tran dq3 find v(q3) at=12.3n
-  meas tran dq2 find v(q2) at=12.3n
-  meas tran dq1 find v(q1) at=12.3n
-  meas tran dq0 find v(q0) at=12.3n
-  meas tran vh find v(vdd) at=12.3n
+  tran 50p 8.4n
+  meas tran dq3 find v(q3) at=8.3n
+  meas tran dq2 find v(q2) at=8.3n
+  meas tran dq1 find v(q1) at=8.3n
+  meas tran dq0 find v(q0) at=8.3n
+  meas tran vh find v(vdd) at=8.3n
   let tdif3 = v(t7) - v(t1)
   let tdif2 = v(t6) - v(t2)
   let tdif1 = v(t5) - v(t3)
-  meas tran thr3 avg tdif3 from=8n to=12.3n
-  meas tran thr2 avg tdif2 from=8n to=12.3n
-  meas tran thr1 avg tdif1 from=8n to=12.3n
+  meas tran thr3 avg tdif3 from=4n to=8.3n
+  meas tran thr2 avg tdif2 from=4n to=8.3n
+  meas tran thr1 avg tdif1 from=4n to=8.3n
   set thr3v = "$&thr3"
   set thr2v = "$&thr2"
   set thr1v = "$&thr1"

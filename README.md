@@ -100,7 +100,7 @@ At the crossings (signoff/crossings.toml, extracted slices) CROSSVERDICT;
 the whole ranges (24 corners of process, supply, temperature and passives,
 `make ranges`) are in docs/ranges.md. The ramp's transition levels are
 read at 3.14 mV (0.031 LSB) a sample. comp_offset finds each sample's trip
-point by successive approximation (eleven three-cycle steps, 0.06 mV). The
+point by successive approximation (eleven two-cycle steps, 0.06 mV). The
 four planted faults (tests/faults/: the ladder's power-down gate tied to
 VSS, RX of the outer variant drawn at twice its length, one ladder segment
 typed with two digits swapped, the encoder's bubble correction made a
