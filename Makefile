@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity capcorner ranges sim clean
+.PHONY: bias-crossings noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity capcorner ranges sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -119,6 +119,16 @@ capcorner: setup layout
 RANGES_JOBS ?= 2
 ranges: setup layout
 	$(PYTHON) scripts/ranges.py --cells $(subst $(space),$(comma),$(strip $(SLICES))) --jobs $(RANGES_JOBS)
+
+# bias_tran at every crossing of signoff/crossings.toml (not CI: its rows hold
+# at the four corners in signoff/bukflash.toml), at most RANGES_JOBS at once;
+# each run's figures in build/bias_crossings/CORNER.log.
+bias-crossings: setup layout
+	@mkdir -p build/bias_crossings
+	@grep -A1 '^\[\[corner\]\]' signoff/crossings.toml | sed -n 's/^name = "\(.*\)"/\1/p' | \
+	  xargs -P $(RANGES_JOBS) -I{} sh -c 'signoff sim signoff/crossings.toml bias_tran --corner {} \
+	    --out build/bias_crossings/{} > build/bias_crossings/{}.log 2>&1 || { cat build/bias_crossings/{}.log; exit 1; }'
+	@grep -h '^bias_tran ' build/bias_crossings/*.log
 
 # The comparator noise by contributor (benches/noise_contrib.sp, measure/noise_contrib.py)
 # of the worst slice variant at one crossing, default the worst of the ranges

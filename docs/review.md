@@ -226,6 +226,31 @@ core-minutes table below is from it).
 | F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md); the 4-bit sine is not built |
 | F5 | only `slice` was a listed cell; the layout script had fixed names | layout/variants/ (one size file a variant), every cell named after its variant and one GDS a variant; slice, slice_k2, slice_k1 and slice_k0 listed in every configuration; each passes DRC and LVS in signoff/slice.toml, with its own bandwidth row | every whole-ADC run takes the four variants extracted (cells.spice of each run folder) |
 
+## The bias block at the crossings
+
+bias_tran carries no row in signoff/crossings.toml (its rows, VBN's
+overshoot and ripple, hold at the four corners in bukflash.toml), so CI does
+not run it there; `make bias-crossings` does. Run on the design as it landed
+(the bias block with its timer keeper; seven extracted slices as load):
+
+| crossing | VBN (V) | t98 (ns) | overshoot (mV) | ripple (mV) |
+|---|---|---|---|---|
+| ss_cold_lo_rlo | 0.7984 | 14.5 | 0.054 | 0.28 |
+| ss_cold_hi_rlo | 0.8065 | 11.7 | 0.057 | 0.34 |
+| ff_hot_lo_rlo | 0.7159 | 12.3 | 0.073 | 0.37 |
+| tt_hot_lo_rlo | 0.7348 | 12.7 | 0.050 | 0.33 |
+| tt_hot_hi_rlo | 0.7382 | 11.7 | 0.049 | 0.41 |
+| ss_hot_lo_rlo | 0.7539 | 13.1 | 0.049 | 0.29 |
+| ss_hot_hi_rlo | 0.7574 | 12.0 | 0.049 | 0.36 |
+| ff_hot_lo_rhi | 0.7159 | 12.4 | 0.075 | 0.41 |
+| ff_cold_lo_rhi | 0.7668 | 12.3 | 0.130 | 0.31 |
+| ff_cold_hi_rhi | 0.7700 | 11.3 | 0.094 | 0.36 |
+| tt_rhi | 0.7574 | 12.1 | 0.057 | 0.30 |
+| tt_rlo | 0.7574 | 12.0 | 0.051 | 0.36 |
+
+Every crossing is inside the four corners' limits (overshoot 5 mV, ripple
+1 mV).
+
 ## E3: wiring at the cap corners
 
 Magic's extraction gives nominal wiring capacitance; a corner's cap =
