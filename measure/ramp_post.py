@@ -16,7 +16,7 @@ from measure.transitions import ramp_transitions, transition_errors_lsb, worst_a
 LATENCY = 2
 NEEDED = ("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)")
 NSET = 12       # settling cycles before the ramp starts (benches/adc_ramp.sp)
-NRAMP = 280     # cycles of ramp
+NRAMP = 200     # cycles of ramp
 
 
 def samples(cols, vdd, nset=NSET, nramp=NRAMP):

@@ -259,9 +259,9 @@ def run_model(tmp_path, params_dir, args):
 
 def test_model_ramp_offset_moves_its_transition(tmp_path):
     """tests/cases/model: ideal taps, +25 mV offset on slice 3 alone. On
-    adc_ramp's ramp (3.14 mV a sample) transition 3 (code 2 to 3, -100 mV) moves
-    by +0.25 LSB and the others stay, within half a step; a swapped threshold
-    sign or tap order, or a wrong latency, lands elsewhere."""
+    a ramp of 3.14 mV a sample (finer than adc_ramp's 4.4) transition 3 (code 2
+    to 3, -100 mV) moves by +0.25 LSB and the others stay, within half a step;
+    a swapped threshold sign or tap order, or a wrong latency, lands elsewhere."""
     rows = run_model(tmp_path, CASES, ["+mode=ramp", "+vd0=-0.44", "+vd1=0.44", "+nset=12",
                                        "+nramp=280", "+ntail=4"])
     err = transitions.transition_errors_lsb(mp.ramp_levels(rows, 12, 280))

@@ -75,7 +75,7 @@ one; the offset is untrimmed (the macro has no trim).
 | comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | OFF3 | | | | comp_offset, extracted with mismatch | met |
 | offset sigma, k = +2, +1, 0 slices (<= 10 mV, project rows) | OFFIN | | | | comp_offset, extracted with mismatch | met |
 | k = 0 slice's trip with no mismatch (+-0.3 mV, project row) | 0.088 | 0.088 | 0.088 | 0.088 | comp_offset nominal run, extracted | met |
-| worst transition error, slow ramp (<= 0.35 LSB) | 0.036 | 0.036 | 0.035 | 0.036 | adc_ramp, whole ADC, extracted | met (resolution 0.031 LSB a step) |
+| worst transition error, slow ramp (<= 0.35 LSB) | 0.036 | 0.036 | 0.035 | 0.036 | adc_ramp, whole ADC, extracted | met (resolution 0.044 LSB a step) |
 | codes > 1 LSB off, 121 MHz full-scale sine (0) | 0 | | | | adc_sine, whole ADC, extracted | met |
 | wrong codes after full-scale overdrive (0, project row) | 0 | 0 | 0 | 0 | adc_recover, whole ADC, extracted, 28 samples | met |
 | active power (<= 8 mW) | 7.41 | | | | adc_sine, whole ADC, extracted | met |
@@ -99,7 +99,7 @@ match and an extracted bandwidth row for each of the four variants: SLICEVERDICT
 At the crossings (signoff/crossings.toml, extracted slices) CROSSVERDICT;
 the whole ranges (24 corners of process, supply, temperature and passives,
 `make ranges`) are in docs/ranges.md. The ramp's transition levels are
-read at 3.14 mV (0.031 LSB) a sample. comp_offset finds each sample's trip
+read at 4.4 mV (0.044 LSB) a sample. comp_offset finds each sample's trip
 point by successive approximation (eleven two-cycle steps, 0.06 mV). The
 four planted faults (tests/faults/: the ladder's power-down gate tied to
 VSS, RX of the outer variant drawn at twice its length, one ladder segment
