@@ -14,8 +14,8 @@
 *
 * 1. Trip point: the slice's own, by successive approximation (its drawn
 *    offset is a few mV, so 0.5 mV about the tap threshold would not toggle
-*    it): ten steps of three clock cycles over +-10 mV about k x 100 mV, the
-*    decision of the third rising edge halving the window (0.02 mV left).
+*    it): ten steps of two clock cycles over +-10 mV about k x 100 mV, the
+*    decision of the second rising edge halving the window (0.02 mV left).
 * 2. Decision: the input alternates trip + 0.5 mV, trip - 0.5 mV each cycle,
 *    changing 0.5 ns after CLKI falls (50 ps ramps), for 8 cycles; Q must
 *    toggle at every edge. The delay of each of edges 2..8 is CLKI 50% (at
@@ -113,9 +113,9 @@ foreach k 0 1 2 3
     let m = ($lo + $hi)/2
     set mv = "$&m"
     alter vc$k dc = m
-    tran 50p 12.4n
-    meas tran dq find v(q$k) at=12.3n > /dev/null
-    meas tran vh find v(vdd) at=12.3n > /dev/null
+    tran 50p 8.4n
+    meas tran dq find v(q$k) at=8.3n > /dev/null
+    meas tran vh find v(vdd) at=8.3n > /dev/null
     if dq gt vh/2
       set hi = "$mv"
     else
