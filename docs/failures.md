@@ -546,3 +546,20 @@ docs/review.md. The row is no longer pending.
   The failing sample's deck then gives VBN 0.71 V; bias_tran's rows are
   unchanged (overshoot 0.05-0.06 mV, ripple 0.25-0.46 mV). bias_start (a
   supply ramp with PD low, every corner) shows the start-up.
+
+## CI over its time with the four slice variants (.ci/run, fresh clone, 8 cores)
+- Seen: the first whole run with the variants took 31.8 minutes of wall
+  time for bukflash.toml's spec check alone and 236 minutes of CPU for
+  .ci/run (stopped at the comp_offset miss above, before slice.toml and
+  crossings.toml), against the aim of about 180 core-minutes that lets a
+  2-core machine finish inside 120 minutes. comp_offset (four slices a run
+  in place of two) read 47 core-minutes, model_sine (five seeds) 30,
+  adc_ramp 68, and the new benches slice_tdec and adc_recover 10 each
+  (each run's first to last file, with the 8 cores shared).
+- Fix: comp_offset and slice_tdec take two clock cycles a search step in
+  place of three (the same offsets and trips to 0.01 mV, 0.76 of the time);
+  adc_ramp takes 200 cycles of ramp in place of 280 (0.044 LSB a step
+  against 0.031; the row's limit is 0.35 LSB; 6.9 min of one core at tt);
+  bias_tran, which carries no row at the crossings, runs there by `make
+  bias-crossings` (recorded in docs/review.md) rather than in CI. CI's
+  core-minutes after the fix are in docs/review.md.
