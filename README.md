@@ -15,7 +15,7 @@ met, the comparator noise included: the slices are sized by threshold in
 four drawn variants (the outer slices k = +-3 with more current and their
 band held by MIM capacitors, the inner ones with less degeneration and less
 current), the ladder is 10 kohm and the bias block's two 160 uA branches are
-gone, so the noise (.noise estimate) reads 0.60-0.71 mV at the four corners
+gone, so the noise (.noise estimate) reads 0.51-0.70 mV at the four corners
 and 0.76 mV at the worst corner of the whole ranges, at 7.41 mW. Every slice
 variant is drawn (layout/, Magic Tcl on the kit's device generators),
 extracted and placed back, so every row of the whole ADC runs on extracted
@@ -72,10 +72,10 @@ one; the offset is untrimmed (the macro has no trim).
 | comparator noise, .noise estimate (<= 0.8 mV rms) | 0.599 | 0.511 | 0.635 | 0.705 | comp_noise, extracted | met; 0.757 at the worst corner of the ranges |
 | inner variants' band over the outer's (<= 1.15, project row) | 1.08 | 1.09 | 1.05 | 1.06 | preamp_ac, extracted | met; 1.16 at one crossing (pending) |
 | variants' delay at 120 MHz against the outer's (<= 20 ps, project row) | 2.4 | 3.1 | 12.9 | 6.3 | preamp_ac, extracted | met |
-| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | OFF3 | | | | comp_offset, extracted with mismatch | met |
-| offset sigma, k = +2, +1, 0 slices (<= 10 mV, project rows) | OFFIN | | | | comp_offset, extracted with mismatch | met |
+| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 6.58 | 6.32 | 6.87 | 6.72 | comp_offset, extracted with mismatch | met |
+| offset sigma, k = +2 / +1 / 0 slices (<= 10 mV, project rows) | 7.15 / 5.38 / 5.15 | 6.83 / 5.27 / 5.10 | 7.31 / 5.39 / 5.23 | 7.37 / 5.58 / 5.41 | comp_offset, extracted with mismatch | met |
 | k = 0 slice's trip with no mismatch (+-0.3 mV, project row) | 0.088 | 0.088 | 0.088 | 0.088 | comp_offset nominal run, extracted | met |
-| worst transition error, slow ramp (<= 0.35 LSB) | 0.036 | 0.036 | 0.035 | 0.036 | adc_ramp, whole ADC, extracted | met (resolution 0.044 LSB a step) |
+| worst transition error, slow ramp (<= 0.35 LSB) | 0.041 | 0.043 | 0.041 | 0.043 | adc_ramp, whole ADC, extracted | met (resolution 0.044 LSB a step) |
 | codes > 1 LSB off, 121 MHz full-scale sine (0) | 0 | | | | adc_sine, whole ADC, extracted | met |
 | wrong codes after full-scale overdrive (0, project row) | 0 | 0 | 0 | 0 | adc_recover, whole ADC, extracted, 28 samples | met |
 | active power (<= 8 mW) | 7.41 | | | | adc_sine, whole ADC, extracted | met |
@@ -83,20 +83,23 @@ one; the offset is untrimmed (the macro has no trim).
 | power-down current, VDD + IBIAS source + VREFP (<= 5 uA) | | | | 2.33 | adc_pd, whole ADC, extracted | met |
 | VBN overshoot after PD release (<= 5 mV, project row) | 0.05 | 0.06 | 0.06 | 0.05 | bias_tran, seven extracted slices | met |
 | VBN ripple, clock running (<= 1 mV, project row) | 0.33 | 0.25 | 0.30 | 0.46 | bias_tran, seven extracted slices | met |
-| VBN after a supply ramp with PD low (>= 0.6 V, project row) | STARTUP | | | | bias_start, seven extracted slices | met |
+| VBN after a supply ramp with PD low (>= 0.6 V, project row) | 0.757 | 0.798 | 0.754 | 0.719 | bias_start, seven extracted slices | met |
 | latch decision, CLKI to Q at 0.5 mV (<= 1.05 ns, the encoder's SDC) | 0.55 | 0.77 | 0.76 | 0.44 | slice_tdec, extracted, one slice of each variant | met |
 | input capacitance, each input (reported) | 202 | 201 | 200 | 202 fF | adc_cin, whole ADC, extracted | reported |
 | slice area (reported) | 4344 um2 (92.6 x 46.9 um); slice_k2 2790, slice_k1 and slice_k0 2834 | | | | slice.toml, drawn | reported |
 | encoder bench: failures (0), patterns (>= 128) | 0, 128 | | | | enc_bench, RTL in Icarus | met |
-| model against transistors, worst transition level (<= 0.1 LSB) | 0.0315 | | | | model_tt: model, and whole ADC extracted | met |
-| model ENOB, 119.87 MHz full-scale sine (stretch >= 2.7 bits) | ENOB | | | | model_sine, model | met |
+| model against transistors, worst transition level (<= 0.1 LSB) | 0.044 | | | | model_tt: model, and whole ADC extracted | met (one ramp step) |
+| model ENOB, 119.87 MHz full-scale sine (stretch >= 2.7 bits) | 2.95 | 2.95 | 2.95 | 2.94 | model_sine, model | met |
 | encoder setup / hold slack, slow ss_100C_1v60 (>= 0 ns) | 0.005 / 0.165 | | | | enc_flow, routed and extracted, 5% derate | met |
 | encoder setup / hold slack, fast ff_n40C_1v95 (>= 0 ns) | 0.814 / 0.076 | | | | enc_flow, routed and extracted, 5% derate | met |
 | encoder routing and antenna violations (0) | 0 | | | | enc_flow | met |
 
 The drawn slices (signoff/slice.toml): DRC 0 in KLayout and in Magic, LVS
-match and an extracted bandwidth row for each of the four variants: SLICEVERDICT.
-At the crossings (signoff/crossings.toml, extracted slices) CROSSVERDICT;
+match and an extracted bandwidth row for each of the four variants: SIGNOFF
+PASS. bukflash.toml: SIGNOFF PASS.
+At the crossings (signoff/crossings.toml, extracted slices) every row is met
+but the band spread at ff_cold_hi_rhi (SIGNOFF OPEN, pending); the noise
+reads 0.47-0.76 mV there;
 the whole ranges (24 corners of process, supply, temperature and passives,
 `make ranges`) are in docs/ranges.md. The ramp's transition levels are
 read at 4.4 mV (0.044 LSB) a sample. comp_offset finds each sample's trip

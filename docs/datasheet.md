@@ -13,7 +13,7 @@ netlist); "schematic" is a run with no drawn part; "model" is the
 real-number SystemVerilog model (model/bukflash_model.sv) with its
 parameters from the same bench's slice runs. Unless a line says otherwise,
 figures are from CI's `signoff run` (.ci/run in a fresh clone, commit
-CICOMMIT) of the three configurations in signoff/ (bukflash, slice,
+ce6286f) of the three configurations in signoff/ (bukflash, slice,
 crossings). The comparator noise is a .noise estimate (ngspice has no
 periodic noise analysis; its devices are silent in transient) and is
 labelled as one. The offset is untrimmed: the macro has no trim.
@@ -120,11 +120,11 @@ Power-down current (VDD, IBIAS source and VREFP): 2.33 uA at ff_hot against
 | preamp -3 dB bandwidth into its latch, worst slice | 632 MHz | 527 MHz ss_hot; 512 MHz at ff, 85 C, 1.71 V, res high | >= 500 MHz | preamp_ac, extracted |
 | preamp gain, worst slice | 6.08 V/V | 5.32 V/V ff_hot | >= 4 V/V | preamp_ac, extracted |
 | comparator noise (.noise estimate), worst slice | 0.60 mV | 0.70 mV ff_hot; 0.76 mV at ss, 85 C, 1.71 V, res low | <= 0.8 mV | comp_noise, extracted |
-| comparator offset sigma, untrimmed, k = +3 | OFF3TT | OFF3W | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slices with mismatch |
-| offset sigma, k = +2, +1, 0 slices (project rows) | OFFINTT | OFFINW | <= 10 mV | comp_offset, as above |
-| worst transition error, slow ramp | 0.036 LSB | 0.036 LSB | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
-| model against transistors, worst transition level | 0.032 LSB | (tt only) | <= 0.1 LSB | model_tt, model against the whole ADC (extracted) |
-| model ENOB, 119.87 MHz full-scale | ENOBTT | ENOBW | >= 2.7 bits (stretch) | model_sine, model |
+| comparator offset sigma, untrimmed, k = +3 | 6.58 mV | 6.87 mV ss_hot | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slices with mismatch |
+| offset sigma, k = +2, +1, 0 slices (project rows) | 7.15 / 5.38 / 5.15 mV | 7.37 / 5.58 / 5.41 mV ff_hot | <= 10 mV | comp_offset, as above |
+| worst transition error, slow ramp | 0.041 LSB | 0.043 LSB ss_cold, ff_hot | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
+| model against transistors, worst transition level | 0.044 LSB (one ramp step) | (tt only) | <= 0.1 LSB | model_tt, model against the whole ADC (extracted) |
+| model ENOB, 119.87 MHz full-scale | 2.95 bits | 2.94 bits ff_hot | >= 2.7 bits (stretch) | model_sine, model |
 | wake-up, worst of four PD phases | 6 cycles | 6 cycles | <= 8 cycles | adc_wake, whole ADC, extracted |
 | encoder slack, setup / hold | slow 0.005 / 0.165 ns, fast 0.814 / 0.076 ns | | >= 0 ns | enc_flow, routed and extracted |
 | input capacitance, each input | 202 fF | 202 fF ff_hot | reported | adc_cin, whole ADC, extracted |

@@ -16,7 +16,7 @@ docs/design_review.rst.
 | R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; the deck now takes it as the successive-approximation trip point less the slice's own tap difference (trip3 - V(T7,T1)), so it keeps its sign | first cut: tests/test_measure.py::test_offset_keeps_sign_of_known_draws fed 30 known signed draws to the ramp's post (retired with the ramp); now: on four tt samples the search gave +1.62, +3.68, +3.62, -9.44 mV where the ramp gave +1.31, +3.35, +3.81, -9.03 mV (comp_offset, tt, extracted slice); CI (a74532e): means +0.47 to +1.88 mV about sigmas 7.99-8.55 mV, 30 samples a corner |
 | R5 | encoder cannot finish in the half cycle | pipelined RTL (falling-edge raw register, full-cycle encode, rising-edge retime, two cycles of latency); enc_spice runs the kit-cell netlist at tt, ss_cold, ss_hot, ff_hot; adc_ramp and adc_sine run it inside the whole ADC. The flow's slack rows come with enc_flow (pending) | enc_spice (row encoder_netlist): enc_ok = 1 at all four corners in CI's run, clock to D 0.28 ns tt, 0.40 ns ss_cold; enc_bench: 0 failures, 128 patterns |
 | R6 | noise and offset budgeted at k = 0 without the tails | comp_noise at k = 0 and +3 at every corner (prints both and the worse), with the StrongARM's estimate added; contributors recorded below | comp_noise (CI's signoff run): vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot against 0.8: missed at ss_hot and ff_hot, pending (docs/failures.md). k = +3 is the worse slice at every corner; the latch adds 0.55 mV at its input at tt, 0.68 at ff_hot |
-| R7 | CI time over budget | offset runs of 200 cycles of two slices; whole-ADC ramp of 296 cycles; core-minutes of each bench from CI's run below | 166 core-minutes in all (budget 240), 23 minutes of wall time for the spec check on 8 cores |
+| R7 | CI time over budget | offset runs by successive approximation (two-cycle steps, four slices); whole-ADC ramp of 216 cycles; core-minutes of each bench from CI's run below | 203 core-minutes in all (the aim is about 180, for 2 cores in 120 minutes), 25.5 minutes of wall time for the spec check on 8 cores |
 | R8 | grounding IBIAS in PD passes only if the bench gates its source | the macro opens its IBIAS path in PD; every whole-ADC bench feeds IBIAS from its own pfet_01v8 source on a supply of its own that stays on, counted in adc_pd's i_ua | adc_pd at ff_hot: i_ua = 1.95 uA (limit 5): macro VDD 1.95 uA, IBIAS source 0.3 nA once the path opens, VREFP 7 pA. The bench's flip-flop loads on D now have a supply of their own (docs/failures.md) |
 
 # Review of the first cut: C1-C7
@@ -129,41 +129,40 @@ largest terms at ss_hot were stage 2 0.39, R_S 0.34, the pairs 0.30 and
 ## Core-minutes (R7, and the CI aim)
 
 From the run folders of .ci/run in a fresh clone with an empty HOME (8
-cores, commit 9f2db64): the time from each run's first file to its last,
+cores, commit ce6286f): the time from each run's first file to its last,
 summed over its runs. Runs shared the 8 cores, so each figure is an upper
-bound on one core's time. .ci/run took 19.6 minutes of wall time (655% of
-one core): bukflash.toml's spec check 1108 s, its faults 5 s,
-slice.toml's checks under a minute, crossings.toml's spec check 47 s.
-enc_bench (Icarus, seconds) leaves no run log and is not counted.
+bound on one core's time. .ci/run took 27.0 minutes of wall time and 200.5
+minutes of CPU (`time`, user): bukflash.toml's spec check 1530 s, its
+faults 8 s, slice.toml's checks under a minute, crossings.toml's spec check
+52 s. enc_bench (Icarus, seconds) leaves no run log and is not counted.
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| bukflash | adc_ramp | 4 | 44.8 |
-| bukflash | comp_offset | 120 | 18.7 |
-| bukflash | model_tt (its own whole-ADC ramp and slice runs) | 1 | 13.4 |
-| bukflash | model_sine | 4 | 11.5 |
-| bukflash | adc_wake | 4 | 9.2 |
-| bukflash | clkdrv_tran | 4 | 8.6 |
-| bukflash | adc_pd | 1 | 6.1 |
-| bukflash | adc_sine | 1 | 3.6 |
-| bukflash | enc_spice | 4 | 2.1 |
-| bukflash | bias_tran | 4 | 1.8 |
-| bukflash | enc_flow | 1 | 1.1 |
-| bukflash | preamp_step, comp_noise, adc_cin, sa_range, preamp_ac, ladder_dc | 24 | 1.5 |
+| bukflash | adc_ramp | 4 | 46.0 |
+| bukflash | comp_offset | 124 | 33.9 |
+| bukflash | model_sine | 4 | 26.7 |
+| bukflash | model_tt (its own whole-ADC ramp and slice runs) | 1 | 15.5 |
+| bukflash | adc_wake | 4 | 13.8 |
+| bukflash | clkdrv_tran | 4 | 11.4 |
+| bukflash | adc_recover | 4 | 10.7 |
+| bukflash | slice_tdec | 4 | 10.3 |
+| bukflash | adc_pd | 1 | 7.6 |
+| bukflash | bias_tran | 4 | 7.5 |
+| bukflash | adc_sine | 1 | 5.3 |
+| bukflash | enc_spice | 4 | 3.0 |
+| bukflash | preamp_step, enc_flow, comp_noise, bias_start, sa_range, adc_cin, preamp_ac, ladder_dc | 29 | 4.5 |
 | slice | preamp_ac | 4 | 0.1 |
-| crossings | bias_tran | 7 | 3.3 |
-| crossings | preamp_step, comp_noise, ladder_dc, sa_range, preamp_ac | 35 | 1.9 |
-| all | | | 127.7 |
+| crossings | preamp_step, comp_noise, sa_range, preamp_ac, ladder_dc | 60 | 6.4 |
+| all | | | 202.8 |
 
-The previous CI run (issue 6, 66.7 minutes, 515 core-minutes) spent 262
-core-minutes on comp_offset's 164-cycle ramp; comp_offset now finds each
-trip point by successive approximation (eleven three-cycle transients,
-0.06 mV; the same offsets within 0.4 mV on four tt samples, sigma 8.15
-against 8.14 mV over 30), 0.16 core-minutes a run. With fewer runs
-competing for the cores every transient also ran faster (adc_ramp 11
-minutes a corner against about 30). The critical path is now the whole-ADC
-ramps (adc_ramp at four corners and model_tt's at tt), each about 11-13
-minutes of one core.
+The total is about 11% over the aim of 180 core-minutes. With the cores
+shared eight ways each run reads about 1.35 times its time alone (adc_pd at
+ff_hot: 6.5 minutes alone, 8.7 in the first full run), so a 2-core machine,
+two runs at a time, is expected near 100 minutes against CI's 120; not run
+on 2 cores. The four slice variants put comp_offset at four slices a run
+(two before) and the review added model_sine's five seeds, slice_tdec and
+adc_recover; the cuts that brought the first full run's 236 CPU-minutes
+here are in docs/failures.md ("CI over its time").
 
 ## Noted in the runs
 
@@ -217,12 +216,12 @@ core-minutes table below is from it).
 | D3 | 6 fF on OP/ON for the extra latches takes the band under 500 MHz | not built (4-bit mode) | today's outer variant reads 512.5 MHz at its worst corner (ff, 85 C, 1.71 V, res high), 526.9 at ss_hot |
 | D4 | a one-hot Gray-ROM encoder breaks the 3-bit rows | not built (4-bit mode) | - |
 | D5 | the extrapolated end thresholds err by about twice the first estimate | not built (4-bit mode) | - |
-| E1 | the drawn slice trips +1.5 to +2.8 mV early with no mismatch | the StrongARM and the SR latch redrawn as mirror pairs (layout/latch.tcl), the OP/ON feed and the latch's crossings shielded (layout/slice.tcl); row comp_trip_k0 (k = 0 slice, nominal run of comp_offset, within +-0.3 mV at every corner); comp_offset prints the mean beside each sigma (stretch rows) | comp_trip_k0 0.088 mV at tt; XP/XN 3.58/3.58 fF, OUTP/OUTN to CLKI 0.212/0.213 fF, OP/ON to CLKI 0.042/0.042 fF (signoff extract, outer variant); means over 30 samples at tt: +0.12 (k = +3), -0.82 (k = +2), +1.60 (k = +1), +0.93 mV (k = 0), each within 1.3 sigma/sqrt(30) of zero |
+| E1 | the drawn slice trips +1.5 to +2.8 mV early with no mismatch | the StrongARM and the SR latch redrawn as mirror pairs (layout/latch.tcl), the OP/ON feed and the latch's crossings shielded (layout/slice.tcl); row comp_trip_k0 (k = 0 slice, nominal run of comp_offset, within +-0.3 mV at every corner); comp_offset prints the mean beside each sigma (stretch rows) | comp_trip_k0 0.088 mV at tt; XP/XN 3.58/3.58 fF, OUTP/OUTN to CLKI 0.212/0.213 fF, OP/ON to CLKI 0.042/0.042 fF (signoff extract, outer variant); means over 30 samples at tt (stretch rows): -1.33 (k = +3), +0.34 (k = +2), +0.47 (k = +1), +0.03 mV (k = 0), each within 1.2 standard errors (sigma/sqrt(30)) of zero |
 | E2 | the latch decision was quoted from the schematic latch, and the extracted slice misses 0.8 ns at ss_cold | slice_tdec (one extracted slice of each variant at 0.5 mV past its own trip point, worst direction); row latch_decision at most the SDC's 1.05 ns; flow/encoder.sdc takes 1.05 ns for the T inputs; enc_flow prints the T paths' slack (t_setup_slow_ns, t_setup_fast_ns) | slice_tdec 0.54 ns tt, 0.77 ns ss_cold (the redrawn latch; the first drawn slice read 0.91 at ss_cold); enc_flow with 1.05 ns: setup slow +0.005 ns (the count path, not a T path), T paths +0.546 ns slow, +0.814 fast (docs/failures.md: placement density 0.60) |
 | E3 | the extracted wiring stays nominal at the cap corners | make capcorner (below) | ss_hot x1.19: 499.1 MHz, under 500 (listed); ff_hot x0.81: 0.730 mV |
 | F1 | scaling the outer slice's current cuts its noise power by 6-12%, not 23%, unless its band is held | the outer variant (slice) at 1.5 x the first sizing's current with 2 x 2 um MIM caps on OP/ON; comp_noise's tot3_mv | k = +3: 0.669 mV at ff_hot, 0.736 at ss, 85 C, 1.71 V, res low (the first sizing: 0.820 and 0.885) |
 | F2 | lowering RF to hold an inner variant's gain widens its band 1.3-2.3 times | band caps on every inner variant; preamp_ac prints each variant's bandwidth and the project rows preamp_bw_spread (<= 1.15 x the outer's) | 1.14 or under at every corner of the ranges but ff, -40 C, 1.89 V, res high: 1.16 (pending, three attempts in docs/failures.md) |
-| F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | tt, 30 samples: 6.10, 5.80, 5.17, 5.87 mV (the first sizing: 8.15 at k = +3) |
+| F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | 30 samples a corner, the worst corner: 6.87 (k = +3), 7.37 (k = +2), 5.58 (k = +1), 5.41 mV (k = 0); at tt 6.58, 7.15, 5.38, 5.15 (the first sizing: 8.15 at k = +3, tt) |
 | F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md); the 4-bit sine is not built |
 | F5 | only `slice` was a listed cell; the layout script had fixed names | layout/variants/ (one size file a variant), every cell named after its variant and one GDS a variant; slice, slice_k2, slice_k1 and slice_k0 listed in every configuration; each passes DRC and LVS in signoff/slice.toml, with its own bandwidth row | every whole-ADC run takes the four variants extracted (cells.spice of each run folder) |
 
