@@ -152,15 +152,18 @@ parameters of the same run.
 | model_sine, ff_hot | enob = 2.938, sinad_db 19.45 | thr_sigma_mv 6.58, vn_mv 0.82, 3 min 18 s |
 | model-linearity, tt (200 draws of model_sine tt's parameters) | INL worst 0.23 LSB, median of the draws' worst 0.11; DNL worst 0.36, median 0.13 | no missing code; every draw within 0.35 LSB; 9 min 25 s of one core |
 
-Slices sized by threshold, schematics of the variants (their layouts are
-being drawn), on a scratch copy whose slice_trip delay round used +-1.5 mV
-in place of +-0.5 mV (docs/failures.md: the inner variants' decision
-history), so the regeneration constants are not the model's figures:
+The table above is the single slice before the slices were sized by
+threshold. With the four drawn variants, CI's run of ce6286f (fresh clone,
+`signoff run signoff/bukflash.toml`; every slice extracted, ladder, bias and
+clock driver from their schematics):
 
 | bench, corner | figure | other figures |
 |---|---|---|
-| model_tt, tt, schematic | dev_lsb = 0.0315 (limit 0.1) | dev_quiet_lsb 0.0315; tr_err_lsb 0.0610, model's 0.0612; noise by slice 0.715 (k = +-3), 0.752 (+-2), 0.773 (+-1), 0.721 mV (0); -3 dB 950, 1061, 1191 MHz by variant (outer, k2, k01); model_wake_cycles 7 (4 phases: 6 7 7 6; adc_wake 4 5 6 5, worst 6) |
-| model_sine, tt, schematic | no figure: stopped at seed 107's wide re-search (slices 5 and 6, last round at the edge of its levels) | 11 min 26 s of one core to that point |
+| model_tt, tt | dev_lsb = 0.0438 (limit 0.1) | one ramp step (adc_ramp's 200 cycles, 0.044 LSB); dev_quiet_lsb 0.0002; transistors' tr_err_lsb 0.0414, model's 0.0416; model_wake_cycles 6, the worst of adc_wake's four phases, as adc_wake's 6 |
+| model_sine, tt | enob = 2.947 | thr_sigma_mv 5.33 over 35 draws (per variant: slice 4.10, slice_k2 6.68, slice_k1 5.35, slice_k0 3.73, 5-15 draws each) |
+| model_sine, ss_cold | enob = 2.949 | thr_sigma_mv 5.12 |
+| model_sine, ss_hot | enob = 2.954 | thr_sigma_mv 5.21 |
+| model_sine, ff_hot | enob = 2.940 | thr_sigma_mv 5.59 |
 
 An ideal 3-bit quantiser gives ENOB 2.95 on the same record
 (tests/test_model.py): at 6 mV of threshold sigma and 0.7 mV of noise the
