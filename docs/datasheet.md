@@ -151,16 +151,17 @@ Too long for CI, the linearity record runs on the model (`make
 model-linearity`, scripts/model_linearity.py): model_sine's parameters at
 tt, then 200 fixed-seed mismatch draws of the seven thresholds on a fine
 ramp (0.5 mV a sample), each draw's INL and DNL and a code histogram
-(build/model_linearity/). `make model-linearity`, tt, 200 draws (run on
-the tree of commit 1c029a2; the same figures as the first run while the
-model was built): INL worst 0.23 LSB (median of the draws' worst 0.11 LSB,
-sigma of the transition levels 0.063 LSB), DNL worst 0.36 LSB (median 0.13
-LSB), no missing code, every transition of every draw within 0.35 LSB of
-ideal. The draws use model_sine's threshold sigma, 6.2
-mV at tt from 21 draws (three seeds of seven slices), which is below
-comp_offset's 8.15 mV from 30 samples: these figures are optimistic by
-about that ratio (8.15/6.2 = 1.3) until the record is run on a wider
-sample.
+(build/model_linearity/). `make model-linearity`, tt, 200 draws, on the
+four slice variants (the tree of commit ce6286f; 8 min of wall time): INL
+worst 0.20 LSB (median of the draws' worst 0.10 LSB, sigma of the
+transition levels 0.058 LSB), DNL worst 0.30 LSB (median 0.12 LSB), no
+missing code, every transition of every draw within 0.35 LSB of ideal. The
+draws use model_sine's threshold sigma at tt, 5.33 mV over 35 draws (five
+seeds of seven slices, pooled over the variants). comp_offset's 30 samples
+a variant at tt give 6.58, 7.15, 5.38 and 5.15 mV for k = +3, +2, +1, 0
+(6.3 mV pooled over the seven slices), so the record may still read about
+1.17 times low in its spread; the two sigmas come from different seeds and
+from 35 and 30 draws, which alone leaves each about 12% uncertain.
 
 ## Plots
 
