@@ -164,6 +164,7 @@ clock driver from their schematics):
 | model_sine, ss_cold | enob = 2.949 | thr_sigma_mv 5.12 |
 | model_sine, ss_hot | enob = 2.954 | thr_sigma_mv 5.21 |
 | model_sine, ff_hot | enob = 2.940 | thr_sigma_mv 5.59 |
+| model-linearity, tt (200 draws of model_sine tt's parameters, tree of ce6286f) | INL worst 0.20 LSB, median of the draws' worst 0.10; DNL worst 0.30, median 0.12 | no missing code; every draw within 0.35 LSB; 8 min wall with --jobs 2 |
 
 An ideal 3-bit quantiser gives ENOB 2.95 on the same record
 (tests/test_model.py): at 6 mV of threshold sigma and 0.7 mV of noise the
