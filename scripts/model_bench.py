@@ -71,8 +71,8 @@ WIDE = (0.080, 3)
 # (resolution 1.6 mV, +-0.8 mV, against a sigma of about 6 mV). Five fixed
 # seeds give 35 draws (seven slices each). The model draws every slice's
 # offset from their pooled sigma: the variants' own sigmas differ less than
-# 10-15 draws resolve (comp_offset, 30 samples a variant, extracted, tt:
-# 5.2-6.1 mV), and fifteen seeds, 30 draws a variant, took about 10 min a
+# 5-10 draws resolve (comp_offset, 30 samples a variant, extracted, tt:
+# 5.2-7.2 mV, CI's run of ce6286f), and fifteen seeds, 30 draws a variant, took about 10 min a
 # corner against about 4.5 for five. Each variant's own sigma is printed for
 # the record (thr_sigma_CELL_mv, with its draws).
 SEEDS = tuple(range(101, 106))

@@ -61,7 +61,7 @@ project's, in a folder of its own under `$SIGNOFF_DIR`.
   trip points' move from nominal (comparator and ladder mismatch) over all
   35 draws, the sigma the model draws every slice's offset from: the
   variants' own sigmas (comp_offset, 30 samples a variant, extracted, tt:
-  5.2-6.1 mV) differ less than 10-15 draws resolve. For the record each
+  5.2-7.2 mV, CI's run of ce6286f) differ less than 5-10 draws resolve. For the record each
   variant's own is printed: thr_sigma_CELL_mv, vos_mm_sigma_CELL_mv (the
   comparator alone, trip point less its own taps, comparable with
   comp_offset's) and mm_draws_CELL, the number of its draws (fifteen seeds,
