@@ -15,18 +15,21 @@
 * 1. Trip point: the slice's own, by successive approximation (its drawn
 *    offset is a few mV, so 0.5 mV about the tap threshold would not toggle
 *    it): ten steps of two clock cycles over +-10 mV about k x 100 mV, the
-*    decision of the second rising edge halving the window (0.02 mV left).
+*    decision of the second rising edge halving the window (0.02 mV left);
+*    the four slices are searched in the same runs, each on its own inputs.
 * 2. Decision: the input alternates trip + 0.5 mV, trip - 0.5 mV each cycle,
 *    changing 0.5 ns after CLKI falls (50 ps ramps), for 8 cycles; Q must
 *    toggle at every edge. The delay of each of edges 2..8 is CLKI 50% (at
-*    the slice's pin) to Q 50%.
+*    the slice's pin) to Q 50%. One run holds the four slices, each at its
+*    own trip point.
 * Prints slice_tdec_ns (the worst over both directions and every slice in
 * the list), and for each slice k: tdec_rise_K_ns (Q rising, input above),
 * tdec_fall_K_ns (Q falling) and trip_K_mv. A wrong decision, or a trip
 * point at an end of its window, stops the run on a failed measure.
 *
-* The slices in the list: one instance block each below (inputs, slice,
-* Q load, with K in its node names) and K in the list of the control part.
+* The slices: one instance block each below (inputs, slice, Q load, with K
+* in its node names), one block each in the search, and K in the list of
+* the decision's loop.
 * Each slice is the variant that the whole ADC uses at its threshold.
 vdd VDD 0 {vdd}
 * References through the bench's 50 ohm.
@@ -100,40 +103,121 @@ xl3 CLKI3 Q3 VDD 0 0 VDD VDD LQ3 sky130_fd_sc_hd__dfrtn_1
 .save v(vdd) v(clki0) v(clki1) v(clki2) v(clki3) v(q0) v(q1) v(q2) v(q3)
 .control
 set tdw = 0
+* 1. trip points of the four slices at once: +-10 mV about k x 100 mV,
+* ten halvings of each window
+alter ven dc = 0
+let wlo0 = 0*0.1 - 0.01
+let whi0 = 0*0.1 + 0.01
+set lo0 = "$&wlo0"
+set hi0 = "$&whi0"
+set wlov0 = "$&wlo0"
+set whiv0 = "$&whi0"
+let wlo1 = 1*0.1 - 0.01
+let whi1 = 1*0.1 + 0.01
+set lo1 = "$&wlo1"
+set hi1 = "$&whi1"
+set wlov1 = "$&wlo1"
+set whiv1 = "$&whi1"
+let wlo2 = 2*0.1 - 0.01
+let whi2 = 2*0.1 + 0.01
+set lo2 = "$&wlo2"
+set hi2 = "$&whi2"
+set wlov2 = "$&wlo2"
+set whiv2 = "$&whi2"
+let wlo3 = 3*0.1 - 0.01
+let whi3 = 3*0.1 + 0.01
+set lo3 = "$&wlo3"
+set hi3 = "$&whi3"
+set wlov3 = "$&wlo3"
+set whiv3 = "$&whi3"
+repeat 10
+  let m0 = ($lo0 + $hi0)/2
+  set mv0 = "$&m0"
+  alter vc0 dc = m0
+  let m1 = ($lo1 + $hi1)/2
+  set mv1 = "$&m1"
+  alter vc1 dc = m1
+  let m2 = ($lo2 + $hi2)/2
+  set mv2 = "$&m2"
+  alter vc2 dc = m2
+  let m3 = ($lo3 + $hi3)/2
+  set mv3 = "$&m3"
+  alter vc3 dc = m3
+  tran 50p 8.4n
+  meas tran vh find v(vdd) at=8.3n > /dev/null
+  meas tran dq0 find v(q0) at=8.3n > /dev/null
+  if dq0 gt vh/2
+    set hi0 = "$mv0"
+  else
+    set lo0 = "$mv0"
+  end
+  meas tran dq1 find v(q1) at=8.3n > /dev/null
+  if dq1 gt vh/2
+    set hi1 = "$mv1"
+  else
+    set lo1 = "$mv1"
+  end
+  meas tran dq2 find v(q2) at=8.3n > /dev/null
+  if dq2 gt vh/2
+    set hi2 = "$mv2"
+  else
+    set lo2 = "$mv2"
+  end
+  meas tran dq3 find v(q3) at=8.3n > /dev/null
+  if dq3 gt vh/2
+    set hi3 = "$mv3"
+  else
+    set lo3 = "$mv3"
+  end
+end
+let trip0 = ($lo0 + $hi0)/2
+set tripv0 = "$&trip0"
+* within 0.1 mV of an end of its window: the trip point lies outside it
+let out0 = (trip0 lt $wlov0 + 1e-4) or (trip0 gt $whiv0 - 1e-4)
+if out0
+  echo "slice_tdec: the trip point of slice 0 lies at an end of its +-10 mV window"
+  meas tran window_end find v(nonexistent_node) at=1n
+end
+alter vc0 dc = $tripv0
+let tripmv0 = trip0*1e3
+echo "trip_0_mv = $&tripmv0"
+let trip1 = ($lo1 + $hi1)/2
+set tripv1 = "$&trip1"
+* within 0.1 mV of an end of its window: the trip point lies outside it
+let out1 = (trip1 lt $wlov1 + 1e-4) or (trip1 gt $whiv1 - 1e-4)
+if out1
+  echo "slice_tdec: the trip point of slice 1 lies at an end of its +-10 mV window"
+  meas tran window_end find v(nonexistent_node) at=1n
+end
+alter vc1 dc = $tripv1
+let tripmv1 = trip1*1e3
+echo "trip_1_mv = $&tripmv1"
+let trip2 = ($lo2 + $hi2)/2
+set tripv2 = "$&trip2"
+* within 0.1 mV of an end of its window: the trip point lies outside it
+let out2 = (trip2 lt $wlov2 + 1e-4) or (trip2 gt $whiv2 - 1e-4)
+if out2
+  echo "slice_tdec: the trip point of slice 2 lies at an end of its +-10 mV window"
+  meas tran window_end find v(nonexistent_node) at=1n
+end
+alter vc2 dc = $tripv2
+let tripmv2 = trip2*1e3
+echo "trip_2_mv = $&tripmv2"
+let trip3 = ($lo3 + $hi3)/2
+set tripv3 = "$&trip3"
+* within 0.1 mV of an end of its window: the trip point lies outside it
+let out3 = (trip3 lt $wlov3 + 1e-4) or (trip3 gt $whiv3 - 1e-4)
+if out3
+  echo "slice_tdec: the trip point of slice 3 lies at an end of its +-10 mV window"
+  meas tran window_end find v(nonexistent_node) at=1n
+end
+alter vc3 dc = $tripv3
+let tripmv3 = trip3*1e3
+echo "trip_3_mv = $&tripmv3"
+* 2. decision delays, every slice at its trip +- 0.5 mV at once
+alter ven dc = 1
+tran 2p 34n 0 10p
 foreach k 0 1 2 3
-  * 1. trip point of slice k: +-10 mV about k x 100 mV
-  let wlo = $k*0.1 - 0.01
-  let whi = $k*0.1 + 0.01
-  set wlov = "$&wlo"
-  set whiv = "$&whi"
-  set lo = "$&wlo"
-  set hi = "$&whi"
-  alter ven dc = 0
-  repeat 10
-    let m = ($lo + $hi)/2
-    set mv = "$&m"
-    alter vc$k dc = m
-    tran 50p 8.4n
-    meas tran dq find v(q$k) at=8.3n > /dev/null
-    meas tran vh find v(vdd) at=8.3n > /dev/null
-    if dq gt vh/2
-      set hi = "$mv"
-    else
-      set lo = "$mv"
-    end
-  end
-  let trip = ($lo + $hi)/2
-  set tripv = "$&trip"
-  * within 0.1 mV of an end of its window: the trip point lies outside it
-  let out = (trip lt $wlov + 1e-4) or (trip gt $whiv - 1e-4)
-  if out
-    echo "slice_tdec: the trip point of slice $k lies at an end of its +-10 mV window"
-    meas tran window_end find v(nonexistent_node) at=1n
-  end
-  * 2. decision delays at trip +- 0.5 mV
-  alter vc$k dc = $tripv
-  alter ven dc = 1
-  tran 2p 34n 0 10p
   let vh = v(vdd)[0]/2
   let tr = 0
   let tf = 0
@@ -165,10 +249,8 @@ foreach k 0 1 2 3
   end
   let trns = tr*1e9
   let tfns = tf*1e9
-  let tripmv = $tripv*1e3
   echo "tdec_rise_{$k}_ns = $&trns"
   echo "tdec_fall_{$k}_ns = $&tfns"
-  echo "trip_{$k}_mv = $&tripmv"
   let w = (tr gt tf)*tr + (tr le tf)*tf
   if w gt $tdw
     set tdw = "$&w"
