@@ -561,5 +561,7 @@ docs/review.md. The row is no longer pending.
   adc_ramp takes 200 cycles of ramp in place of 280 (0.044 LSB a step
   against 0.031; the row's limit is 0.35 LSB; 6.9 min of one core at tt);
   bias_tran, which carries no row at the crossings, runs there by `make
-  bias-crossings` (recorded in docs/review.md) rather than in CI. CI's
-  core-minutes after the fix are in docs/review.md.
+  bias-crossings` (recorded in docs/review.md) rather than in CI; slice_tdec
+  searches and times its four slices in the same runs. CI's core-minutes
+  after the fix are in docs/review.md: 206, still over the aim (listed in
+  signoff/pending).

@@ -16,7 +16,7 @@ docs/design_review.rst.
 | R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; the deck now takes it as the successive-approximation trip point less the slice's own tap difference (trip3 - V(T7,T1)), so it keeps its sign | first cut: tests/test_measure.py::test_offset_keeps_sign_of_known_draws fed 30 known signed draws to the ramp's post (retired with the ramp); now: on four tt samples the search gave +1.62, +3.68, +3.62, -9.44 mV where the ramp gave +1.31, +3.35, +3.81, -9.03 mV (comp_offset, tt, extracted slice); CI (a74532e): means +0.47 to +1.88 mV about sigmas 7.99-8.55 mV, 30 samples a corner |
 | R5 | encoder cannot finish in the half cycle | pipelined RTL (falling-edge raw register, full-cycle encode, rising-edge retime, two cycles of latency); enc_spice runs the kit-cell netlist at tt, ss_cold, ss_hot, ff_hot; adc_ramp and adc_sine run it inside the whole ADC. The flow's slack rows come with enc_flow (pending) | enc_spice (row encoder_netlist): enc_ok = 1 at all four corners in CI's run, clock to D 0.28 ns tt, 0.40 ns ss_cold; enc_bench: 0 failures, 128 patterns |
 | R6 | noise and offset budgeted at k = 0 without the tails | comp_noise at k = 0 and +3 at every corner (prints both and the worse), with the StrongARM's estimate added; contributors recorded below | comp_noise (CI's signoff run): vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot against 0.8: missed at ss_hot and ff_hot, pending (docs/failures.md). k = +3 is the worse slice at every corner; the latch adds 0.55 mV at its input at tt, 0.68 at ff_hot |
-| R7 | CI time over budget | offset runs by successive approximation (two-cycle steps, four slices); whole-ADC ramp of 216 cycles; core-minutes of each bench from CI's run below | 203 core-minutes in all (the aim is about 180, for 2 cores in 120 minutes), 25.5 minutes of wall time for the spec check on 8 cores |
+| R7 | CI time over budget | offset runs by successive approximation (two-cycle steps, four slices); whole-ADC ramp of 216 cycles; core-minutes of each bench from CI's run below | 206 core-minutes in all (the aim is about 180, for 2 cores in 120 minutes), 26 minutes of wall time for the spec check on 8 cores |
 | R8 | grounding IBIAS in PD passes only if the bench gates its source | the macro opens its IBIAS path in PD; every whole-ADC bench feeds IBIAS from its own pfet_01v8 source on a supply of its own that stays on, counted in adc_pd's i_ua | adc_pd at ff_hot: i_ua = 1.95 uA (limit 5): macro VDD 1.95 uA, IBIAS source 0.3 nA once the path opens, VREFP 7 pA. The bench's flip-flop loads on D now have a supply of their own (docs/failures.md) |
 
 # Review of the first cut: C1-C7
@@ -129,40 +129,44 @@ largest terms at ss_hot were stage 2 0.39, R_S 0.34, the pairs 0.30 and
 ## Core-minutes (R7, and the CI aim)
 
 From the run folders of .ci/run in a fresh clone with an empty HOME (8
-cores, commit ce6286f): the time from each run's first file to its last,
+cores, commit ccdc798): the time from each run's first file to its last,
 summed over its runs. Runs shared the 8 cores, so each figure is an upper
-bound on one core's time. .ci/run took 27.0 minutes of wall time and 200.5
-minutes of CPU (`time`, user): bukflash.toml's spec check 1530 s, its
+bound on one core's time. .ci/run took 27.8 minutes of wall time and 201.5
+minutes of CPU (`time`, user): bukflash.toml's spec check 1564 s, its
 faults 8 s, slice.toml's checks under a minute, crossings.toml's spec check
-52 s. enc_bench (Icarus, seconds) leaves no run log and is not counted.
+66 s. enc_bench (Icarus, seconds) leaves no run log and is not counted. The
+run of ce6286f, whose figures the README and the datasheet quote, gave the
+same figures (latch_decision within 1 ps) at 200.5 minutes of CPU; it timed
+slice_tdec's four slices one after another (10.3 core-minutes against 2.7).
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| bukflash | adc_ramp | 4 | 46.0 |
-| bukflash | comp_offset | 124 | 33.9 |
-| bukflash | model_sine | 4 | 26.7 |
-| bukflash | model_tt (its own whole-ADC ramp and slice runs) | 1 | 15.5 |
-| bukflash | adc_wake | 4 | 13.8 |
-| bukflash | clkdrv_tran | 4 | 11.4 |
-| bukflash | adc_recover | 4 | 10.7 |
-| bukflash | slice_tdec | 4 | 10.3 |
-| bukflash | adc_pd | 1 | 7.6 |
-| bukflash | bias_tran | 4 | 7.5 |
-| bukflash | adc_sine | 1 | 5.3 |
-| bukflash | enc_spice | 4 | 3.0 |
-| bukflash | preamp_step, enc_flow, comp_noise, bias_start, sa_range, adc_cin, preamp_ac, ladder_dc | 29 | 4.5 |
+| bukflash | adc_ramp | 4 | 50.0 |
+| bukflash | comp_offset | 124 | 37.1 |
+| bukflash | model_sine | 4 | 26.1 |
+| bukflash | model_tt (its own whole-ADC ramp and slice runs) | 1 | 15.7 |
+| bukflash | adc_wake | 4 | 15.6 |
+| bukflash | clkdrv_tran | 4 | 10.8 |
+| bukflash | adc_recover | 4 | 10.2 |
+| bukflash | adc_pd | 1 | 8.4 |
+| bukflash | bias_tran | 4 | 7.1 |
+| bukflash | adc_sine | 1 | 6.4 |
+| bukflash | enc_spice | 4 | 3.1 |
+| bukflash | slice_tdec | 4 | 2.7 |
+| bukflash | enc_flow, preamp_step, comp_noise, bias_start, adc_cin, sa_range, preamp_ac, ladder_dc | 25 | 4.1 |
 | slice | preamp_ac | 4 | 0.1 |
-| crossings | preamp_step, comp_noise, sa_range, preamp_ac, ladder_dc | 60 | 6.4 |
-| all | | | 202.8 |
+| crossings | preamp_step, comp_noise, sa_range, preamp_ac, ladder_dc | 60 | 8.2 |
+| all | | | 205.8 |
 
-The total is about 11% over the aim of 180 core-minutes. With the cores
-shared eight ways each run reads about 1.35 times its time alone (adc_pd at
-ff_hot: 6.5 minutes alone, 8.7 in the first full run), so a 2-core machine,
-two runs at a time, is expected near 100 minutes against CI's 120; not run
-on 2 cores. The four slice variants put comp_offset at four slices a run
-(two before) and the review added model_sine's five seeds, slice_tdec and
-adc_recover; the cuts that brought the first full run's 236 CPU-minutes
-here are in docs/failures.md ("CI over its time").
+The total is about 14% over the aim of 180 core-minutes, and it moves by
+about 3% between two runs of the same benches. With the cores shared eight
+ways each run reads about 1.35 times its time alone (adc_pd at ff_hot: 6.5
+minutes alone, 8.7 in the first full run), so a 2-core machine, two runs at
+a time, is expected near 100 minutes against CI's 120; not run on 2 cores.
+The four slice variants put comp_offset at four slices a run (two before)
+and the review added model_sine's five seeds, slice_tdec and adc_recover;
+the cuts that brought the first full run's 236 CPU-minutes here are in
+docs/failures.md ("CI over its time").
 
 ## Noted in the runs
 
