@@ -452,13 +452,14 @@ proc latch::srl {cell} {
 }
 
 # Place cell CELL as instance NAME with its lower-left corner at (x, y),
-# turned upside down if flip.
-proc latch::place {cell name x y {flip 0}} {
+# turned first by TURN if given (a Magic command: upsidedown, sideways).
+# layout/slice.tcl places its cells with it too.
+proc latch::place {cell name x y {turn ""}} {
     box 0um 0um 0um 0um
     getcell $cell
     identify $name
     select cell $name
-    if {$flip} { upsidedown }
+    if {$turn ne ""} { $turn }
     select cell $name
     set b [box values]
     shift [expr {$x-[lindex $b 0]}] [expr {$y-[lindex $b 1]}]
@@ -485,7 +486,7 @@ proc latch::draw {cell sacell srlcell} {
     place $srlcell XSRL 0 0
     set y0 [expr {$H-1.0}]
     set HT [expr {$y0+$H}]
-    place $sacell XSA 0 $y0 1
+    place $sacell XSA 0 $y0 upsidedown
     # StrongARM y (drawn NMOS side down) to this cell's y.
     set flip [list apply {{ht y} {expr {$ht-$y}}} $HT]
 

@@ -91,24 +91,6 @@ proc slice::via3 {x y} {
     rect via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# Place cell CELL as instance NAME with its lower-left corner at (x, y);
-# sideways 1 turns it left to right first.
-proc slice::place {cell name x y {sideways 0}} {
-    box 0um 0um 0um 0um
-    getcell $cell
-    identify $name
-    select cell $name
-    if {$sideways} { sideways }
-    select cell $name
-    set b [box values]
-    latch::shift [expr {$x-[lindex $b 0]}] [expr {$y-[lindex $b 1]}]
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
-}
-
-# A port label on LAYER over the box (x1, y1)-(x2, y2), painted in the top cell.
 proc slice::pin {name idx layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -135,8 +117,8 @@ proc slice::draw {root vname suffix sizes} {
     # each 0.5 um from its own.
     set ch 2.35
     set xl [expr {$wp+$ch}]
-    place $pcell XPRE 0 0
-    place $lcell XLATCH $xl 0
+    latch::place $pcell XPRE 0 0
+    latch::place $lcell XLATCH $xl 0
     set xa [expr {$xl+$latch::XC}]
 
     # ---- Rails: VSS across the channel; VDD along the top of the channel
@@ -203,8 +185,8 @@ proc slice::draw {root vname suffix sizes} {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCOP w $cbw l $cbl
         set cdef [instance list celldef XCOP]
         select cell XCOP; delete
-        foreach {name x0 flip} [list XCOP [expr {$xop-0.6}] 0 XCON [expr {$xon+0.6-2*$hx}] 1] {
-            place $cdef $name $x0 $yb $flip
+        foreach {name x0 turn} [list XCOP [expr {$xop-0.6}] "" XCON [expr {$xon+0.6-2*$hx}] sideways] {
+            latch::place $cdef $name $x0 $yb $turn
         }
         foreach {x h s} [list $xop $hop 1 $xon $hon -1] {
             set xc [expr {$x-$s*0.6+$s*$hx}]
