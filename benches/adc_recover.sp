@@ -9,9 +9,10 @@
 * it is, meets its own threshold out of saturation on the other side.
 * Each level is held for one sample; the edges (100 ps, linear) lie half way
 * between sampling instants (the clock pin's 50% points, 0.535 ns + n/fclk),
-* so the preamps have half a period to recover. 8 cycles of settling at
-* -450 mV, 28 samples (14 overdrive, 14 just past a threshold), 3 more for
-* the two-cycle latency: 39 cycles. measure/recover_post.py prints
+* so the preamps have half a period to recover. 2 cycles at -450 mV (the
+* run starts settled, from its operating point there), 28 samples (14
+* overdrive, 14 just past a threshold), 3 more for the two-cycle latency:
+* 33 cycles. measure/recover_post.py prints
 * wrong_codes (codes that differ from the ideal code of the sampled level)
 * and samples (how many were checked).
 .include benches/adc_fixture.inc
@@ -21,33 +22,33 @@
 * of gain +-0.5 about vcm, each behind the fixture's 50 ohm).
 vdif VDIF 0 pwl(
 + 0 -0.45
-+ {tm+8.5*tp-tr/2} -0.45 {tm+8.5*tp+tr/2} -0.285
-+ {tm+9.5*tp-tr/2} -0.285 {tm+9.5*tp+tr/2} 0.45
-+ {tm+10.5*tp-tr/2} 0.45 {tm+10.5*tp+tr/2} -0.315
-+ {tm+11.5*tp-tr/2} -0.315 {tm+11.5*tp+tr/2} -0.45
-+ {tm+12.5*tp-tr/2} -0.45 {tm+12.5*tp+tr/2} -0.185
-+ {tm+13.5*tp-tr/2} -0.185 {tm+13.5*tp+tr/2} 0.45
-+ {tm+14.5*tp-tr/2} 0.45 {tm+14.5*tp+tr/2} -0.215
-+ {tm+15.5*tp-tr/2} -0.215 {tm+15.5*tp+tr/2} -0.45
-+ {tm+16.5*tp-tr/2} -0.45 {tm+16.5*tp+tr/2} -0.085
-+ {tm+17.5*tp-tr/2} -0.085 {tm+17.5*tp+tr/2} 0.45
-+ {tm+18.5*tp-tr/2} 0.45 {tm+18.5*tp+tr/2} -0.115
-+ {tm+19.5*tp-tr/2} -0.115 {tm+19.5*tp+tr/2} -0.45
-+ {tm+20.5*tp-tr/2} -0.45 {tm+20.5*tp+tr/2} 0.015
-+ {tm+21.5*tp-tr/2} 0.015 {tm+21.5*tp+tr/2} 0.45
-+ {tm+22.5*tp-tr/2} 0.45 {tm+22.5*tp+tr/2} -0.015
-+ {tm+23.5*tp-tr/2} -0.015 {tm+23.5*tp+tr/2} -0.45
-+ {tm+24.5*tp-tr/2} -0.45 {tm+24.5*tp+tr/2} 0.115
-+ {tm+25.5*tp-tr/2} 0.115 {tm+25.5*tp+tr/2} 0.45
-+ {tm+26.5*tp-tr/2} 0.45 {tm+26.5*tp+tr/2} 0.085
-+ {tm+27.5*tp-tr/2} 0.085 {tm+27.5*tp+tr/2} -0.45
-+ {tm+28.5*tp-tr/2} -0.45 {tm+28.5*tp+tr/2} 0.215
-+ {tm+29.5*tp-tr/2} 0.215 {tm+29.5*tp+tr/2} 0.45
-+ {tm+30.5*tp-tr/2} 0.45 {tm+30.5*tp+tr/2} 0.185
-+ {tm+31.5*tp-tr/2} 0.185 {tm+31.5*tp+tr/2} -0.45
-+ {tm+32.5*tp-tr/2} -0.45 {tm+32.5*tp+tr/2} 0.315
-+ {tm+33.5*tp-tr/2} 0.315 {tm+33.5*tp+tr/2} 0.45
-+ {tm+34.5*tp-tr/2} 0.45 {tm+34.5*tp+tr/2} 0.285
++ {tm+2.5*tp-tr/2} -0.45 {tm+2.5*tp+tr/2} -0.285
++ {tm+3.5*tp-tr/2} -0.285 {tm+3.5*tp+tr/2} 0.45
++ {tm+4.5*tp-tr/2} 0.45 {tm+4.5*tp+tr/2} -0.315
++ {tm+5.5*tp-tr/2} -0.315 {tm+5.5*tp+tr/2} -0.45
++ {tm+6.5*tp-tr/2} -0.45 {tm+6.5*tp+tr/2} -0.185
++ {tm+7.5*tp-tr/2} -0.185 {tm+7.5*tp+tr/2} 0.45
++ {tm+8.5*tp-tr/2} 0.45 {tm+8.5*tp+tr/2} -0.215
++ {tm+9.5*tp-tr/2} -0.215 {tm+9.5*tp+tr/2} -0.45
++ {tm+10.5*tp-tr/2} -0.45 {tm+10.5*tp+tr/2} -0.085
++ {tm+11.5*tp-tr/2} -0.085 {tm+11.5*tp+tr/2} 0.45
++ {tm+12.5*tp-tr/2} 0.45 {tm+12.5*tp+tr/2} -0.115
++ {tm+13.5*tp-tr/2} -0.115 {tm+13.5*tp+tr/2} -0.45
++ {tm+14.5*tp-tr/2} -0.45 {tm+14.5*tp+tr/2} 0.015
++ {tm+15.5*tp-tr/2} 0.015 {tm+15.5*tp+tr/2} 0.45
++ {tm+16.5*tp-tr/2} 0.45 {tm+16.5*tp+tr/2} -0.015
++ {tm+17.5*tp-tr/2} -0.015 {tm+17.5*tp+tr/2} -0.45
++ {tm+18.5*tp-tr/2} -0.45 {tm+18.5*tp+tr/2} 0.115
++ {tm+19.5*tp-tr/2} 0.115 {tm+19.5*tp+tr/2} 0.45
++ {tm+20.5*tp-tr/2} 0.45 {tm+20.5*tp+tr/2} 0.085
++ {tm+21.5*tp-tr/2} 0.085 {tm+21.5*tp+tr/2} -0.45
++ {tm+22.5*tp-tr/2} -0.45 {tm+22.5*tp+tr/2} 0.215
++ {tm+23.5*tp-tr/2} 0.215 {tm+23.5*tp+tr/2} 0.45
++ {tm+24.5*tp-tr/2} 0.45 {tm+24.5*tp+tr/2} 0.185
++ {tm+25.5*tp-tr/2} 0.185 {tm+25.5*tp+tr/2} -0.45
++ {tm+26.5*tp-tr/2} -0.45 {tm+26.5*tp+tr/2} 0.315
++ {tm+27.5*tp-tr/2} 0.315 {tm+27.5*tp+tr/2} 0.45
++ {tm+28.5*tp-tr/2} 0.45 {tm+28.5*tp+tr/2} 0.285
 + )
 vcmx VCMX 0 {vcm}
 einp VINPS VCMX VDIF 0 0.5
@@ -56,8 +57,8 @@ vpd PDS 0 0
 .option interp
 .save v(vinps) v(vinns) v(clk) v(d0) v(d1) v(d2)
 .control
-* At 250 MHz: samples at 32.5-140.5 ns, edge 38 at 152.5 ns, stop at 154.5 ns.
-tran 100p 154.5n
+* At 250 MHz: samples at 8.5-116.5 ns, edge 32 at 128.5 ns, stop at 130.5 ns.
+tran 100p 130.5n
 set wr_singlescale
 set wr_vecnames
 wrdata recover.dat v(vinps) v(vinns) v(clk) v(d0) v(d1) v(d2)

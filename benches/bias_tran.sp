@@ -12,7 +12,11 @@
 *                 value, in percent
 *   vbn_over_mv   the same peak in mV (limit 5 mV, about 5% of tail current)
 *   vbn_ripple_mv VBN's peak-to-peak with the clock running, over its last
-*                 five cycles (220-240 ns; limit under 1 mV)
+*                 five cycles (170-190 ns, after 30 ns of clocking; limit
+*                 under 1 mV). In 20 ns windows from 150 to 240 ns of a
+*                 longer run (tt, extracted slices) it read 0.337 falling to
+*                 0.326 mV; 170-190 ns read 0.330 (vbn_clk_mv 0.018 against
+*                 0.015 at 220-240 ns).
 *   vbn_clk_mv    VBN's mean over those five cycles less its settled value
 *                 with the clock low: the kickback's rectified shift
 *   idd_rest_ma   for the datasheet's power breakdown: the VDD current at
@@ -52,7 +56,7 @@ xs6 VDD 0 INB INA IN IN VBN CLKI Q6 QB6 slice_k2
 xs7 VDD 0 INB INA IN IN VBN CLKI Q7 QB7 slice
 .save v(vbn) i(vdd) v(clki)
 .control
-tran 20p 240n
+tran 20p 190n
 meas tran vbn_pd avg v(vbn) from=15n to=19n
 meas tran vbn_v avg v(vbn) from=130n to=140n
 meas tran vbn_max max v(vbn) from=20n to=140n
@@ -61,9 +65,9 @@ meas tran tlo when v(vbn)=$&vlo cross=LAST from=20n to=140n
 let vbn_t98_ns = (tlo - 20.1n)*1e9
 let vbn_peak_pct = (vbn_max/vbn_v - 1)*100
 let vbn_over_mv = (vbn_max - vbn_v)*1e3
-meas tran vck_max max v(vbn) from=220n to=240n
-meas tran vck_min min v(vbn) from=220n to=240n
-meas tran vck_avg avg v(vbn) from=220n to=240n
+meas tran vck_max max v(vbn) from=170n to=190n
+meas tran vck_min min v(vbn) from=170n to=190n
+meas tran vck_avg avg v(vbn) from=170n to=190n
 let vbn_ripple_mv = (vck_max - vck_min)*1e3
 let vbn_clk_mv = (vck_avg - vbn_v)*1e3
 meas tran idd_rest avg i(vdd) from=130n to=140n

@@ -14,8 +14,9 @@
 *
 * Trip point by successive approximation (one run keeps its mismatch across
 * alter): each slice's input is a DC differential voltage through its 50 ohm
-* sources; a transient of two clock cycles from the operating point gives
-* the decision of the second rising edge (Q read 0.1 ns before the third),
+* sources; a transient of one clock cycle from the operating point (the
+* StrongARM in reset, the preamp settled) gives the decision of the first
+* rising edge (0.5 ns; Q read at 4.3 ns, 0.2 ns before the second),
 * and the window halves on it: Q = 1 means the input is above the trip
 * point. Eleven steps over +-60 mV about each slice's nominal threshold (7
 * sigma of the 8.5 mV that DC mismatch runs of the preamp give) leave a
@@ -29,7 +30,11 @@
 * of 8.14 against 8.15 mV over 30 (comp_offset, tt, extracted slice), at
 * 2.2 against 0.16 core-minutes a run in CI's runs (two slices then). Two
 * cycles a step in place of three gave the same four offsets to 0.01 mV on
-* eight tt samples, extracted, at 0.76 of the time.
+* eight tt samples, extracted, at 0.76 of the time. One cycle in place of
+* two (tt, extracted): the nominal run the same but k = +1, one window step
+* (0.06 mV) apart; six samples within 0.35 mV a slice (the second decision
+* carries the first's kickback on the preamp; the first has no history);
+* about 0.65 of the time. Sigma over the 30 samples: see docs/review.md (R7).
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}
@@ -118,18 +123,18 @@ repeat 11
   alter vin1 dc = -h1
   alter vip0 dc = h0
   alter vin0 dc = -h0
-  tran 50p 8.4n
-  meas tran dq3 find v(q3) at=8.3n
-  meas tran dq2 find v(q2) at=8.3n
-  meas tran dq1 find v(q1) at=8.3n
-  meas tran dq0 find v(q0) at=8.3n
-  meas tran vh find v(vdd) at=8.3n
+  tran 50p 4.4n
+  meas tran dq3 find v(q3) at=4.3n
+  meas tran dq2 find v(q2) at=4.3n
+  meas tran dq1 find v(q1) at=4.3n
+  meas tran dq0 find v(q0) at=4.3n
+  meas tran vh find v(vdd) at=4.3n
   let tdif3 = v(t7) - v(t1)
   let tdif2 = v(t6) - v(t2)
   let tdif1 = v(t5) - v(t3)
-  meas tran thr3 avg tdif3 from=4n to=8.3n
-  meas tran thr2 avg tdif2 from=4n to=8.3n
-  meas tran thr1 avg tdif1 from=4n to=8.3n
+  meas tran thr3 avg tdif3 from=1.5n to=4.3n
+  meas tran thr2 avg tdif2 from=1.5n to=4.3n
+  meas tran thr1 avg tdif1 from=1.5n to=4.3n
   set thr3v = "$&thr3"
   set thr2v = "$&thr2"
   set thr1v = "$&thr1"

@@ -15,7 +15,7 @@ from measure.transitions import ramp_transitions, transition_errors_lsb, worst_a
 
 LATENCY = 2
 NEEDED = ("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)")
-NSET = 12       # settling cycles before the ramp starts (benches/adc_ramp.sp)
+NSET = 4        # cycles at the bottom before the ramp starts (benches/adc_ramp.sp)
 NRAMP = 200     # cycles of ramp
 
 

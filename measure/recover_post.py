@@ -28,7 +28,7 @@ from measure.transitions import IDEAL, LSB, ideal_code  # noqa: E402
 
 LATENCY = 2
 NEEDED = ("time", "v(vinps)", "v(vinns)", "v(clk)", "v(d0)", "v(d1)", "v(d2)")
-NSET = 8          # settling cycles at -450 mV before the checked samples (benches/adc_recover.sp)
+NSET = 2          # cycles at -450 mV before the checked samples (benches/adc_recover.sp)
 NSMP = 28         # checked samples: 7 thresholds x 2 directions x (overdrive, threshold)
 FULL_SCALE = 4 * LSB   # the 0.8 Vppd full scale's peak, differential
 NEAR = 0.05       # a threshold sample lies within this of its threshold
