@@ -5,6 +5,8 @@
 .include benches/adc_fixture.inc
 vinps VINPS 0 dc {vcm} ac 1
 vinns VINNS 0 {vcm}
+* MODE4 low: 3-bit mode, the code on the bench's D0..D2 (the macro's D[3:1]).
+vm4 M4S 0 0
 vpd PDS 0 0
 .control
 ac lin 1 125e6 125e6

@@ -10,6 +10,8 @@
 .include benches/adc_fixture.inc
 vinps VINPS 0 {vcm+0.025}
 vinns VINNS 0 {vcm-0.025}
+* MODE4 low: 3-bit mode, the code on the bench's D0..D2 (the macro's D[3:1]).
+vm4 M4S 0 0
 vpd PDS 0 {vdd}
 .save i(vdd) i(vddib) i(vrefp)
 .control

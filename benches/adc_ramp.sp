@@ -18,6 +18,8 @@
 .param vd0=-0.44 vd1=0.44
 vinps VINPS 0 pwl(0 {vcm+vd0/2} {t0} {vcm+vd0/2} {t1} {vcm+vd1/2})
 vinns VINNS 0 pwl(0 {vcm-vd0/2} {t0} {vcm-vd0/2} {t1} {vcm-vd1/2})
+* MODE4 low: 3-bit mode, the code on the bench's D0..D2 (the macro's D[3:1]).
+vm4 M4S 0 0
 vpd PDS 0 0
 .option interp
 .save v(vinps) v(vinns) v(clk) v(d0) v(d1) v(d2)

@@ -53,6 +53,8 @@ vdif VDIF 0 pwl(
 vcmx VCMX 0 {vcm}
 einp VINPS VCMX VDIF 0 0.5
 einn VINNS VCMX VDIF 0 -0.5
+* MODE4 low: 3-bit mode, the code on the bench's D0..D2 (the macro's D[3:1]).
+vm4 M4S 0 0
 vpd PDS 0 0
 .option interp
 .save v(vinps) v(vinns) v(clk) v(d0) v(d1) v(d2)

@@ -14,6 +14,8 @@
 * At 250 MHz: samples from 64.5 ns to 320.5 ns, stop at 332.5 ns.
 vinps VINPS 0 sin({vcm} {va} {fin} 0 0 0)
 vinns VINNS 0 sin({vcm} {-va} {fin} 0 0 0)
+* MODE4 low: 3-bit mode, the code on the bench's D0..D2 (the macro's D[3:1]).
+vm4 M4S 0 0
 vpd PDS 0 0
 .option interp
 .save v(vinps) v(vinns) v(clk) v(d0) v(d1) v(d2) i(vdd) i(vddib) i(vrefp) i(vrefn) v(vdd) v(vddib) v(vrps) v(vrns)

@@ -26,6 +26,8 @@
 .include benches/adc_fixture.inc
 vinps VINPS 0 {vcm+0.025}
 vinns VINNS 0 {vcm-0.025}
+* MODE4 low: 3-bit mode, the code on the bench's D0..D2 (the macro's D[3:1]).
+vm4 M4S 0 0
 vpd PDS 0 pwl(0 {vdd} 9.485n {vdd} 9.585n 0
 + 55.485n 0 55.585n {vdd} 67.485n {vdd} 67.585n 0
 + 111.485n 0 111.585n {vdd} 124.435n {vdd} 124.535n 0

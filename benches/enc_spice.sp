@@ -40,7 +40,7 @@ Vss VSS 0 0
 * literal times; with the 20 ps step below it runs to the end at all four corners.
 Vclk CLKs 0 PULSE(0 {vdd} 2n 75p 75p 1.925n 4n)
 Rclk CLKs CLK {rsrc}
-Xclk VDD VSS CLK PD CLKI CLKIB clkdrv
+Xclk VDD VSS CLK PD VSS CLKI CLKIB CLKI4 clkdrv
 * the seven StrongARM clock inputs that share CLKI in the ADC, about 25 fF each
 Csa CLKI VSS 175f
 

@@ -79,14 +79,22 @@ def logic(values, vdd, name="signal"):
     return (values >= 0.5 * vdd).astype(int)
 
 
-def codes(cols, times, vdd, names=("v(d0)", "v(d1)", "v(d2)")):
-    """The output code D[2:0] read at each of the given times."""
+BITS3 = ("v(d0)", "v(d1)", "v(d2)")
+BITS4 = ("v(dl)", "v(d0)", "v(d1)", "v(d2)")
+
+
+def codes(cols, times, vdd, names=BITS3):
+    """The output code read at each of the given times, names LSB first:
+    BITS3, the bench's D0..D2 (the macro's D[3:1], the 3-bit code), or BITS4,
+    with DL (the macro's D0) below them, the 4-bit code."""
     t = cols[next(iter(cols))]
-    bits = [logic(sample(t, cols[n], times), vdd, n) for n in names]
-    return bits[0] + 2 * bits[1] + 4 * bits[2]
+    code = 0
+    for i, n in enumerate(names):
+        code = code + (logic(sample(t, cols[n], times), vdd, n) << i)
+    return code
 
 
-def clocked_codes(cols, vdd, first, count, latency):
+def clocked_codes(cols, vdd, first, count, latency, names=BITS3):
     """Rising clock edges of v(clk), the indices n of `count` samples from edge
     `first` on, and the code of each: D read just before edge n + latency + 1."""
     t = cols["time"]
@@ -95,7 +103,7 @@ def clocked_codes(cols, vdd, first, count, latency):
     if edges.size < need:
         raise MeasureError(f"only {edges.size} clock edges, need {need}")
     n = np.arange(first, first + count)
-    return edges, n, codes(cols, edges[n + latency + 1] - 0.1e-9, vdd)
+    return edges, n, codes(cols, edges[n + latency + 1] - 0.1e-9, vdd, names)
 
 
 def env_float(name):

@@ -5,7 +5,10 @@
 * StrongARM clock inputs (tail and reset gates, about 10 fF each), the
 * encoder's clock pins and the clock wire. In PD, CLKI stays low: every
 * StrongARM sits in reset (no current) and the encoder stops. CLKIB is the
-* complement, a small spare for falling-edge logic. Hand-written.
+* complement, a small spare for falling-edge logic. CLKI4, the 4-bit mode's
+* clock for the interpolating latches, comes from the same CKD through a
+* second gate of the same build (enabled by PD low and MODE4 high) and a
+* matched chain; it stays low in 3-bit mode and in PD. Hand-written.
 *
 * Why: with a plain NAND of CLK and not-PD, PD falling while CLK is high
 * starts CLKI at once, a runt first pulse (design review C5), and PD rising
@@ -48,7 +51,7 @@
 * each), about 7 fF; CLK-to-CLKI delay 0.53 ns at tt, 0.69-0.70 ns at ss,
 * 0.44 ns at ff_hot (clkdrv_tran, seven extracted slices as load; 0.25 ns at
 * tt with the plain NAND gate).
-.subckt clkdrv VDD VSS CLK PD CLKI CLKIB
+.subckt clkdrv VDD VSS CLK PD MODE4 CLKI CLKIB CLKI4
 * Local PD inverter (PDB high when active): minimum size, it switches only on PD.
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -148,4 +151,72 @@ XMP4 CLKIB N2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * Estimated wire loads: CLKI runs past seven slices and to the encoder.
 CwCLKI CLKI VSS 60f
 CwN3 N3 VSS 5f
+* ---- CLKI4: the 4-bit mode's latches' clock ----
+* A second gate of the same build, whose "power-down" is PD4 = not (MODE4
+* and PDB): EN4 sets only while PD is low and MODE4 high, and moves, as EN
+* does, only while CLK and CKD are both low, so a MODE4 edge at any phase
+* gives CLKI4 whole pulses or none. Its output NAND takes the same CKD as
+* CLKI's, and its chain has CLKI's build, scaled to its load (eight
+* interpolating latches' clock inputs and the CLKI4 wire), so that the two
+* clocks leave one internal clock through matched last stages. In 3-bit mode
+* and in PD, CLKI4 stays low: the interpolating latches sit in reset.
+* PD4 = NAND(MODE4, PDB), PDB4 its complement: minimum devices, they switch
+* only on MODE4 and PD.
+XMQP1 PD4 MODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQP2 PD4 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQN1 PD4 MODE4 QM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQN2 QM PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMQP3 PDB4 PD4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMQN3 PDB4 PD4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* S4 = NOR(PD4, CKD, CLK), as S.
+XMS4P1 S4M1 PD4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS4P2 S4M2 CKD S4M1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS4P3 S4 CLK S4M2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS4N1 S4 PD4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4N2 S4 CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4N3 S4 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* R4 = NOR(XB42, PDB4, CKD, CLK), as R.
+XMR4P1 R4M1 XB42 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR4P2 R4M2 PDB4 R4M1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR4P3 R4M3 CKD R4M2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR4P4 R4 CLK R4M3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMR4N1 R4 PDB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR4N2 R4 XB42 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR4N3 R4 CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR4N4 R4 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Latch X4/XB4, as X/XB.
+XMA4P XB4 X4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMA4N XB4 X4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4P X4 XB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMB4N X4 XB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMW4S XB4 S4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMW4R X4 R4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* EN4 = not XB4, XB42 = not EN4, as EN and XB2.
+XME4P EN4 XB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XME4N EN4 XB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMF4P XB42 EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMF4N XB42 EN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Output NAND2 (CKD, EN4): the same devices as CLKI's NAND.
+XMN4B N14 EN4 NMID4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN4A NMID4 CKD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4A N14 CKD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4B N14 EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Stage 1: 1/2 um, as CLKI's (it carries no CLKIB buffer).
+XMN14 N24 N14 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP14 N24 N14 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Stage 2: 1/2 um and output stage 2.5/5 um, against CLKI's 3/6 and 10/20:
+* CLKI4's load (eight interpolating latches at about 5 fF and the wire) is
+* about a third of CLKI's. Sized for the skew: CLKI4's 50% edges within
+* 7 ps of CLKI's at tt, ss_cold and ff_hot (scratch deck: the clock driver
+* with seven StrongARMs and the encoder's kit-cell netlist on CLKI, eight
+* interp latches on CLKI4, schematic; 1.5/3 and 4/8 um left CLKI4 36-44 ps
+* early, 1/2 and 3/6 um 12 ps early). clkdrv_tran prints it on the whole
+* load (clk4_skew_ps).
+XMN24 N34 N24 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP24 N34 N24 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN34 CLKI4 N34 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP34 CLKI4 N34 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Estimated wire loads: CLKI4 runs past the seven slices as CLKI does.
+CwCLKI4 CLKI4 VSS 60f
+CwN34 N34 VSS 5f
 .ends clkdrv

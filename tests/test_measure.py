@@ -333,3 +333,110 @@ def test_post_without_its_waveform_fails(tmp_path, script):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert " = " not in r.stdout
+
+
+# ---------------------------------------------------------------- 4-bit mode
+def adc4_cols(vin_of_t, ncycles, code_fn, latency=2, tstep=10e-12):
+    """adc_cols with four bits: DL (the macro's D0) and the bench's D0..D2."""
+    t = np.arange(0, 0.5e-9 + ncycles * T, tstep)
+    edges = 0.5e-9 + 35e-12 + np.arange(ncycles) * T
+    code = code_fn(vin_of_t(edges))
+    shown = np.concatenate([np.zeros(latency, int), code[:-latency]])
+    vd = vin_of_t(t)
+    cols = {"time": t, "v(clk)": clock(t), "v(vinps)": 1.1 + vd / 2, "v(vinns)": 1.1 - vd / 2}
+    for b, name in enumerate(adcwave.BITS4):
+        cols[name] = bits_after(t, edges, (shown >> b) & 1)
+    return cols
+
+
+def test_ramp4_post_known_levels_and_bit_order():
+    from measure import ramp4_post
+    true_err = np.zeros(15)
+    true_err[[0, 7, 14]] = [0.3, -0.2, -0.45]
+    levels = transitions.IDEAL4 + true_err * transitions.LSB4
+    nset, nramp = ramp4_post.NSET, ramp4_post.NRAMP
+    t0, t1 = 0.5e-9 + nset * T, 0.5e-9 + (nset + nramp) * T
+
+    def vin(tt):
+        return np.interp(tt, [0, t0, t1], [-0.44, -0.44, 0.44])
+    cols = adc4_cols(vin, nset + nramp + 4, lambda v: ramp_codes(levels, v))
+    worst, errs = ramp4_post.analyse(cols, VDD)
+    half_step = 0.5 * 0.88 / nramp / transitions.LSB4           # 0.044 LSB4
+    assert errs == pytest.approx(true_err, abs=half_step + 0.001)
+    assert worst == pytest.approx(0.45, abs=half_step + 0.001)
+    # read with DL and D2 swapped: not the same converter
+    swapped = dict(cols)
+    swapped["v(dl)"], swapped["v(d2)"] = cols["v(d2)"], cols["v(dl)"]
+    with pytest.raises(MeasureError):
+        ramp4_post.analyse(swapped, VDD)
+    # the 4-bit LSB is a needed column: a run without it fails on load
+    assert "v(dl)" in ramp4_post.NEEDED
+    with pytest.raises(MeasureError):
+        adcwave.load(os.path.join(CASES, "wave_good.dat"), needed=ramp4_post.NEEDED)
+
+
+def test_sine4_post_ideal_and_one_error():
+    from measure import sine4_post
+    fin = 31 / 64 * FCLK
+    delay = 150e-12
+
+    def vin(tt):
+        return 0.4 * np.sin(2 * np.pi * fin * tt)
+    ncyc = 16 + 64 + 3
+    t_e = 0.5e-9 + 35e-12 + np.arange(ncyc) * T
+    exact = transitions.ideal_code(vin(t_e + delay), transitions.IDEAL4)
+    assert exact.max() == 15 and exact.min() == 0
+    n, shift = sine4_post.analyse(adc4_cols(vin, ncyc, lambda v: exact), VDD)
+    assert n == 0
+    assert shift == pytest.approx(delay, abs=40e-12)
+    bad = exact.copy()
+    bad[30] = (bad[30] + 2) % 16          # 2 LSB4 off: a big error
+    bad[40] = (bad[40] + 1) % 16 if bad[40] < 15 else 14   # 1 LSB4 off: not one
+    n, _ = sine4_post.analyse(adc4_cols(vin, ncyc, lambda v: bad), VDD)
+    assert n == 1
+    # MSB-aligned: the bench's D0..D2 of an ideal 4-bit run are an ideal 3-bit code
+    n3, _ = sine_post.analyse(adc4_cols(vin, ncyc, lambda v: exact), VDD)
+    assert n3 == 0
+    # bits read in the wrong order: many big errors
+    n_rev, _ = sine_post.analyse(adc4_cols(vin, ncyc, lambda v: exact), VDD,
+                                 names=tuple(reversed(adcwave.BITS4)), ideal=transitions.IDEAL4)
+    assert n_rev > 5
+
+
+def mode_cols(changes_at, delays, ncycles=60, tstep=10e-12):
+    """MODE4 toggling at changes_at (first a rise); after change i the code
+    turns to the new mode's at the delays[i]-th rising edge after it."""
+    from measure import mode_post
+    t = np.arange(0, 0.5e-9 + ncycles * T, tstep)
+    edges = 0.5e-9 + 35e-12 + np.arange(ncycles) * T
+    m4 = np.zeros_like(t)
+    code_at_edge = np.full(ncycles, mode_post.CODE3)
+    for i, tc in enumerate(changes_at):
+        level = 1.0 if i % 2 == 0 else 0.0
+        m4 = np.where(t >= tc, level, m4)
+        after = np.nonzero(edges > tc)[0]
+        k = after[delays[i] - 1]              # the code after this edge is the new one
+        code_at_edge[k:] = mode_post.CODE4 if level else mode_post.CODE3
+    cols = {"time": t, "v(clk)": clock(t), "v(mode4)": VDD * m4}
+    for b, name in enumerate(adcwave.BITS4):
+        cols[name] = bits_after(t, edges, (code_at_edge >> b) & 1)
+    return cols
+
+
+@pytest.mark.parametrize("delays,worst", [([4, 3, 4, 2, 3, 4], 4), ([2, 5, 3, 3, 3, 3], 5),
+                                          ([3, 3, 3, 3, 3, 6], 6)])
+def test_mode_post_counts_and_worst(delays, worst):
+    from measure import mode_post
+    chg = [8.485e-9 + 28e-9 * i for i in range(6)]
+    figs = dict(mode_post.figures(mode_cols(chg, delays), VDD))
+    assert figs["mode_cycles"] == worst
+    assert [figs[f"mode_cycles_{i + 1}"] for i in range(6)] == delays
+
+
+def test_mode_post_too_few_changes_and_missing_column():
+    from measure import mode_post
+    cols = mode_cols([8.485e-9 + 28e-9 * i for i in range(4)], [3, 3, 3, 3])
+    with pytest.raises(MeasureError):
+        mode_post.figures(cols, VDD)
+    with pytest.raises(MeasureError):
+        adcwave.load(os.path.join(CASES, "wave_good.dat"), needed=mode_post.NEEDED)

@@ -57,7 +57,7 @@ xbias VDD 0 IBIAS PD VBN bias
 * Clock: 0/VDD, 70 ps edges, through 50 ohm, into the macro's clock driver.
 vclk CLKS 0 pulse(0 {vdd} 0.5n 70p 70p {0.5/fclk-70p} {1/fclk})
 rclk CLKS CLK {rsrc}
-xclk VDD 0 CLK PD CLKI CLKIB clkdrv
+xclk VDD 0 CLK PD 0 CLKI CLKIB CLKI4 clkdrv
 * Shared stimulus s(t): staircase (mode 0) or delay pattern (mode 1), each
 * level held from the falling clock edge before its sampling edge (edge i
 * crosses 50% at 0.535 ns + i x 4 ns).
