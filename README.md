@@ -54,7 +54,8 @@ variants' band over the outer one's, 1.16 against 1.15 at ff, -40 C,
 
 Every figure below is from `signoff` (ngspice; the model in Icarus; the
 encoder flow in OpenROAD), at the corner named, in CI's run of .ci/run in a
-fresh clone. The netlist column says what was simulated: "extracted" is the
+fresh clone (commit c587dfa; 23 minutes of wall time and 163 minutes of CPU
+on 8 cores). The netlist column says what was simulated: "extracted" is the
 four drawn slice variants (layout/, extracted by signoff, capacitance only)
 with the ladder, bias, clock driver and encoder from their schematics.
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C),
@@ -72,9 +73,9 @@ one; the offset is untrimmed (the macro has no trim).
 | comparator noise, .noise estimate (<= 0.8 mV rms) | 0.599 | 0.511 | 0.635 | 0.705 | comp_noise, extracted | met; 0.757 at the worst corner of the ranges |
 | inner variants' band over the outer's (<= 1.15, project row) | 1.08 | 1.09 | 1.05 | 1.06 | preamp_ac, extracted | met; 1.16 at one crossing (pending) |
 | variants' delay at 120 MHz against the outer's (<= 20 ps, project row) | 2.4 | 3.1 | 12.9 | 6.3 | preamp_ac, extracted | met |
-| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 6.58 | 6.32 | 6.87 | 6.72 | comp_offset, extracted with mismatch | met |
-| offset sigma, k = +2 / +1 / 0 slices (<= 10 mV, project rows) | 7.15 / 5.38 / 5.15 | 6.83 / 5.27 / 5.10 | 7.31 / 5.39 / 5.23 | 7.37 / 5.58 / 5.41 | comp_offset, extracted with mismatch | met |
-| k = 0 slice's trip with no mismatch (+-0.3 mV, project row) | 0.088 | 0.088 | 0.088 | 0.088 | comp_offset nominal run, extracted | met |
+| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 6.61 | 6.31 | 6.88 | 6.73 | comp_offset, extracted with mismatch | met |
+| offset sigma, k = +2 / +1 / 0 slices (<= 10 mV, project rows) | 7.11 / 5.35 / 5.16 | 6.83 / 5.26 / 5.11 | 7.31 / 5.39 / 5.24 | 7.39 / 5.67 / 5.41 | comp_offset, extracted with mismatch | met |
+| k = 0 slice's trip with no mismatch (+-0.3 mV, project row) | 0.088 | 0.088 | 0.088 | 0.146 | comp_offset nominal run, extracted | met |
 | worst transition error, slow ramp (<= 0.35 LSB) | 0.041 | 0.043 | 0.041 | 0.043 | adc_ramp, whole ADC, extracted | met (resolution 0.044 LSB a step) |
 | codes > 1 LSB off, 121 MHz full-scale sine (0) | 0 | | | | adc_sine, whole ADC, extracted | met |
 | wrong codes after full-scale overdrive (0, project row) | 0 | 0 | 0 | 0 | adc_recover, whole ADC, extracted, 28 samples | met |
@@ -82,7 +83,7 @@ one; the offset is untrimmed (the macro has no trim).
 | wake-up, worst of four PD phases (<= 8 cycles) | 6 | 6 | 6 | 5 | adc_wake, whole ADC, extracted | met |
 | power-down current, VDD + IBIAS source + VREFP (<= 5 uA) | | | | 2.33 | adc_pd, whole ADC, extracted | met |
 | VBN overshoot after PD release (<= 5 mV, project row) | 0.05 | 0.06 | 0.06 | 0.05 | bias_tran, seven extracted slices | met |
-| VBN ripple, clock running (<= 1 mV, project row) | 0.33 | 0.25 | 0.30 | 0.46 | bias_tran, seven extracted slices | met |
+| VBN ripple, clock running (<= 1 mV, project row) | 0.33 | 0.28 | 0.30 | 0.46 | bias_tran, seven extracted slices | met |
 | VBN after a supply ramp with PD low (>= 0.6 V, project row) | 0.757 | 0.798 | 0.754 | 0.719 | bias_start, seven extracted slices | met |
 | latch decision, CLKI to Q at 0.5 mV (<= 1.05 ns, the encoder's SDC) | 0.55 | 0.77 | 0.76 | 0.44 | slice_tdec, extracted, one slice of each variant | met |
 | input capacitance, each input (reported) | 202 | 201 | 200 | 202 fF | adc_cin, whole ADC, extracted | reported |
@@ -103,7 +104,7 @@ reads 0.47-0.76 mV there;
 the whole ranges (24 corners of process, supply, temperature and passives,
 `make ranges`) are in docs/ranges.md. The ramp's transition levels are
 read at 4.4 mV (0.044 LSB) a sample. comp_offset finds each sample's trip
-point by successive approximation (eleven two-cycle steps, 0.06 mV). The
+point by successive approximation (eleven one-cycle steps, 0.06 mV). The
 four planted faults (tests/faults/: the ladder's power-down gate tied to
 VSS, RX of the outer variant drawn at twice its length, one ladder segment
 typed with two digits swapped, the encoder's bubble correction made a

@@ -13,7 +13,7 @@ netlist); "schematic" is a run with no drawn part; "model" is the
 real-number SystemVerilog model (model/bukflash_model.sv) with its
 parameters from the same bench's slice runs. Unless a line says otherwise,
 figures are from CI's `signoff run` (.ci/run in a fresh clone, commit
-ce6286f) of the three configurations in signoff/ (bukflash, slice,
+c587dfa) of the three configurations in signoff/ (bukflash, slice,
 crossings). The comparator noise is a .noise estimate (ngspice has no
 periodic noise analysis; its devices are silent in transient) and is
 labelled as one. The offset is untrimmed: the macro has no trim.
@@ -96,7 +96,7 @@ at (k - 4) x 100 mV, one LSB = 100 mV.
 - VBN after PD release (bias_tran, seven extracted slices as load): within
   2% in 12.1 ns tt, 14.6 ss_cold, 13.2 ss_hot, 11.4 ff_hot; overshoot
   0.05-0.06 mV (limit 5 mV); peak-to-peak ripple with the clock running
-  0.33, 0.25, 0.30, 0.46 mV (limit 1 mV). From a supply ramp with PD held
+  0.33, 0.28, 0.30, 0.46 mV (limit 1 mV). From a supply ramp with PD held
   low VBN comes up to its rest value (bias_start, every corner).
 
 ## Power
@@ -120,8 +120,8 @@ Power-down current (VDD, IBIAS source and VREFP): 2.33 uA at ff_hot against
 | preamp -3 dB bandwidth into its latch, worst slice | 632 MHz | 527 MHz ss_hot; 512 MHz at ff, 85 C, 1.71 V, res high | >= 500 MHz | preamp_ac, extracted |
 | preamp gain, worst slice | 6.08 V/V | 5.32 V/V ff_hot | >= 4 V/V | preamp_ac, extracted |
 | comparator noise (.noise estimate), worst slice | 0.60 mV | 0.70 mV ff_hot; 0.76 mV at ss, 85 C, 1.71 V, res low | <= 0.8 mV | comp_noise, extracted |
-| comparator offset sigma, untrimmed, k = +3 | 6.58 mV | 6.87 mV ss_hot | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slices with mismatch |
-| offset sigma, k = +2, +1, 0 slices (project rows) | 7.15 / 5.38 / 5.15 mV | 7.37 / 5.58 / 5.41 mV ff_hot | <= 10 mV | comp_offset, as above |
+| comparator offset sigma, untrimmed, k = +3 | 6.61 mV | 6.88 mV ss_hot | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slices with mismatch |
+| offset sigma, k = +2, +1, 0 slices (project rows) | 7.11 / 5.35 / 5.16 mV | 7.39 / 5.67 / 5.41 mV ff_hot | <= 10 mV | comp_offset, as above |
 | worst transition error, slow ramp | 0.041 LSB | 0.043 LSB ss_cold, ff_hot | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
 | model against transistors, worst transition level | 0.044 LSB (one ramp step) | (tt only) | <= 0.1 LSB | model_tt, model against the whole ADC (extracted) |
 | model ENOB, 119.87 MHz full-scale | 2.95 bits | 2.94 bits ff_hot | >= 2.7 bits (stretch) | model_sine, model |
@@ -158,8 +158,8 @@ transition levels 0.058 LSB), DNL worst 0.30 LSB (median 0.12 LSB), no
 missing code, every transition of every draw within 0.35 LSB of ideal. The
 draws use model_sine's threshold sigma at tt, 5.33 mV over 35 draws (five
 seeds of seven slices, pooled over the variants). comp_offset's 30 samples
-a variant at tt give 6.58, 7.15, 5.38 and 5.15 mV for k = +3, +2, +1, 0
-(6.3 mV pooled over the seven slices), so the record may still read about
+a variant at tt give 6.61, 7.11, 5.35 and 5.16 mV for k = +3, +2, +1, 0 (c587dfa)
+(6.2 mV pooled over the seven slices), so the record may still read about
 1.17 times low in its spread; the two sigmas come from different seeds and
 from 35 and 30 draws, which alone leaves each about 12% uncertain.
 

@@ -563,5 +563,14 @@ docs/review.md. The row is no longer pending.
   bias_tran, which carries no row at the crossings, runs there by `make
   bias-crossings` (recorded in docs/review.md) rather than in CI; slice_tdec
   searches and times its four slices in the same runs. CI's core-minutes
-  after the fix are in docs/review.md: 206, still over the aim (listed in
-  signoff/pending).
+  after the fix: 206, still over the aim.
+- Second fix (commit c587dfa): comp_offset takes one clock cycle a search
+  step (its first decision from the operating point) in place of two;
+  model_sine no longer runs bias_tran, whose VBN settling only the wake-up
+  runs of model_tt use; adc_pd averages 200-400 ns in place of 800-1000 ns
+  (its current has settled 100 ns into power-down); bias_tran clocks the
+  latches for 50 ns in place of 100; adc_wake's releases run 11 cycles in
+  place of 14; adc_ramp and adc_recover start from their settled operating
+  point. Each was checked against the run before (docs/review.md,
+  "Core-minutes"): CI's run of c587dfa took 163 minutes of CPU and 171
+  core-minutes from the run folders, under the aim.

@@ -16,7 +16,7 @@ docs/design_review.rst.
 | R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; the deck now takes it as the successive-approximation trip point less the slice's own tap difference (trip3 - V(T7,T1)), so it keeps its sign | first cut: tests/test_measure.py::test_offset_keeps_sign_of_known_draws fed 30 known signed draws to the ramp's post (retired with the ramp); now: on four tt samples the search gave +1.62, +3.68, +3.62, -9.44 mV where the ramp gave +1.31, +3.35, +3.81, -9.03 mV (comp_offset, tt, extracted slice); CI (a74532e): means +0.47 to +1.88 mV about sigmas 7.99-8.55 mV, 30 samples a corner |
 | R5 | encoder cannot finish in the half cycle | pipelined RTL (falling-edge raw register, full-cycle encode, rising-edge retime, two cycles of latency); enc_spice runs the kit-cell netlist at tt, ss_cold, ss_hot, ff_hot; adc_ramp and adc_sine run it inside the whole ADC. The flow's slack rows come with enc_flow (pending) | enc_spice (row encoder_netlist): enc_ok = 1 at all four corners in CI's run, clock to D 0.28 ns tt, 0.40 ns ss_cold; enc_bench: 0 failures, 128 patterns |
 | R6 | noise and offset budgeted at k = 0 without the tails | comp_noise at k = 0 and +3 at every corner (prints both and the worse), with the StrongARM's estimate added; contributors recorded below | comp_noise (CI's signoff run): vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot against 0.8: missed at ss_hot and ff_hot, pending (docs/failures.md). k = +3 is the worse slice at every corner; the latch adds 0.55 mV at its input at tt, 0.68 at ff_hot |
-| R7 | CI time over budget | offset runs by successive approximation (two-cycle steps, four slices); whole-ADC ramp of 216 cycles; core-minutes of each bench from CI's run below | 206 core-minutes in all (the aim is about 180, for 2 cores in 120 minutes), 26 minutes of wall time for the spec check on 8 cores |
+| R7 | CI time over budget | offset runs by successive approximation (one-cycle steps, four slices); whole-ADC ramp of 208 cycles; benches trimmed to what their figures need (docs/failures.md, "CI over its time"); core-minutes of each bench from CI's run below | 171 core-minutes in all from the run folders, 163 minutes of CPU, 23 minutes of wall time on 8 cores (commit c587dfa); on 2 cores (.ci/run under taskset, two cores seen by signoff): see below |
 | R8 | grounding IBIAS in PD passes only if the bench gates its source | the macro opens its IBIAS path in PD; every whole-ADC bench feeds IBIAS from its own pfet_01v8 source on a supply of its own that stays on, counted in adc_pd's i_ua | adc_pd at ff_hot: i_ua = 1.95 uA (limit 5): macro VDD 1.95 uA, IBIAS source 0.3 nA once the path opens, VREFP 7 pA. The bench's flip-flop loads on D now have a supply of their own (docs/failures.md) |
 
 # Review of the first cut: C1-C7
@@ -129,44 +129,45 @@ largest terms at ss_hot were stage 2 0.39, R_S 0.34, the pairs 0.30 and
 ## Core-minutes (R7, and the CI aim)
 
 From the run folders of .ci/run in a fresh clone with an empty HOME (8
-cores, commit ccdc798): the time from each run's first file to its last,
+cores, commit c587dfa): the time from each run's first file to its last,
 summed over its runs. Runs shared the 8 cores, so each figure is an upper
-bound on one core's time. .ci/run took 27.8 minutes of wall time and 201.5
-minutes of CPU (`time`, user): bukflash.toml's spec check 1564 s, its
-faults 8 s, slice.toml's checks under a minute, crossings.toml's spec check
-66 s. enc_bench (Icarus, seconds) leaves no run log and is not counted. The
-run of ce6286f, whose figures the README and the datasheet quote, gave the
-same figures (latch_decision within 1 ps) at 200.5 minutes of CPU; it timed
-slice_tdec's four slices one after another (10.3 core-minutes against 2.7).
+bound on one core's time. .ci/run took 23.0 minutes of wall time and 163.3
+minutes of CPU (`time`, user). enc_bench (Icarus, seconds) leaves no run
+log and is not counted.
 
 | configuration | bench | runs | core-minutes |
 |---|---|---|---|
-| bukflash | adc_ramp | 4 | 50.0 |
-| bukflash | comp_offset | 124 | 37.1 |
-| bukflash | model_sine | 4 | 26.1 |
-| bukflash | model_tt (its own whole-ADC ramp and slice runs) | 1 | 15.7 |
-| bukflash | adc_wake | 4 | 15.6 |
-| bukflash | clkdrv_tran | 4 | 10.8 |
-| bukflash | adc_recover | 4 | 10.2 |
-| bukflash | adc_pd | 1 | 8.4 |
-| bukflash | bias_tran | 4 | 7.1 |
-| bukflash | adc_sine | 1 | 6.4 |
+| bukflash | adc_ramp | 4 | 47.8 |
+| bukflash | comp_offset | 124 | 26.8 |
+| bukflash | model_sine | 4 | 17.3 |
+| bukflash | model_tt (its own whole-ADC ramp and slice runs) | 1 | 13.9 |
+| bukflash | adc_wake | 4 | 13.9 |
+| bukflash | adc_recover | 4 | 10.0 |
+| bukflash | clkdrv_tran | 4 | 9.3 |
+| bukflash | adc_sine | 1 | 6.5 |
+| bukflash | bias_tran | 4 | 5.7 |
+| bukflash | adc_pd | 1 | 3.4 |
 | bukflash | enc_spice | 4 | 3.1 |
-| bukflash | slice_tdec | 4 | 2.7 |
-| bukflash | enc_flow, preamp_step, comp_noise, bias_start, adc_cin, sa_range, preamp_ac, ladder_dc | 25 | 4.1 |
+| bukflash | slice_tdec | 4 | 2.1 |
+| bukflash | enc_flow, preamp_step, comp_noise, bias_start, adc_cin, sa_range, preamp_ac, ladder_dc | 25 | 4.2 |
 | slice | preamp_ac | 4 | 0.1 |
-| crossings | preamp_step, comp_noise, sa_range, preamp_ac, ladder_dc | 60 | 8.2 |
-| all | | | 205.8 |
+| crossings | preamp_step, comp_noise, sa_range, preamp_ac, ladder_dc | 60 | 6.3 |
+| all | | | 170.6 |
 
-The total is about 14% over the aim of 180 core-minutes, and it moves by
-about 3% between two runs of the same benches. With the cores shared eight
-ways each run reads about 1.35 times its time alone (adc_pd at ff_hot: 6.5
-minutes alone, 8.7 in the first full run), so a 2-core machine, two runs at
-a time, is expected near 100 minutes against CI's 120; not run on 2 cores.
-The four slice variants put comp_offset at four slices a run (two before)
-and the review added model_sine's five seeds, slice_tdec and adc_recover;
-the cuts that brought the first full run's 236 CPU-minutes here are in
-docs/failures.md ("CI over its time").
+The run before these cuts (ccdc798) read 205.8 core-minutes and 201.5
+minutes of CPU. The cuts, each checked against the run before it (every
+figure the same but those named): comp_offset takes one clock cycle a
+search step in place of two (sigmas within 0.09 mV at every corner, means
+within 0.1 mV; comp_trip_k0 at ff_hot 0.146 against 0.088 mV, one window
+step; 37.1 to 26.8 core-minutes); model_sine no longer runs bias_tran
+(the sine holds PD low from t = 0; ENOB the same to the fourth digit; 26.1
+to 17.3); adc_pd runs 400 ns in place of 1 us (its current settles in
+100 ns; 2.327 against 2.329 uA; 8.4 to 3.4); bias_tran clocks the latches
+for 50 ns in place of 100 (ripple 0.00-0.03 mV higher); adc_wake's four
+releases run 11 cycles each in place of 14 (each release's count and VBN
+settling the same at the four corners); adc_ramp and adc_recover start
+from their settled operating point with 4 and 2 cycles before the first
+sample in place of 12 and 8 (the same transitions and wrong codes).
 
 ## Noted in the runs
 
@@ -225,7 +226,7 @@ core-minutes table below is from it).
 | E3 | the extracted wiring stays nominal at the cap corners | make capcorner (below) | ss_hot x1.19: 499.1 MHz, under 500 (listed); ff_hot x0.81: 0.730 mV |
 | F1 | scaling the outer slice's current cuts its noise power by 6-12%, not 23%, unless its band is held | the outer variant (slice) at 1.5 x the first sizing's current with 2 x 2 um MIM caps on OP/ON; comp_noise's tot3_mv | k = +3: 0.669 mV at ff_hot, 0.736 at ss, 85 C, 1.71 V, res low (the first sizing: 0.820 and 0.885) |
 | F2 | lowering RF to hold an inner variant's gain widens its band 1.3-2.3 times | band caps on every inner variant; preamp_ac prints each variant's bandwidth and the project rows preamp_bw_spread (<= 1.15 x the outer's) | 1.14 or under at every corner of the ranges but ff, -40 C, 1.89 V, res high: 1.16 (pending, three attempts in docs/failures.md) |
-| F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | 30 samples a corner, the worst corner: 6.87 (k = +3), 7.37 (k = +2), 5.58 (k = +1), 5.41 mV (k = 0); at tt 6.58, 7.15, 5.38, 5.15 (the first sizing: 8.15 at k = +3, tt) |
+| F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | 30 samples a corner, the worst corner: 6.88 (k = +3), 7.39 (k = +2), 5.67 (k = +1), 5.41 mV (k = 0); at tt 6.61, 7.11, 5.35, 5.16 (CI, c587dfa; the first sizing: 8.15 at k = +3, tt) |
 | F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md); the 4-bit sine is not built |
 | F5 | only `slice` was a listed cell; the layout script had fixed names | layout/variants/ (one size file a variant), every cell named after its variant and one GDS a variant; slice, slice_k2, slice_k1 and slice_k0 listed in every configuration; each passes DRC and LVS in signoff/slice.toml, with its own bandwidth row | every whole-ADC run takes the four variants extracted (cells.spice of each run folder) |
 
@@ -234,7 +235,10 @@ core-minutes table below is from it).
 bias_tran carries no row in signoff/crossings.toml (its rows, VBN's
 overshoot and ripple, hold at the four corners in bukflash.toml), so CI does
 not run it there; `make bias-crossings` does. Run on the design as it landed
-(the bias block with its timer keeper; seven extracted slices as load):
+(the bias block with its timer keeper; seven extracted slices as load; the
+deck then measured the ripple over 220-240 ns, after 80 ns of clocking,
+where CI's deck now takes 170-190 ns, which read 0.00-0.03 mV higher at the
+four corners):
 
 | crossing | VBN (V) | t98 (ns) | overshoot (mV) | ripple (mV) |
 |---|---|---|---|---|
