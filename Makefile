@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: bias-crossings noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench flow datasheet model-linearity capcorner ranges sim clean
+.PHONY: bias-crossings noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench enc4-bench flow datasheet model-linearity capcorner ranges sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -93,6 +93,11 @@ encoder-netlist:
 
 enc-bench:
 	bash scripts/enc_bench.sh
+
+# The encoder's 4-bit mode: all 2^15 inputs against the stated bubble rule and
+# the ideal code, and MODE4 changes (scripts/enc4_bench.sh, tb/enc4_tb.sv).
+enc4-bench:
+	bash scripts/enc4_bench.sh
 
 # The encoder through the stock OpenROAD flow (sky130hd, slow and fast corners
 # in one session, 5% derate): flow/enc_flow.sh, everything under build/flow.

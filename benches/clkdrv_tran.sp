@@ -57,7 +57,8 @@ xs5 VDD 0 IN IN IN IN VBN CLKI Q5 QB5 slice_k1
 xs6 VDD 0 IN IN IN IN VBN CLKI Q6 QB6 slice_k2
 xs7 VDD 0 IN IN IN IN VBN CLKI Q7 QB7 slice
 vin IN 0 {vcm}
-xenc VDD 0 CLKI PD Q1 Q2 Q3 Q4 Q5 Q6 Q7 D0 D1 D2 encoder
+* the encoder in 3-bit mode, as in the top: MODE4 and the odd T on 0, slice m on T(2m)
+xenc VDD 0 CLKI PD 0 0 Q1 0 Q2 0 Q3 0 Q4 0 Q5 0 Q6 0 Q7 0 D0 D1 D2 D3 encoder
 .save v(clk) v(clki) v(pd) v(vdd)
 .control
 tran 5p 66n 0 10p

@@ -30,15 +30,16 @@ export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
 export TNS_END_PERCENT    = 100
 
-# Floorplan: a 60 x 60 um die with a 49 x 49 um core (18 rows), wide enough
-# for one met4 and one met5 strap of the platform's grid (pitch 27.1 um).
-# The first runs placed about 100 standard cells, taps and buffers included,
-# of 895 um2: 37% of the core, routed with no violation.
+# Floorplan: an 80 x 80 um die with a 69 x 68 um core (25 rows), wide enough
+# for two met4 and two met5 straps of the platform's grid (pitch 27.1 um).
+# The 3-bit encoder alone placed about 100 standard cells, taps and buffers
+# included, of 895 um2 in a 49 x 49 um core; with the 4-bit path beside it
+# Yosys maps 122 cells before the flow's buffers (scripts/encoder_synth.tcl).
 # Density 0.60: with the T inputs' delay at 1.05 ns (flow/encoder.sdc, design
-# review E2) the flow at 0.50 placed the full-cycle count path (t_q to n_q)
-# 12 ps short at ss_100C_1v60; at 0.60 it meets by 5 ps (docs/failures.md).
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+# review E2) the 3-bit flow at 0.50 placed the full-cycle count path (t_q to
+# n_q) 12 ps short at ss_100C_1v60; at 0.60 it met by 5 ps (docs/failures.md).
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 5.52 5.44 74.98 73.44
 export PLACE_DENSITY = 0.60
 
 # Bounded by count: detailed-routing iterations, antenna repair rounds and

@@ -25,7 +25,7 @@ foreach corner $::env(CORNERS) {
     puts $f "== corner $corner worst hold path"
     close $f
     report_checks -corner $corner -path_delay min -format full_clock_expanded >> $rpt
-    # T[7:1] to the raw registers: "none" where no such path is timed
+    # T[15:1] to the raw registers: "none" where no such path is timed
     set tpath [lindex [find_timing_paths -path_delay max -from [get_ports {T[*]}] \
                            -to [all_registers] -corner $corner -sort_by_slack] 0]
     if {$tpath eq ""} {

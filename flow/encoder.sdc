@@ -5,7 +5,7 @@
 # one session.
 #
 # Port delays count from the CLKI edge at the encoder's CLKI port. The SR
-# latches that drive T[7:1] and the flip-flops that read D[2:0] hang on the
+# latches that drive T[15:1] and the flip-flops that read D[3:0] hang on the
 # same CLKI net from the clock driver, so the port is their common clock
 # point; the encoder's own clock tree is then timed as it is built (its
 # latency delays the capture of T and the launch of D alike).
@@ -28,13 +28,13 @@ set_timing_derate -late 1.05
 # CLKI: the clock driver's last inverter (spice/clkdrv.spice, XMN3/XMP3:
 # nfet 10 um, pfet 20 um), about the size of the kit's inv_16.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_16 -pin Y [get_ports CLKI]
-# T[7:1]: each SR latch's output NAND (spice/srlatch.spice: pfet 1 um, two
+# T[15:1]: each SR latch's output NAND (spice/srlatch.spice: pfet 1 um, two
 # series nfets 1 um), about the kit's nand2_1.
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports {T[*]}]
 # PD: a plain logic output of the chip, a buf_2.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports PD]
 
-# ---- T[7:1]: decisions of the comparator slices ----
+# ---- T[15:1]: decisions of the comparator slices and the 4-bit mode's latches ----
 # T changes after each rising CLKI edge by the slice's decision time, CLKI
 # (at the latch pin) to Q of the SR latch. The slowest is 0.907 ns at
 # ss_cold (slice_tdec.slice_tdec_ns: the extracted k = 0 slice with its
@@ -69,7 +69,18 @@ set_input_delay -clock CLKI -min 0.00 [get_ports PD]
 # PD, and removal on the data registers (from rs2), stay timed.
 set_false_path -hold -from [get_ports PD]
 
-# ---- D[2:0]: into the next stage's flip-flop, clocked by CLKI's rising edge ----
+# ---- MODE4: asynchronous mode pin ----
+# MODE4 may change at any time and reaches only the first flop of its
+# two-flop synchroniser (ms1, rtl/encoder.sv), like PD's release: timed for
+# setup as if it came from a register on CLKI's rising edge with a wire
+# behind it, with no hold check (the synchroniser makes its release safe, and
+# hold repair would only delay it).
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports MODE4]
+set_input_delay -clock CLKI -max 1.00 [get_ports MODE4]
+set_input_delay -clock CLKI -min 0.00 [get_ports MODE4]
+set_false_path -hold -from [get_ports MODE4]
+
+# ---- D[3:0]: into the next stage's flip-flop, clocked by CLKI's rising edge ----
 # Load: one sky130_fd_sc_hd__dfxtp_1 D input. Its capacitance is 0.001578 pF
 # in sky130_fd_sc_hd__ss_100C_1v60.lib and 0.001765 pF in
 # sky130_fd_sc_hd__ff_n40C_1v95.lib (cell sky130_fd_sc_hd__dfxtp_1, pin D,

@@ -194,6 +194,12 @@ module bukflash_model #(
         .NSEED(NOISE_SEED * 1000003 + 7 * 7777771), .TSTEP(TSTEP))
         xs7 (.VINP(VINP), .VINN(VINN), .DVOS(dvos[7]), .CLKI(clki), .PD(PD), .TREL(t_rel), .Q(th[7]));
 
-    // The encoder's own RTL: falling-edge capture, bubble correction, two cycles.
-    encoder xenc (.CLKI(clki), .PD(PD), .T(th), .D(D));
+    // The encoder's own RTL: falling-edge capture, bubble correction, two cycles,
+    // in 3-bit mode as in the top (spice/bukflash.spice): slice m on T[2m], the
+    // odd T at 0, and D[2:0] the encoder's MSB-aligned D[3:1].
+    logic [15:1] t_enc;
+    logic [3:0]  d_enc;
+    assign t_enc = {1'b0, th[7], 1'b0, th[6], 1'b0, th[5], 1'b0, th[4], 1'b0, th[3], 1'b0, th[2], 1'b0, th[1], 1'b0};
+    assign D = d_enc[3:1];
+    encoder xenc (.CLKI(clki), .PD(PD), .MODE4(1'b0), .T(t_enc), .D(d_enc));
 endmodule

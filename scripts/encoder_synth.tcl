@@ -6,14 +6,23 @@ yosys -import
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 read_liberty -lib $lib
-read_slang rtl/encoder.sv
+# --keep-hierarchy, as the OpenROAD flow reads it: slang otherwise inlines
+# encoder_path3 and its keep_hierarchy with it
+read_slang rtl/encoder.sv --keep-hierarchy
 hierarchy -check -top encoder
 synth -top encoder -flatten
 # flip-flops: plain and async-reset, both clock edges, onto the kit's dfrtp/dfrtn/dfxtp
 dfflibmap -liberty $lib
 # dfflibmap puts one inverter on PD for each active-high-reset flop: share it
 opt_merge
-abc -liberty $lib
+# no multi-power-domain (lpflow) or probe cells, as the OpenROAD platform's DONT_USE_CELLS
+abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
+opt_clean -purge
+# the 3-bit path (encoder_path3, keep_hierarchy) was mapped on its own, so
+# that its raw register is not merged with the 4-bit path's: flatten it now,
+# with no merging pass after
+setattr -mod -unset keep_hierarchy
+flatten
 opt_clean -purge
 # constants, if any are left, come from conb_1 tie cells rather than from a rail
 setundef -zero

@@ -20,7 +20,12 @@ xs4 VDD VSS VINP VINN T4 T4 VBN CLKI TH4 THB4 slice_k0
 xs5 VDD VSS VINP VINN T5 T3 VBN CLKI TH5 THB5 slice_k1
 xs6 VDD VSS VINP VINN T6 T2 VBN CLKI TH6 THB6 slice_k2
 xs7 VDD VSS VINP VINN T7 T1 VBN CLKI TH7 THB7 slice
-xenc VDD VSS CLKI PD TH1 TH2 TH3 TH4 TH5 TH6 TH7 D0 D1 D2 encoder
+* The encoder in 3-bit mode (MODE4 on VSS): slice m drives its even input
+* T(2m), the odd inputs (the 4-bit mode's latches, not yet here) sit on VSS,
+* and the top's D0 D1 D2 are the encoder's D1 D2 D3 (D[3:1], the 3-bit code,
+* MSB-aligned); the encoder's D0, 0 in 3-bit mode, ends on ENCD0.
+*    VDD VSS CLKI PD MODE4 T1  T2  T3  T4  T5  T6  T7  T8  T9  T10 T11 T12 T13 T14 T15 D0    D1 D2 D3
+xenc VDD VSS CLKI PD VSS   VSS TH1 VSS TH2 VSS TH3 VSS TH4 VSS TH5 VSS TH6 VSS TH7 VSS ENCD0 D0 D1 D2 encoder
 * Estimated wire loads: the inputs run past seven slices (about 100 um of
 * metal 2 each), each thermometer line runs to the encoder (about 50 um).
 CwVINP VINP VSS 20f

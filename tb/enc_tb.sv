@@ -1,5 +1,10 @@
 // enc_tb: self-checking bench of the encoder (Icarus).
 //
+// The encoder runs in 3-bit mode (MODE4 = 0): the seven slices drive the even
+// inputs, T[2m] = pattern bit m, and the odd inputs (the 4-bit mode's
+// interpolating and end latches) carry fixed-seed random bits, which must not
+// change the code. D[3:1] is the 3-bit code and D0 must be 0.
+//
 // (a) Every 7-bit input pattern, thermometer codes and bubbles alike, in
 //     ascending and then descending order, one a clock cycle, checked against
 //     an independent reference after the two-cycle latency.
@@ -9,7 +14,7 @@
 //     first sample that the synchroniser lets in.
 //
 // The reset test fails on any unknown output: in PD, D is compared with
-// !== 3'b000 (x or z is a mismatch); after each release, every check tests
+// !== 4'b0000 (x or z is a mismatch); after each release, every check tests
 // $isunknown(D) before its value; and from the first reset on, a monitor
 // flags D the moment it holds an x or z bit, between checks too.
 //
@@ -32,10 +37,12 @@ module enc_tb;
     localparam int  SYNC     = 2;     // first sample taken at the 2nd rising edge after release
     localparam int  NMAX     = 512;
 
-    logic       CLK, PD;
-    logic       CLKI;
-    logic [7:1] T;
-    logic [2:0] D;
+    logic        CLK, PD;
+    logic        CLKI;
+    logic [7:1]  T;            // the seven slices' decisions
+    logic [15:1] TE;           // the encoder's inputs: T on the even bits, random odd bits
+    logic [3:0]  D;
+    int          oseed = 7031;
 
     int failures = 0;
     int checks   = 0;
@@ -43,7 +50,14 @@ module enc_tb;
 
     assign CLKI = CLK & ~PD;
 
-    encoder dut (.CLKI(CLKI), .PD(PD), .T(T), .D(D));
+    encoder dut (.CLKI(CLKI), .PD(PD), .MODE4(1'b0), .T(TE), .D(D));
+
+    // odd inputs: a new fixed-seed random value at every change of T, unknown
+    // while T is unknown
+    always @(T) begin
+        for (int m = 1; m <= 7; m++) TE[2*m] = T[m];
+        for (int m = 0; m <= 7; m++) TE[2*m+1] = $isunknown(T) ? 1'bx : 1'($random(oseed));
+    end
 
     initial CLK = 1'b0;
     always #(TCLK/2) CLK = ~CLK;
@@ -100,11 +114,11 @@ module enc_tb;
             if ($isunknown(D)) begin
                 $display("FAIL %s edge %0d: D = %b is unknown", name, m, D);
                 failures++;
-            end else if (D != want[2:0]) begin
+            end else if (D != {want[2:0], 1'b0}) begin
                 if (idx >= 0)
-                    $display("FAIL %s edge %0d: T=%b gives D=%0d, expected %0d", name, m, stim[idx], D, want);
+                    $display("FAIL %s edge %0d: T=%b gives D=%b, expected %b0", name, m, stim[idx], D, want[2:0]);
                 else
-                    $display("FAIL %s edge %0d: D=%0d before the first sample, expected 0", name, m, D);
+                    $display("FAIL %s edge %0d: D=%b before the first sample, expected 0000", name, m, D);
                 failures++;
             end else if (idx >= 0) begin
                 covered[stim[idx]] = 1'b1;
@@ -123,8 +137,8 @@ module enc_tb;
 
     task automatic check_pd_zero(input string when);
         checks++;
-        if (D !== 3'b000) begin
-            $display("FAIL reset (%s): D = %b in PD, expected 000", when, D);
+        if (D !== 4'b0000) begin
+            $display("FAIL reset (%s): D = %b in PD, expected 0000", when, D);
             failures++;
         end
     endtask
@@ -163,7 +177,7 @@ module enc_tb;
         T <= #(T_SR) 7'b1111111;
         repeat (3) @(posedge CLKI);
         #(1.5);
-        if (D === 3'b000) begin
+        if (D === 4'b0000) begin
             $display("FAIL reset test setup: D is 0 before PD, the test proves nothing");
             failures++;
         end
