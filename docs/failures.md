@@ -565,3 +565,19 @@ docs/review.md. The row is no longer pending.
   searches and times its four slices in the same runs. CI's core-minutes
   after the fix are in docs/review.md: 206, still over the aim (listed in
   signoff/pending).
+
+## enc_flow, slow corner (ss_100C_1v60), routed: the 3-bit count short with the 4-bit path on its registers
+- Seen: the first flow run of the encoder with its 4-bit mode (one raw
+  register t_q[15:1] read by both paths) gave setup slack -0.127 ns at
+  ss_100C_1v60: raw register t_q[6] to n3_q[2], the 3-bit majority and
+  count (fast corner +0.843 ns, hold met, no violation).
+- Cause: each slice's raw register, a dfrtn_1 (the kit has no stronger
+  falling-edge flop with reset), drove six majority gates, three of each
+  path, in place of three: its clock-to-Q grew to 1.07 ns and the resizer
+  put a buf_6 behind it (0.33 ns), where the 3-bit path had 5 ps to spare.
+- Fix: the 3-bit path keeps its own raw register of the seven slices
+  (encoder_path3, kept as a hierarchy in synthesis so that Yosys does not
+  merge it with the 4-bit path's register of the same inputs), so each
+  register drives three gates as before. enc_flow: setup slack +0.034 ns
+  slow (the half-cycle mode select; the 3-bit count +0.049 ns), +0.828 ns
+  fast, T inputs +0.548 ns slow.
