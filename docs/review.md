@@ -218,7 +218,7 @@ core-minutes table below is from it).
 | D1 | the noise levers were sized as amplitude, and the bias block's power counted at half | comp_noise at ff_hot and every crossing after the levers, with its contributors (make noise-contrib); adc_sine p_mw at tt after each lever | bias lever: 7.78 -> 7.30 mW (adc_sine, tt, the first sizing's slice); the slices sized by threshold and the 10 kohm ladder then 7.41 mW with the noise at 0.705 mV at ff_hot and 0.757 mV at the worst corner of the whole ranges (ss, 85 C, 1.71 V, res low, k = +2; docs/ranges.md) against the 0.78 mV target. Contributors there (k = +2, preamp part 0.743 mV): stage 2 0.37, reference pair 0.31, input pair 0.31, R_S 0.30, RX 0.24, ladder 0.19, stage-1 tails 0.15, RL 0.10, RF 0.09, the bench's 50 ohm sources 0.05 mV (make noise-contrib); the latch term adds 0.15 mV in quadrature. The smaller latches and clock driver were not needed |
 | D2 | 4-bit power over 8 mW | not built (4-bit mode) | - |
 | D3 | 6 fF on OP/ON for the extra latches takes the band under 500 MHz | not built (4-bit mode) | today's outer variant reads 512.5 MHz at its worst corner (ff, 85 C, 1.71 V, res high), 526.9 at ss_hot |
-| D4 | a one-hot Gray-ROM encoder breaks the 3-bit rows | not built (4-bit mode) | - |
+| D4 | a one-hot Gray-ROM encoder breaks the 3-bit rows | the 3-bit path unchanged in function (encoder_path3 in rtl/encoder.sv: majority of three and the 7-input count on T[2m], its own raw register); the 4-bit path beside it with its rule stated in the RTL header (majority of three over the 15 bits, the upper half when three of c[10:6] are 1, then a 7-input count of that half), the mode selected in the half cycle before the rising-edge retime; enc_bench in 3-bit mode; enc4_bench on all 2^15 inputs against the ideal code and the rule's reference; enc_flow with the select in place | enc_bench: 0 failures, 128 patterns; enc4_bench: the 16 thermometer codes and every single bubble exact, 0 codes unlike the rule, worst double bubble 2 codes over 1080, first new-mode code at the 3rd rising edge after a MODE4 change (RTL; 4th with a missed first flop); enc_flow: setup slack +0.034 ns slow (the mode select; the 3-bit count +0.049), +0.828 ns fast, hold +0.597 / +0.156 ns, T paths +0.548 ns slow (signoff sim of commit bcb868b, not CI's run) |
 | D5 | the extrapolated end thresholds err by about twice the first estimate | not built (4-bit mode) | - |
 | E1 | the drawn slice trips +1.5 to +2.8 mV early with no mismatch | the StrongARM and the SR latch redrawn as mirror pairs (layout/latch.tcl), the OP/ON feed and the latch's crossings shielded (layout/slice.tcl); row comp_trip_k0 (k = 0 slice, nominal run of comp_offset, within +-0.3 mV at every corner); comp_offset prints the mean beside each sigma (stretch rows) | comp_trip_k0 0.088 mV at tt; XP/XN 3.58/3.58 fF, OUTP/OUTN to CLKI 0.212/0.213 fF, OP/ON to CLKI 0.042/0.042 fF (signoff extract, outer variant); means over 30 samples at tt (stretch rows): -1.33 (k = +3), +0.34 (k = +2), +0.47 (k = +1), +0.03 mV (k = 0), each within 1.2 standard errors (sigma/sqrt(30)) of zero |
 | E2 | the latch decision was quoted from the schematic latch, and the extracted slice misses 0.8 ns at ss_cold | slice_tdec (one extracted slice of each variant at 0.5 mV past its own trip point, worst direction); row latch_decision at most the SDC's 1.05 ns; flow/encoder.sdc takes 1.05 ns for the T inputs; enc_flow prints the T paths' slack (t_setup_slow_ns, t_setup_fast_ns) | slice_tdec 0.54 ns tt, 0.77 ns ss_cold (the redrawn latch; the first drawn slice read 0.91 at ss_cold); enc_flow with 1.05 ns: setup slow +0.005 ns (the count path, not a T path), T paths +0.546 ns slow, +0.814 fast (docs/failures.md: placement density 0.60) |
