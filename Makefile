@@ -39,9 +39,10 @@ check-generated: setup
 
 # Every configuration in signoff/, whole: bukflash.toml (the specification's
 # rows, whole ADC on the extracted slice), slice.toml (the drawn slice: DRC,
-# LVS, its extracted row) and crossings.toml (the slice's short benches at the
-# crossings of the ranges). Each runs to its verdict; a FAIL stops make.
-CONFIGS := $(CONFIG) signoff/slice.toml signoff/crossings.toml
+# LVS, its extracted row), crossings.toml (the slice's short benches at the
+# crossings of the ranges) and mode4.toml (the 4-bit mode's rows, the
+# project's own). Each runs to its verdict; a FAIL stops make.
+CONFIGS := $(CONFIG) signoff/slice.toml signoff/crossings.toml signoff/mode4.toml
 signoff: setup layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending: what is not met, each row with its reason"
