@@ -45,7 +45,7 @@ iref VBP 0 20u
 xmpr VBP VBP VDDR VDDR sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib IBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpd PD 0 0
-xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 TL TH ladder
 xbias VDD 0 IBIAS PD VBN bias
 vclk CLKS 0 pulse(0 {vdd} 0.5n 70p 70p {0.5/fclk-70p} {1/fclk})
 rclk CLKS CLK {rsrc}

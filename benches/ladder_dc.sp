@@ -15,7 +15,7 @@ rrn VRNS VREFN {rsrc}
 * PD from a 50 ohm source with a 100 ps edge: low (on) for 20 ns, then high.
 vpd PDS 0 pwl(0 0 20n 0 20.1n {vdd})
 rpd PDS PD {rsrc}
-xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 TL TH ladder
 .control
 tran 0.1n 60n
 let v53 = v(T5)-v(T3)

@@ -15,7 +15,7 @@ vrn VRNS 0 {vrefn}
 rrp VRPS VREFP {rsrc}
 rrn VRNS VREFN {rsrc}
 vpd PD 0 0
-xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 TL TH ladder
 vddr VDDR 0 {vdd}
 iref VBP 0 20u
 xmpr VBP VBP VDDR VDDR sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

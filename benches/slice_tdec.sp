@@ -38,7 +38,7 @@ vrn VRNS 0 {vrefn}
 rrp VRPS VREFP {rsrc}
 rrn VRNS VREFN {rsrc}
 vpd PD 0 0
-xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 TL TH ladder
 * Bench current source: a pfet mirror on its own supply copy, 20 uA into IBIAS.
 vddr VDDR 0 {vdd}
 iref VBP 0 20u

@@ -8,7 +8,9 @@
 * of thresholds below the input, 0..7. D[2:0] is registered: the sample taken
 * at rising edge n of CLK is on D after rising edge n+2.
 .subckt bukflash VDD VSS VINP VINN VREFP VREFN IBIAS CLK PD D0 D1 D2
-xlad  VDD VSS VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+* TL and TH, the ladder's end taps for the 4-bit mode's direct end slices
+* (spice/slice_end.spice), have no load here yet.
+xlad  VDD VSS VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 TL TH ladder
 xbias VDD VSS IBIAS PD VBN bias
 * CLKIB is the clock driver's spare complement; nothing here uses it.
 xclk  VDD VSS CLK PD CLKI CLKIB clkdrv

@@ -46,7 +46,7 @@ vrn VRNS 0 {vrefn}
 rrp VRPS VREFP {rsrc}
 rrn VRNS VREFN {rsrc}
 vpd PD 0 0
-xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 TL TH ladder
 * Bench current reference: 20 uA mirrored by a pfet_01v8 source on its own supply.
 vddr VDDR 0 {vdd}
 iref VBP 0 20u
