@@ -1,10 +1,14 @@
-end_trip: trip points of the 4-bit mode's extrapolated end and interpolating latches
+end_trip: trip points of the 4-bit mode's end thresholds (extrapolated and direct) and interpolating latches
 * Design review D5: the end thresholds (+350 mV) from an extrapolating latch
 * (interp_end, spice/interp.spice: 3 (AP - AN) - (BP - BN) = 0) on two real
 * preamps, the k = +3 slice (cell slice, taps T7/T1) and the k = +2 slice
 * (cell slice_k2, T6/T2); and for comparison two interpolating latches
 * (interp, 1:1): between k = +2 and +3 at 250 mV and between k = 0 (slice_k0,
-* T4/T4) and k = +1 (slice_k1, T5/T3) at 50 mV. The ladder is the real one
+* T4/T4) and k = +1 (slice_k1, T5/T3) at 50 mV; and the direct end that
+* replaces the extrapolated one (review D5: over 0.25 LSB4 at all of the 16
+* corners and crossings): slice_end (spice/slice_end.spice, a quarter-scale
+* outer preamp with a half-size latch) on the ladder's end taps TH/TL,
+* MODE4 high. The ladder is the real one
 * (1.3/0.9 V through 50 ohm each), VBN comes from the real bias block fed
 * 20 uA by a pfet current source, CLKI and CLKI4 from one bench clock buffer
 * (two inverters, 250 MHz, 70 ps edges through 50 ohm), as in
@@ -32,7 +36,11 @@ end_trip: trip points of the 4-bit mode's extrapolated end and interpolating lat
 * means the input is above the trip point. Twelve steps over +-80 mV about
 * each nominal threshold (beyond 7 sigma of the extrapolated end's
 * estimated 11 mV offset sigma) leave a 0.04 mV window; the trip point is
-* its middle. A trip point within 0.1 mV of an end of its window stops the
+* its middle. The time step is held to 10 ps: with ngspice's default
+* (the 50 ps output step) the extrapolated end's trip read 339.6 mV at tt
+* against 333.3 mV at 10 ps and at 5 ps (its large B inputs make its
+* decision hang on the integration's first tens of ps; the 1:1 latches
+* moved 0.2 mV). A trip point within 0.1 mV of an end of its window stops the
 * deck on a failed measure, with no figure printed.
 *
 * Prints, each trip point's error from its nominal threshold in LSB4 (50 mV),
@@ -51,6 +59,16 @@ end_trip: trip points of the 4-bit mode's extrapolated end and interpolating lat
 *   end_slope, interp_slope, interp01_slope  d(weighted mean)/d(input)
 *       between the first two steps (V/V), which refers the latch's own
 *       offset to the input
+*   direct_err_lsb4      the direct end (slice_end) against 350 mV
+*   direct_tap_err_lsb4  the same against V(TH) - V(TL)
+*   direct_trip_mv, direct_slope (its preamp's OP - ON against the input)
+*   end_i4_ua, end_i3_ua  slice_end's supply current with its latch in
+*       reset, MODE4 high and low: the end preamp's current in 4-bit mode
+*       and what is left of it in 3-bit mode
+* The weighted means at the trip (the vlat figures) are not zero in a
+* nominal run: the two preamps' outputs sit at unequal common modes, so the
+* halves' gm, and with them the weights, differ a little. Across mismatch
+* samples their spread is the latch's own offset.
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}
@@ -61,7 +79,7 @@ iref VBP 0 20u
 xmpr VBP VBP VDDR VDDR sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmib IBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpd PD 0 0
-xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
+xlad VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 TL TH ladder
 xbias VDD 0 IBIAS PD VBN bias
 vclk CLKS 0 pulse(0 {vdd} 0.5n 70p 70p {0.5/fclk-70p} {1/fclk})
 rclk CLKS CLK {rsrc}
@@ -80,12 +98,16 @@ vipi IPIS VCM dc 0.125
 vini INIS VCM dc -0.125
 vipl IPLS VCM dc 0.025
 vinl INLS VCM dc -0.025
+vipd IPDS VCM dc 0.175
+vind INDS VCM dc -0.175
 ripe IPES IPE {rsrc}
 rine INES INE {rsrc}
 ripi IPIS IPI {rsrc}
 rini INIS INI {rsrc}
 ripl IPLS IPL {rsrc}
 rinl INLS INL {rsrc}
+ripd IPDS IPD {rsrc}
+rind INDS IND {rsrc}
 *   slice  VDD VSS INP INN RP RN VBN CLKI Q QB
 xs3e VDD 0 IPE INE T7 T1 VBN CLKI Q3E QB3E slice
 xs2e VDD 0 IPE INE T6 T2 VBN CLKI Q2E QB2E slice_k2
@@ -93,6 +115,11 @@ xs3i VDD 0 IPI INI T7 T1 VBN CLKI Q3I QB3I slice
 xs2i VDD 0 IPI INI T6 T2 VBN CLKI Q2I QB2I slice_k2
 xs1l VDD 0 IPL INL T5 T3 VBN CLKI Q1L QB1L slice_k1
 xs0l VDD 0 IPL INL T4 T4 VBN CLKI Q0L QB0L slice_k0
+* The direct end on its own supply source (its current), MODE4 set by alter.
+*   slice_end VDD VSS INP INN RP RN VBN CLKI Q QB MODE4
+vdde VDDE 0 {vdd}
+vmode MODE4 0 {vdd}
+xsd VDDE 0 IPD IND TH TL VBN CLKI QD QBD MODE4 slice_end
 * The latches (bench connection to OP/ON, see above).
 *   interp  VDD VSS AP AN BP BN CLKI4 Q QB
 xie VDD 0 xs3e.op xs3e.on xs2e.op xs2e.on CLKI QE QBE interp_end
@@ -102,7 +129,9 @@ xil VDD 0 xs1l.op xs1l.on xs0l.op xs0l.on CLKI QL QBL interp
 xle CLKI QE 0 0 VDD VDD LQE sky130_fd_sc_hd__dfxtp_1
 xli CLKI QI 0 0 VDD VDD LQI sky130_fd_sc_hd__dfxtp_1
 xll CLKI QL 0 0 VDD VDD LQL sky130_fd_sc_hd__dfxtp_1
-.save v(vdd) v(qe) v(qi) v(ql) v(t7) v(t1) v(t6) v(t2) v(t5) v(t3)
+xld CLKI QD 0 0 VDD VDD LQD sky130_fd_sc_hd__dfxtp_1
+.save v(vdd) v(qe) v(qi) v(ql) v(qd) v(t7) v(t1) v(t6) v(t2) v(t5) v(t3)
++ v(th) v(tl) v(xsd.op) v(xsd.on) i(vdde)
 + v(xs3e.op) v(xs3e.on) v(xs2e.op) v(xs2e.on) v(xs3i.op) v(xs3i.on)
 + v(xs2i.op) v(xs2i.on) v(xs1l.op) v(xs1l.on) v(xs0l.op) v(xs0l.on)
 .control
@@ -113,12 +142,16 @@ set wilo = 0.17
 set wihi = 0.33
 set wllo = -0.03
 set wlhi = 0.13
+set wdlo = 0.27
+set wdhi = 0.43
 set loe = $wele
 set hie = $wehi
 set loi = $wilo
 set hii = $wihi
 set lol = $wllo
 set hil = $wlhi
+set lod = $wdlo
+set hid = $wdhi
 set step = 1
 repeat 12
   let me = ($loe + $hie)/2
@@ -127,6 +160,11 @@ repeat 12
   set mev = "$&me"
   set miv = "$&mi"
   set mlv = "$&ml"
+  let md = ($lod + $hid)/2
+  set mdv = "$&md"
+  let hd = md/2
+  alter vipd dc = hd
+  alter vind dc = -hd
   let he = me/2
   let hi = mi/2
   let hl = ml/2
@@ -136,10 +174,11 @@ repeat 12
   alter vini dc = -hi
   alter vipl dc = hl
   alter vinl dc = -hl
-  tran 50p 4.4n
+  tran 50p 4.4n 0 10p
   meas tran dqe find v(qe) at=4.3n
   meas tran dqi find v(qi) at=4.3n
   meas tran dql find v(ql) at=4.3n
+  meas tran dqd find v(qd) at=4.3n
   meas tran vh find v(vdd) at=4.3n
 * the latches' weighted inputs at the operating point (before the first edge)
   let ade = v(xs3e.op) - v(xs3e.on)
@@ -154,12 +193,17 @@ repeat 12
   meas tran se find wte at=0.3n
   meas tran si find wti at=0.3n
   meas tran sl find wtl at=0.3n
+  let ddd = v(xsd.op) - v(xsd.on)
+  meas tran sd find ddd at=0.3n
   let tdif3 = v(t7) - v(t1)
   let tdif2 = v(t6) - v(t2)
   let tdif1 = v(t5) - v(t3)
   meas tran thr3 avg tdif3 from=1.5n to=4.3n
   meas tran thr2 avg tdif2 from=1.5n to=4.3n
   meas tran thr1 avg tdif1 from=1.5n to=4.3n
+  let tdifd = v(th) - v(tl)
+  meas tran thrd avg tdifd from=1.5n to=4.3n
+  set thrdv = "$&thrd"
   set thr3v = "$&thr3"
   set thr2v = "$&thr2"
   set thr1v = "$&thr1"
@@ -174,6 +218,8 @@ repeat 12
     set me1 = "$&me"
     set mi1 = "$&mi"
     set ml1 = "$&ml"
+    set sd1 = "$&sd"
+    set md1 = "$&md"
   end
   if $step eq 2
     set se2 = "$&se"
@@ -182,6 +228,8 @@ repeat 12
     set me2 = "$&me"
     set mi2 = "$&mi"
     set ml2 = "$&ml"
+    set sd2 = "$&sd"
+    set md2 = "$&md"
   end
   let nstep = $step + 1
   set step = "$&nstep"
@@ -200,15 +248,32 @@ repeat 12
   else
     set lol = "$mlv"
   end
+  if dqd gt vh/2
+    set hid = "$mdv"
+  else
+    set lod = "$mdv"
+  end
 end
+* slice_end's supply current in the reset phase before the second edge (the
+* SR latch set; at the operating point it sits half way and draws a
+* crowbar current), MODE4 high (the last step's run) and low
+meas tran ie4 find i(vdde) at=4.3n
+set ie4v = "$&ie4"
+alter vmode dc = 0
+tran 50p 4.4n 0 10p
+meas tran ie3 find i(vdde) at=4.3n
+let i4 = -$ie4v*1e6
+let i3 = -ie3*1e6
 let tripe = ($loe + $hie)/2
 let tripi = ($loi + $hii)/2
 let tripl = ($lol + $hil)/2
+let tripd = ($lod + $hid)/2
 * within 0.1 mV of an end of its window: the trip point lies outside it
 let oute = (tripe lt $wele + 1e-4) or (tripe gt $wehi - 1e-4)
 let outi = (tripi lt $wilo + 1e-4) or (tripi gt $wihi - 1e-4)
 let outl = (tripl lt $wllo + 1e-4) or (tripl gt $wlhi - 1e-4)
-if oute or outi or outl
+let outd = (tripd lt $wdlo + 1e-4) or (tripd gt $wdhi - 1e-4)
+if oute or outi or outl or outd
   echo "end_trip: a trip point lies at the end of its +-80 mV window"
   meas tran window_end find v(nonexistent_node) at=1n
 else
@@ -238,6 +303,16 @@ else
   echo "end_slope = $&ke"
   echo "interp_slope = $&ki"
   echo "interp01_slope = $&kl"
+  let errd = (tripd - 0.35)/0.05
+  let errdt = (tripd - $thrdv)/0.05
+  let tmd = tripd*1e3
+  let kd = ($sd2 - $sd1)/($md2 - $md1)
+  echo "direct_err_lsb4 = $&errd"
+  echo "direct_tap_err_lsb4 = $&errdt"
+  echo "direct_trip_mv = $&tmd"
+  echo "direct_slope = $&kd"
+  echo "end_i4_ua = $&i4"
+  echo "end_i3_ua = $&i3"
 end
 .endc
 .end
