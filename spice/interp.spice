@@ -33,8 +33,20 @@
 * differential 12 mV, against 8.5 mV for the main latch at w=4. Referred to
 * the ADC input through the slope of the weighted mean, G for interp (about
 * 6 V/V) and G/2 for interp_end ((3G - G)/4): about 2 mV and 4 mV, against
-* 1.4 mV for today's main latch, inside the preamps' 5-7 mV (measured
-* figures: benches/end_trip.sp, its header).
+* 1.4 mV for today's main latch, inside the preamps' 5-7 mV.
+* Measured (benches/end_trip.sp, tt, extracted slices, schematic latches,
+* 12 fixed-seed mismatch samples in two draws of 6; the trip with its two
+* preamps): interp between k = +2 and +3 5.4 mV sigma (0.108 LSB4),
+* between k = 0 and +1 2.5 mV (0.050 LSB4); interp_end 10.4 mV (0.208
+* LSB4). The weighted mean of the latch's inputs at its trip spreads by
+* 29 mV (interp, k = +2/+3), 19 mV (k = 0/+1) and 31 mV (interp_end) at
+* the latch, above the Pelgrom estimate; referred to the input it comes
+* out as large as the whole trip's spread, so in so few samples it is not
+* the latch's part alone (it and the rest come out anti-correlated).
+* Nominal trips (the same bench, 10 ps step, four corners and twelve
+* crossings): interp -0.004 to -0.040 LSB4 from 250 mV, -0.027 to -0.043
+* from 50 mV; interp_end -0.284 to -0.423 LSB4 from 350 mV, which rules it
+* out (review D5, spice/slice_end.spice).
 *
 * Junction areas: nf=1 devices ad=as=0.29*W, pd=ps=2*(W+0.29).
 

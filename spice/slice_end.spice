@@ -31,6 +31,10 @@
 * even thresholds share; the extrapolated ones carry it too, and without it
 * still read -0.218 to -0.320 (the k = +2 preamp compresses at 150 mV of
 * overdrive). docs/failures.md has the runs.
+* Offset (the same bench, tt, 12 fixed-seed mismatch samples): 15.9 mV
+* sigma (0.32 LSB4), against 10.4 mV for the extrapolated end and 6.6 mV
+* for the outer slice: the quarter-area input devices. Not yet settled:
+* inputs of larger area at the same quarter current would lower it.
 .subckt slice_end VDD VSS INP INN RP RN VBN CLKI Q QB MODE4
 XPRE VDD VSS INP INN RP RN VBN OP ON MODE4 preamp_end
 XSA VDD VSS OP ON OP ON CLKI Q QB interp

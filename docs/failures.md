@@ -565,3 +565,49 @@ docs/review.md. The row is no longer pending.
   searches and times its four slices in the same runs. CI's core-minutes
   after the fix are in docs/review.md: 206, still over the aim (listed in
   signoff/pending).
+
+## Extrapolated end thresholds over 0.25 LSB4 (end_trip, every corner and crossing, extracted slices, schematic interp_end)
+- Seen: the extrapolating end latch (interp_end, spice/interp.spice: three
+  w=0.5 units a side on the k = +3 preamp, one crossed on the k = +2 one)
+  tripped 14.2-21.2 mV inside 350 mV: -0.284 LSB4 (ff_hot_lo_rhi) to
+  -0.423 LSB4 (ss_cold_lo_rlo); -0.332 at tt, -0.386 at ss_cold, -0.306 at
+  ss_hot, -0.314 at ff_hot. Review D5 allows 0.25 LSB4 anywhere.
+- Cause: the k = +2 preamp, at 150 mV of overdrive, compresses: against
+  the real taps' own extrapolation (3 d3 - d2)/2 the trip is still -0.218
+  to -0.320 LSB4 inside. The ladder's scale error with the bench's 50 ohm
+  references (-0.07 to -0.11 LSB4 at 350 mV) adds to it. The latch's own
+  part, the weighted mean (3 dA - dB)/4 of its inputs at the trip, is
+  within 3 mV at the latch (under 1 mV at the input) except at the ff,
+  -40 C, res-high crossings (8.7 and 16.7 mV at the latch).
+- Fix: direct ends (review D5). The ladder's end segments are split in half
+  (taps TH and TL, spice/ladder.spice; each half two unit segments in
+  parallel, so T1..T7 stay where they were) and a quarter-scale end slice
+  (spice/slice_end.spice, spice/preamp_end.spice, tails off with MODE4 low)
+  compares with TH - TL. In the same runs it trips -0.067 to -0.107 LSB4
+  from 350 mV, all of it the ladder's scale error (within 0.003 LSB4 of
+  V(TH) - V(TL)), the same scale error that the even thresholds carry.
+
+## end_trip: the extrapolated latch's trip hung on the time step (end_trip, tt, extracted slices, schematic interp_end)
+- Seen: the first runs, at ngspice's default step (the 50 ps output step,
+  as benches/comp_offset.sp runs), read the extrapolated end at 339.6 mV
+  at tt (-0.209 LSB4) and over 0.25 LSB4 at 7 of the 16 corners and
+  crossings. Scratch copies of the tt deck moved it with things that should
+  not matter: 50, 70 and 100 ps edges at the bench's clock source read
+  -0.293, -0.209 and -0.373 LSB4, and one more latch on the bench clock
+  -0.289. The 1:1 interpolating latches moved by under 0.3 mV.
+- Cause: not converged. The extrapolated latch's B inputs sit 0.9 V apart
+  at its trip, so its decision is set by the first tens of ps of
+  integration, which a 50 ps maximum step samples coarsely. With the step
+  held to 10 ps and to 5 ps the tt deck read -0.333 and -0.334 LSB4.
+- Fix: benches/end_trip.sp holds the step to 10 ps (tran 50p 4.4n 0 10p);
+  every figure in the section above is from that bench. The decision
+  (direct ends) was the same at both steps; the first note to the lead
+  carried the 50 ps figures and was replaced.
+
+## end_trip: end slice current read at the operating point (end_trip, tt, schematic slice_end)
+- Seen: slice_end drew 33 uA with MODE4 low at the operating point.
+- Cause: the SR latch sits half way at the operating point (Q = QB =
+  0.85 V) and conducts; the preamp drew nothing.
+- Fix: the bench reads the current at 4.3 ns, in the reset phase after a
+  decision: 11 nA at tt with MODE4 low (-0.03 to +0.20 uA over the
+  corners and crossings), 166 uA with MODE4 high.
