@@ -26,13 +26,13 @@ xbias VDD 0 IBIAS PD VBN bias
 vck CLKI 0 0
 * Common mode: 1.1 V once VDD is up, tracking it below.
 bcm IN 0 v = min(v(vdd), {vcm})
-xs1 VDD 0 IN IN IN IN VBN CLKI Q1 QB1 slice
-xs2 VDD 0 IN IN IN IN VBN CLKI Q2 QB2 slice_k2
-xs3 VDD 0 IN IN IN IN VBN CLKI Q3 QB3 slice_k1
-xs4 VDD 0 IN IN IN IN VBN CLKI Q4 QB4 slice_k0
-xs5 VDD 0 IN IN IN IN VBN CLKI Q5 QB5 slice_k1
-xs6 VDD 0 IN IN IN IN VBN CLKI Q6 QB6 slice_k2
-xs7 VDD 0 IN IN IN IN VBN CLKI Q7 QB7 slice
+xs1 VDD 0 IN IN IN IN VBN CLKI Q1 QB1 OP1 ON1 slice
+xs2 VDD 0 IN IN IN IN VBN CLKI Q2 QB2 OP2 ON2 slice_k2
+xs3 VDD 0 IN IN IN IN VBN CLKI Q3 QB3 OP3 ON3 slice_k1
+xs4 VDD 0 IN IN IN IN VBN CLKI Q4 QB4 OP4 ON4 slice_k0
+xs5 VDD 0 IN IN IN IN VBN CLKI Q5 QB5 OP5 ON5 slice_k1
+xs6 VDD 0 IN IN IN IN VBN CLKI Q6 QB6 OP6 ON6 slice_k2
+xs7 VDD 0 IN IN IN IN VBN CLKI Q7 QB7 OP7 ON7 slice
 .save v(vbn) v(vdd)
 .control
 tran 1n 800n uic

@@ -47,13 +47,13 @@ xmcp CLKI CKG VDDC VDDC sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.
 vin IN 0 {vcm}
 vina INA 0 pwl(0 {vcm} 139n {vcm} 139.1n {vcm+0.025})
 vinb INB 0 pwl(0 {vcm} 139n {vcm} 139.1n {vcm-0.025})
-xs1 VDD 0 INA INB IN IN VBN CLKI Q1 QB1 slice
-xs2 VDD 0 INA INB IN IN VBN CLKI Q2 QB2 slice_k2
-xs3 VDD 0 INA INB IN IN VBN CLKI Q3 QB3 slice_k1
-xs4 VDD 0 INA INB IN IN VBN CLKI Q4 QB4 slice_k0
-xs5 VDD 0 INB INA IN IN VBN CLKI Q5 QB5 slice_k1
-xs6 VDD 0 INB INA IN IN VBN CLKI Q6 QB6 slice_k2
-xs7 VDD 0 INB INA IN IN VBN CLKI Q7 QB7 slice
+xs1 VDD 0 INA INB IN IN VBN CLKI Q1 QB1 OP1 ON1 slice
+xs2 VDD 0 INA INB IN IN VBN CLKI Q2 QB2 OP2 ON2 slice_k2
+xs3 VDD 0 INA INB IN IN VBN CLKI Q3 QB3 OP3 ON3 slice_k1
+xs4 VDD 0 INA INB IN IN VBN CLKI Q4 QB4 OP4 ON4 slice_k0
+xs5 VDD 0 INB INA IN IN VBN CLKI Q5 QB5 OP5 ON5 slice_k1
+xs6 VDD 0 INB INA IN IN VBN CLKI Q6 QB6 OP6 ON6 slice_k2
+xs7 VDD 0 INB INA IN IN VBN CLKI Q7 QB7 OP7 ON7 slice
 .save v(vbn) i(vdd) v(clki)
 .control
 tran 20p 190n

@@ -49,13 +49,13 @@ xclk VDD 0 CLK PD CLKI CLKIB clkdrv
 * Loads: seven slices with their inputs at rest, VBN at a typical level, and
 * the encoder (its CLKI pins).
 vbn VBN 0 0.7
-xs1 VDD 0 IN IN IN IN VBN CLKI Q1 QB1 slice
-xs2 VDD 0 IN IN IN IN VBN CLKI Q2 QB2 slice_k2
-xs3 VDD 0 IN IN IN IN VBN CLKI Q3 QB3 slice_k1
-xs4 VDD 0 IN IN IN IN VBN CLKI Q4 QB4 slice_k0
-xs5 VDD 0 IN IN IN IN VBN CLKI Q5 QB5 slice_k1
-xs6 VDD 0 IN IN IN IN VBN CLKI Q6 QB6 slice_k2
-xs7 VDD 0 IN IN IN IN VBN CLKI Q7 QB7 slice
+xs1 VDD 0 IN IN IN IN VBN CLKI Q1 QB1 OP1 ON1 slice
+xs2 VDD 0 IN IN IN IN VBN CLKI Q2 QB2 OP2 ON2 slice_k2
+xs3 VDD 0 IN IN IN IN VBN CLKI Q3 QB3 OP3 ON3 slice_k1
+xs4 VDD 0 IN IN IN IN VBN CLKI Q4 QB4 OP4 ON4 slice_k0
+xs5 VDD 0 IN IN IN IN VBN CLKI Q5 QB5 OP5 ON5 slice_k1
+xs6 VDD 0 IN IN IN IN VBN CLKI Q6 QB6 OP6 ON6 slice_k2
+xs7 VDD 0 IN IN IN IN VBN CLKI Q7 QB7 OP7 ON7 slice
 vin IN 0 {vcm}
 xenc VDD 0 CLKI PD Q1 Q2 Q3 Q4 Q5 Q6 Q7 D0 D1 D2 encoder
 .save v(clk) v(clki) v(pd) v(vdd)

@@ -74,10 +74,10 @@ rin1 IN1S IN1 {rsrc}
 rip0 IP0S IP0 {rsrc}
 rin0 IN0S IN0 {rsrc}
 *   slice  VDD VSS INP INN RP RN VBN CLKI Q QB
-xs3 VDD 0 IP3 IN3 T7 T1 VBN CLKI Q3 QB3 slice
-xs2 VDD 0 IP2 IN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
-xs1 VDD 0 IP1 IN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
-xs0 VDD 0 IP0 IN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
+xs3 VDD 0 IP3 IN3 T7 T1 VBN CLKI Q3 QB3 OP3 ON3 slice
+xs2 VDD 0 IP2 IN2 T6 T2 VBN CLKI Q2 QB2 OP2 ON2 slice_k2
+xs1 VDD 0 IP1 IN1 T5 T3 VBN CLKI Q1 QB1 OP1 ON1 slice_k1
+xs0 VDD 0 IP0 IN0 T4 T4 VBN CLKI Q0 QB0 OP0 ON0 slice_k0
 * Q loaded by the encoder's flip-flop input.
 xl3 CLKI Q3 0 0 VDD VDD LQ3 sky130_fd_sc_hd__dfxtp_1
 xl2 CLKI Q2 0 0 VDD VDD LQ2 sky130_fd_sc_hd__dfxtp_1

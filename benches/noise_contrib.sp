@@ -30,42 +30,42 @@ vp0 P0S 0 dc {vcm} ac 0.5
 vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 OP0 ON0 slice_k0
 vp1 P1S 0 dc {vcm+0.05} ac 0.5
 vn1 N1S 0 dc {vcm-0.05} ac 0.5 180
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 OP1 ON1 slice_k1
 vp2 P2S 0 dc {vcm+0.10} ac 0.5
 vn2 N2S 0 dc {vcm-0.10} ac 0.5 180
 rp2 P2S INP2 {rsrc}
 rn2 N2S INN2 {rsrc}
-xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 OP2 ON2 slice_k2
 vp3 P3S 0 dc {vcm+0.15} ac 0.5
 vn3 N3S 0 dc {vcm-0.15} ac 0.5 180
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
-xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
+xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 OP3 ON3 slice
 
 .control
 echo "note: noise_contrib is a .noise estimate (no periodic noise analysis in ngspice)"
 ac lin 1 1e6 1e6
-let g0 = vm(xs0.op, xs0.on)
-let g1 = vm(xs1.op, xs1.on)
-let g2 = vm(xs2.op, xs2.on)
-let g3 = vm(xs3.op, xs3.on)
+let g0 = vm(op0, on0)
+let g1 = vm(op1, on1)
+let g2 = vm(op2, on2)
+let g3 = vm(op3, on3)
 echo "ncgain0_vv = $&g0"
 echo "ncgain1_vv = $&g1"
 echo "ncgain2_vv = $&g2"
 echo "ncgain3_vv = $&g3"
 * One summary point: the integrated noise of each device.
-noise v(xs0.op, xs0.on) vp0 dec 20 1e6 1e10 1
+noise v(op0, on0) vp0 dec 20 1e6 1e10 1
 print all > noise_k0.txt
-noise v(xs1.op, xs1.on) vp1 dec 20 1e6 1e10 1
+noise v(op1, on1) vp1 dec 20 1e6 1e10 1
 print all > noise_k1.txt
-noise v(xs2.op, xs2.on) vp2 dec 20 1e6 1e10 1
+noise v(op2, on2) vp2 dec 20 1e6 1e10 1
 print all > noise_k2.txt
-noise v(xs3.op, xs3.on) vp3 dec 20 1e6 1e10 1
+noise v(op3, on3) vp3 dec 20 1e6 1e10 1
 print all > noise_k3.txt
 .endc
 .end

@@ -48,22 +48,22 @@ vp0 P0S 0 dc {vcm} ac 0.5
 vn0 N0S 0 dc {vcm} ac 0.5 180
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 OP0 ON0 slice_k0
 vp1 P1S 0 dc {vcm+0.05} ac 0.5
 vn1 N1S 0 dc {vcm-0.05} ac 0.5 180
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 OP1 ON1 slice_k1
 vp2 P2S 0 dc {vcm+0.10} ac 0.5
 vn2 N2S 0 dc {vcm-0.10} ac 0.5 180
 rp2 P2S INP2 {rsrc}
 rn2 N2S INN2 {rsrc}
-xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 OP2 ON2 slice_k2
 vp3 P3S 0 dc {vcm+0.15} ac 0.5
 vn3 N3S 0 dc {vcm-0.15} ac 0.5 180
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
-xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
+xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 OP3 ON3 slice
 * Replicas of RX and RF of each variant, 1 uA each.
 irx3 0 RX3 1u
 xrx3 RX3 0 0 sky130_fd_pr__res_high_po w=2.85 l=18.91
@@ -79,13 +79,13 @@ irf1 0 RF1 1u
 xrf1 RF1 0 0 sky130_fd_pr__res_high_po w=0.35 l=40.1
 .control
 save v(rx1) v(rx2) v(rx3) v(rf1) v(rf2) v(rf3)
-save xs0.op xs0.on xs1.op xs1.on xs2.op xs2.on xs3.op xs3.on
+save op0 on0 op1 on1 op2 on2 op3 on3
 save xs0.xpre.x xs0.xpre.xb xs1.xpre.x xs1.xpre.xb xs2.xpre.x xs2.xpre.xb xs3.xpre.x xs3.xpre.xb
 op
 * lowest and highest DC node of the four slices
 let vx_v = v(xs0.xpre.x)
-let vop_lo_v = v(xs0.op)
-let vop_hi_v = v(xs0.op)
+let vop_lo_v = v(op0)
+let vop_hi_v = v(op0)
 if v(xs0.xpre.x) lt vx_v
   let vx_v = v(xs0.xpre.x)
 end
@@ -110,55 +110,55 @@ end
 if v(xs3.xpre.xb) lt vx_v
   let vx_v = v(xs3.xpre.xb)
 end
-if v(xs0.op) lt vop_lo_v
-  let vop_lo_v = v(xs0.op)
+if v(op0) lt vop_lo_v
+  let vop_lo_v = v(op0)
 end
-if v(xs0.op) gt vop_hi_v
-  let vop_hi_v = v(xs0.op)
+if v(op0) gt vop_hi_v
+  let vop_hi_v = v(op0)
 end
-if v(xs0.on) lt vop_lo_v
-  let vop_lo_v = v(xs0.on)
+if v(on0) lt vop_lo_v
+  let vop_lo_v = v(on0)
 end
-if v(xs0.on) gt vop_hi_v
-  let vop_hi_v = v(xs0.on)
+if v(on0) gt vop_hi_v
+  let vop_hi_v = v(on0)
 end
-if v(xs1.op) lt vop_lo_v
-  let vop_lo_v = v(xs1.op)
+if v(op1) lt vop_lo_v
+  let vop_lo_v = v(op1)
 end
-if v(xs1.op) gt vop_hi_v
-  let vop_hi_v = v(xs1.op)
+if v(op1) gt vop_hi_v
+  let vop_hi_v = v(op1)
 end
-if v(xs1.on) lt vop_lo_v
-  let vop_lo_v = v(xs1.on)
+if v(on1) lt vop_lo_v
+  let vop_lo_v = v(on1)
 end
-if v(xs1.on) gt vop_hi_v
-  let vop_hi_v = v(xs1.on)
+if v(on1) gt vop_hi_v
+  let vop_hi_v = v(on1)
 end
-if v(xs2.op) lt vop_lo_v
-  let vop_lo_v = v(xs2.op)
+if v(op2) lt vop_lo_v
+  let vop_lo_v = v(op2)
 end
-if v(xs2.op) gt vop_hi_v
-  let vop_hi_v = v(xs2.op)
+if v(op2) gt vop_hi_v
+  let vop_hi_v = v(op2)
 end
-if v(xs2.on) lt vop_lo_v
-  let vop_lo_v = v(xs2.on)
+if v(on2) lt vop_lo_v
+  let vop_lo_v = v(on2)
 end
-if v(xs2.on) gt vop_hi_v
-  let vop_hi_v = v(xs2.on)
+if v(on2) gt vop_hi_v
+  let vop_hi_v = v(on2)
 end
-if v(xs3.op) lt vop_lo_v
-  let vop_lo_v = v(xs3.op)
+if v(op3) lt vop_lo_v
+  let vop_lo_v = v(op3)
 end
-if v(xs3.op) gt vop_hi_v
-  let vop_hi_v = v(xs3.op)
+if v(op3) gt vop_hi_v
+  let vop_hi_v = v(op3)
 end
-if v(xs3.on) lt vop_lo_v
-  let vop_lo_v = v(xs3.on)
+if v(on3) lt vop_lo_v
+  let vop_lo_v = v(on3)
 end
-if v(xs3.on) gt vop_hi_v
-  let vop_hi_v = v(xs3.on)
+if v(on3) gt vop_hi_v
+  let vop_hi_v = v(on3)
 end
-let vop_v = (v(xs0.op)+v(xs0.on))/2
+let vop_v = (v(op0)+v(on0))/2
 echo "vx_v = $&vx_v"
 echo "vop_v = $&vop_v"
 echo "vop_lo_v = $&vop_lo_v"
@@ -170,10 +170,10 @@ let rfv1 = v(rf1)/1u
 let rfv2 = v(rf2)/1u
 let rfv3 = v(rf3)/1u
 ac dec 50 1e6 2e10
-let g0 = vm(xs0.op, xs0.on)
-let g1 = vm(xs1.op, xs1.on)
-let g2 = vm(xs2.op, xs2.on)
-let g3 = vm(xs3.op, xs3.on)
+let g0 = vm(op0, on0)
+let g1 = vm(op1, on1)
+let g2 = vm(op2, on2)
+let g3 = vm(op3, on3)
 * The curves for the datasheet (scripts/datasheet.py), data only.
 let gain0_db = db(g0)
 let gain1_db = db(g1)
@@ -183,7 +183,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata preamp_ac.dat gain0_db gain1_db gain2_db gain3_db
 * Per slice: gain at 1 MHz, peak, -3 dB point, phase lag at 120 MHz.
-let ph0 = cph(v(xs0.op) - v(xs0.on))
+let ph0 = cph(v(op0) - v(on0))
 meas ac a0 find g0 at=1e6
 meas ac m0 max g0
 let h0 = a0/sqrt(2)
@@ -196,7 +196,7 @@ echo "gain0_vv = $&a0"
 echo "bw0_mhz = $&bw0"
 echo "peak0_db = $&pk0"
 echo "dly0_ps = $&dly0"
-let ph1 = cph(v(xs1.op) - v(xs1.on))
+let ph1 = cph(v(op1) - v(on1))
 meas ac a1 find g1 at=1e6
 meas ac m1 max g1
 let h1 = a1/sqrt(2)
@@ -209,7 +209,7 @@ echo "gain1_vv = $&a1"
 echo "bw1_mhz = $&bw1"
 echo "peak1_db = $&pk1"
 echo "dly1_ps = $&dly1"
-let ph2 = cph(v(xs2.op) - v(xs2.on))
+let ph2 = cph(v(op2) - v(on2))
 meas ac a2 find g2 at=1e6
 meas ac m2 max g2
 let h2 = a2/sqrt(2)
@@ -222,7 +222,7 @@ echo "gain2_vv = $&a2"
 echo "bw2_mhz = $&bw2"
 echo "peak2_db = $&pk2"
 echo "dly2_ps = $&dly2"
-let ph3 = cph(v(xs3.op) - v(xs3.on))
+let ph3 = cph(v(op3) - v(on3))
 meas ac a3 find g3 at=1e6
 meas ac m3 max g3
 let h3 = a3/sqrt(2)
@@ -267,7 +267,7 @@ echo "peak_db = $&peak_db"
 echo "bw_ratio_max = $&bw_ratio_max"
 echo "dly_dev_ps = $&dly_dev_ps"
 * Loop gain and Z_X of each variant (slice_k0 has slice_k1's).
-let a2_1 = vm(xs1.op, xs1.on)/vm(xs1.xpre.x, xs1.xpre.xb)
+let a2_1 = vm(op1, on1)/vm(xs1.xpre.x, xs1.xpre.xb)
 meas ac a2lf1 find a2_1 at=1e6
 let lg1 = op1.rxv1*(1+a2lf1)/op1.rfv1
 let zx1 = op1.rxv1/(1+lg1)/1e3
@@ -276,7 +276,7 @@ echo "stage2_gain1_vv = $&a2lf1"
 echo "loop_gain1 = $&lg1"
 echo "zx1_kohm = $&zx1"
 echo "rx1_kohm = $&rxk1"
-let a2_2 = vm(xs2.op, xs2.on)/vm(xs2.xpre.x, xs2.xpre.xb)
+let a2_2 = vm(op2, on2)/vm(xs2.xpre.x, xs2.xpre.xb)
 meas ac a2lf2 find a2_2 at=1e6
 let lg2 = op1.rxv2*(1+a2lf2)/op1.rfv2
 let zx2 = op1.rxv2/(1+lg2)/1e3
@@ -285,7 +285,7 @@ echo "stage2_gain2_vv = $&a2lf2"
 echo "loop_gain2 = $&lg2"
 echo "zx2_kohm = $&zx2"
 echo "rx2_kohm = $&rxk2"
-let a2_3 = vm(xs3.op, xs3.on)/vm(xs3.xpre.x, xs3.xpre.xb)
+let a2_3 = vm(op3, on3)/vm(xs3.xpre.x, xs3.xpre.xb)
 meas ac a2lf3 find a2_3 at=1e6
 let lg3 = op1.rxv3*(1+a2lf3)/op1.rfv3
 let zx3 = op1.rxv3/(1+lg3)/1e3

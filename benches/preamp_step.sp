@@ -29,26 +29,26 @@ vp0 P0S 0 pwl(0 {vcm+0.00-0.0025} {ts} {vcm+0.00-0.0025} {ts+tr} {vcm+0.00+0.002
 vn0 N0S 0 pwl(0 {vcm-0.00+0.0025} {ts} {vcm-0.00+0.0025} {ts+tr} {vcm-0.00-0.0025})
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 slice_k0
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI Q0 QB0 OP0 ON0 slice_k0
 vp1 P1S 0 pwl(0 {vcm+0.05-0.0025} {ts} {vcm+0.05-0.0025} {ts+tr} {vcm+0.05+0.0025})
 vn1 N1S 0 pwl(0 {vcm-0.05+0.0025} {ts} {vcm-0.05+0.0025} {ts+tr} {vcm-0.05-0.0025})
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 slice_k1
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI Q1 QB1 OP1 ON1 slice_k1
 vp2 P2S 0 pwl(0 {vcm+0.10-0.0025} {ts} {vcm+0.10-0.0025} {ts+tr} {vcm+0.10+0.0025})
 vn2 N2S 0 pwl(0 {vcm-0.10+0.0025} {ts} {vcm-0.10+0.0025} {ts+tr} {vcm-0.10-0.0025})
 rp2 P2S INP2 {rsrc}
 rn2 N2S INN2 {rsrc}
-xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 slice_k2
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI Q2 QB2 OP2 ON2 slice_k2
 vp3 P3S 0 pwl(0 {vcm+0.15-0.0025} {ts} {vcm+0.15-0.0025} {ts+tr} {vcm+0.15+0.0025})
 vn3 N3S 0 pwl(0 {vcm-0.15+0.0025} {ts} {vcm-0.15+0.0025} {ts+tr} {vcm-0.15-0.0025})
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
-xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 slice
+xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 OP3 ON3 slice
 .control
-save xs0.op xs0.on xs1.op xs1.on xs2.op xs2.on xs3.op xs3.on
+save op0 on0 op1 on1 op2 on2 op3 on3
 tran 2p 9n
-let d0 = v(xs0.op) - v(xs0.on)
+let d0 = v(op0) - v(on0)
 meas tran i0 avg d0 from=2n to=2.9n
 meas tran e0 avg d0 from=8n to=9n
 meas tran k0 max d0 from=3n to=9n
@@ -56,7 +56,7 @@ let o0 = 100*(k0-e0)/(e0-i0)
 let step0_mv = 1e3*(e0-i0)
 echo "overshoot0_pct = $&o0"
 echo "step0_mv = $&step0_mv"
-let d1 = v(xs1.op) - v(xs1.on)
+let d1 = v(op1) - v(on1)
 meas tran i1 avg d1 from=2n to=2.9n
 meas tran e1 avg d1 from=8n to=9n
 meas tran k1 max d1 from=3n to=9n
@@ -64,7 +64,7 @@ let o1 = 100*(k1-e1)/(e1-i1)
 let step1_mv = 1e3*(e1-i1)
 echo "overshoot1_pct = $&o1"
 echo "step1_mv = $&step1_mv"
-let d2 = v(xs2.op) - v(xs2.on)
+let d2 = v(op2) - v(on2)
 meas tran i2 avg d2 from=2n to=2.9n
 meas tran e2 avg d2 from=8n to=9n
 meas tran k2 max d2 from=3n to=9n
@@ -72,7 +72,7 @@ let o2 = 100*(k2-e2)/(e2-i2)
 let step2_mv = 1e3*(e2-i2)
 echo "overshoot2_pct = $&o2"
 echo "step2_mv = $&step2_mv"
-let d3 = v(xs3.op) - v(xs3.on)
+let d3 = v(op3) - v(on3)
 meas tran i3 avg d3 from=2n to=2.9n
 meas tran e3 avg d3 from=8n to=9n
 meas tran k3 max d3 from=3n to=9n

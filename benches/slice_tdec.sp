@@ -70,7 +70,7 @@ bp0 P0S 0 v = vcm + (v(c0) + 1m*v(en)*v(alt))/2
 bn0 N0S 0 v = vcm - (v(c0) + 1m*v(en)*v(alt))/2
 rp0 P0S INP0 {rsrc}
 rn0 N0S INN0 {rsrc}
-xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI0 Q0 QB0 slice_k0
+xs0 VDD 0 INP0 INN0 T4 T4 VBN CLKI0 Q0 QB0 OP0 ON0 slice_k0
 cwq0 Q0 0 8f
 xl0 CLKI0 Q0 VDD 0 0 VDD VDD LQ0 sky130_fd_sc_hd__dfrtn_1
 * ---- k = +1: RP = T5, RN = T3 ----
@@ -79,7 +79,7 @@ bp1 P1S 0 v = vcm + (v(c1) + 1m*v(en)*v(alt))/2
 bn1 N1S 0 v = vcm - (v(c1) + 1m*v(en)*v(alt))/2
 rp1 P1S INP1 {rsrc}
 rn1 N1S INN1 {rsrc}
-xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI1 Q1 QB1 slice_k1
+xs1 VDD 0 INP1 INN1 T5 T3 VBN CLKI1 Q1 QB1 OP1 ON1 slice_k1
 cwq1 Q1 0 8f
 xl1 CLKI1 Q1 VDD 0 0 VDD VDD LQ1 sky130_fd_sc_hd__dfrtn_1
 * ---- k = +2: RP = T6, RN = T2 ----
@@ -88,7 +88,7 @@ bp2 P2S 0 v = vcm + (v(c2) + 1m*v(en)*v(alt))/2
 bn2 N2S 0 v = vcm - (v(c2) + 1m*v(en)*v(alt))/2
 rp2 P2S INP2 {rsrc}
 rn2 N2S INN2 {rsrc}
-xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI2 Q2 QB2 slice_k2
+xs2 VDD 0 INP2 INN2 T6 T2 VBN CLKI2 Q2 QB2 OP2 ON2 slice_k2
 cwq2 Q2 0 8f
 xl2 CLKI2 Q2 VDD 0 0 VDD VDD LQ2 sky130_fd_sc_hd__dfrtn_1
 * ---- k = +3: RP = T7, RN = T1 ----
@@ -97,7 +97,7 @@ bp3 P3S 0 v = vcm + (v(c3) + 1m*v(en)*v(alt))/2
 bn3 N3S 0 v = vcm - (v(c3) + 1m*v(en)*v(alt))/2
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
-xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI3 Q3 QB3 slice
+xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI3 Q3 QB3 OP3 ON3 slice
 cwq3 Q3 0 8f
 xl3 CLKI3 Q3 VDD 0 0 VDD VDD LQ3 sky130_fd_sc_hd__dfrtn_1
 .save v(vdd) v(clki0) v(clki1) v(clki2) v(clki3) v(q0) v(q1) v(q2) v(q3)

@@ -1,9 +1,10 @@
-# bukflash latch: the StrongARM latch (spice/strongarm.spice, with its
-# subckt strongarm_pair) and the NAND SR latch with its input buffers
-# (spice/srlatch.spice), joined as in spice/slice.spice: OUTP -> SB,
-# OUTN -> RB. Sourced by layout/slice.tcl inside headless Magic;
-# latch::draw draws three cells with their lower-left corners at (0, 0), in
-# microns, and writes no file:
+# bukflash latch: the StrongARM latch (spice/strongarm.spice: the pair
+# subckt strongarm_pair_w<WSA> and strongarm_latch) and the NAND SR latch
+# with its input buffers (spice/srlatch.spice), joined as in
+# spice/slice.spice: OUTP -> SB, OUTN -> RB. Sourced by layout/slice.tcl
+# inside headless Magic; latch::draw CELL SACELL SRLCELL WSA (WSA the input
+# pair's width, the variant's key) draws three cells with their lower-left
+# corners at (0, 0), in microns, and writes no file:
 #   SA    the StrongARM, drawn NMOS side down
 #   SRL   the SR latch with its buffers
 #   LATCH SRL at the bottom and SA above it turned upside down, on one
@@ -231,7 +232,7 @@ proc latch::rails {} {
 # ================= StrongARM (spice/strongarm.spice) =================
 # Drawn NMOS side down (the LATCH cell turns it over). Right half: the OP
 # side (XM1, XP, XM3, OUTP, XM5, XMR1, XMR3); left half: the ON side.
-proc latch::sa {cell} {
+proc latch::sa {cell wsa} {
     variable XC
     variable W
     variable H
@@ -255,20 +256,30 @@ proc latch::sa {cell} {
     mvw metal1 5.82 1.6 12.8
 
     # ---- Input pair XM2 (left, INN = ON, drain XN) and XM1 (right, INP =
-    # OP, drain XP), w=4 l=0.2 nf=2 each, drawn as two w=2 fingers on its
-    # own side: outer finger source outside, inner finger source inside,
-    # so each device has a drain strip facing each way; its two drain
-    # strips face each other across the gap where its drain rises to the
+    # OP, drain XP), w=WSA l=0.2 nf=2 each (WSA the variant's key: 3 or 2,
+    # spice/strongarm.spice), drawn as two fingers of WSA/2 on its own
+    # side: outer finger source outside, inner finger source inside, so
+    # each device has a drain strip facing each way; its two drain strips
+    # face each other across the gap where its drain rises to the
     # cross-coupled NMOS. Gate contacts below, towards the tail, where OP
-    # and ON arrive; a dummy finger (gate, source and drain on VSS) closes
-    # each end of the row, beside a source strip on both sides.
-    set y2 4.2
-    set yg [expr {$y2-1.275}]
-    mdev XPAIR_DUML XPAIR_DUMR nfet 2 0.2 3.5 $y2 bottom
-    mdev XPAIR_XM2_F1 XPAIR_XM1_F1 nfet 2 0.2 2.1 $y2 bottom
-    mdev XPAIR_XM2_F2 XPAIR_XM1_F2 nfet 2 0.2 0.7 $y2 bottom
+    # and ON arrive; a dummy finger of the same width (gate, source and
+    # drain on VSS) closes each end of the row, beside a source strip on
+    # both sides. The gate contacts stay on one row (yg) for every width,
+    # the fingers' bottom edges 0.275 um above it, so the OP/ON drops, the
+    # gate buses and the dummies' straps below are the same shapes.
+    set wf [expr {$wsa/2.0}]
+    set yg 2.925
+    set y2 [expr {$yg+0.275+$wf/2.0}]
+    mdev XPAIR_DUML XPAIR_DUMR nfet $wf 0.2 3.5 $y2 bottom
+    mdev XPAIR_XM2_F1 XPAIR_XM1_F1 nfet $wf 0.2 2.1 $y2 bottom
+    mdev XPAIR_XM2_F2 XPAIR_XM1_F2 nfet $wf 0.2 0.7 $y2 bottom
+    select cell XPAIR_XM1_F2
+    set pc [centre polycont]
+    if {abs([lindex $pc 1]-$yg) > 0.003} {
+        error "latch::sa: the pair's gate contact is at y = [lindex $pc 1] um, the gate bus at $yg"
+    }
     # Dummies: gate, source and drain strapped down to the VSS rail.
-    mrect metal1 3.14 0.9 3.86 [expr {$y2-0.85}]
+    mrect metal1 3.14 0.9 3.86 [expr {$yg+0.425}]
     # Gate buses (met2) under the pair, one a side, and the OP/ON drops
     # (met3) from the cell's bottom edge to the middle of each bus, over
     # the tail's gate poly: clear of the CLKI metal.
@@ -276,9 +287,16 @@ proc latch::sa {cell} {
     mhw metal2 0.54 2.26 $yg
     mvia2 1.4 $yg
     mvw metal3 1.4 0 [expr {$yg+0.17}] 0.3
+    # The TAIL and XP tracks (met2) cross the fingers d above and below
+    # their middle: 0.45 um on fingers of 1.5 um or more, less on
+    # narrower ones, where each via stays 0.2 um inside its strip's end.
+    set d [expr {max(0.22, min(0.45, $wf/2.0-0.2))}]
+    if {$y2-$d-0.15-($yg+0.15) < 0.14} {
+        error "latch::sa: WSA = $wsa um: the XP track is under 0.14 um from the gate bus"
+    }
     # TAIL: the source strips (x = +-0.455, +-2.345) on a met2 track over
     # the pair, down one met1 column on the axis to the tail's drain strap.
-    set ytl [expr {$y2+0.45}]
+    set ytl [expr {$y2+$d}]
     foreach x {0.455 2.345} { mvia1 $x $ytl }
     via1 $XC $ytl
     hw metal2 [expr {$XC-2.505}] [expr {$XC+2.505}] $ytl
@@ -286,7 +304,7 @@ proc latch::sa {cell} {
     # XP (XN): the drain strips (x = 0.945, 1.855) on a met2 track over the
     # pair, out to the drain reset column at x = 5.0 and up the column at
     # x = 1.4 to the cross-coupled NMOS's source.
-    set yxp [expr {$y2-0.45}]
+    set yxp [expr {$y2-$d}]
     foreach x {0.945 1.4 1.855 5.0} { mvia1 $x $yxp }
     mhw metal2 0.785 5.16 $yxp
     mvw metal1 1.4 [expr {$yxp-0.16}] 6.1
@@ -469,14 +487,14 @@ proc latch::place {cell name x y {turn ""}} {
     return $b
 }
 
-proc latch::draw {cell sacell srlcell} {
+proc latch::draw {cell sacell srlcell wsa} {
     variable XC
     variable W
     variable H
     variable HT
     variable pins
     variable straps
-    set s [sa $sacell]
+    set s [sa $sacell $wsa]
     set r [srl $srlcell]
     load $cell -force
     units microns

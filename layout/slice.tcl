@@ -6,7 +6,9 @@
 #
 # Variants. A variant is one size file, layout/variants/<slice name>.tcl,
 # which sets `sizes`, a dict of the preamp's sizes (keys in
-# layout/preamp.tcl; CBW CBL are the band caps on OP/ON, 0 0 for none).
+# layout/preamp.tcl; CBW CBL are the band caps on OP/ON, 0 0 for none) and
+# WSA, the width of the main StrongARM's input pair, each side (um, l=0.2,
+# two fingers; the schematic's strongarm_w<WSA>, spice/strongarm.spice).
 # Its name gives its cells: `slice` (the outer variant) draws slice,
 # preamp, latch, sa, srl; `slice_k0` draws slice_k0, preamp_k0, latch_k0,
 # sa_k0, srl_k0. So no two variants share a drawn cell's name, and each
@@ -18,9 +20,19 @@
 # preamp_<v>) with spice/preamp_<v>.spice; list the cell with both in the
 # signoff configurations.
 #
-#   slice VDD VSS INP INN RP RN VBN CLKI Q QB
+#   slice VDD VSS INP INN RP RN VBN CLKI Q QB OP ON
 #   INP INN RP RN VBN: the preamp's pins on its left edge (met2)
 #   CLKI Q QB: the latch's pins on its right edge (met2)
+#   OP ON: the preamp's outputs, for the 4-bit mode's latches, on the top
+#   edge over the latch (met4), 1.4 um either side of the latch's axis,
+#   ON left and OP right, mirror images: each is its drop into the latch
+#   carried straight on up (through its band cap's top plate, which is
+#   met4), so a latch placed on the slice's top edge over the latch column
+#   meets them with no more wire; there the top edge is clear of other
+#   metal but the VDD rail (met1) and the latch's VDD straps (met3), which
+#   are mirror images too. Not the bottom edge, which the latch's clock and
+#   outputs hold, nor the right edge, where the two could not be mirror
+#   images about the latch's axis (review E1).
 #   VDD VSS: the rails (met1), VSS along the bottom and VDD along the top
 #   of both cells; the latch's own VDD rail reaches the top one by its
 #   edge straps (met3).
@@ -30,7 +42,8 @@
 # the VSS rail, its inputs at its top edge; above it the feed zone: OP and
 # ON run over on met2, each drops on met3 into its half of the latch
 # (ON left, OP right, mirror images about the latch's axis), and the band
-# caps sit above the drops, mirror images. Nothing of the latch's clock or
+# caps sit above the drops, mirror images; from each drop a met4 line
+# rises through its cap's top plate to its pin on the top edge. Nothing of the latch's clock or
 # outputs is in the channel or the feed zone, and a VSS shield (met2)
 # covers the latch's top edge under the feed.
 
@@ -100,8 +113,13 @@ proc slice::pin {name idx layer x1 y1 x2 y2} {
 proc slice::draw {root vname suffix sizes} {
     set pcell preamp$suffix
     set lcell latch$suffix
-    preamp::draw $pcell $sizes
-    latch::draw $lcell sa$suffix srl$suffix
+    if {![dict exists $sizes WSA] || ![string is double -strict [dict get $sizes WSA]] \
+            || [dict get $sizes WSA] <= 0} {
+        error "$vname: WSA, the main latch's input-pair width, must be set to a width in um"
+    }
+    set wsa [dict get $sizes WSA]
+    preamp::draw $pcell [dict remove $sizes WSA]
+    latch::draw $lcell sa$suffix srl$suffix $wsa
     units microns
     snap internal
     set wp $preamp::W
@@ -154,10 +172,8 @@ proc slice::draw {root vname suffix sizes} {
         hw metal2 [expr {$xr-0.185}] [expr {$xdrop+0.185}] $h
         via2 $xdrop $h
         vw metal3 $xdrop [expr {$hl-0.3}] $h
-        # internal net name for probes (not a port)
-        box [format %.3fum [expr {$xdrop-0.15}]] [format %.3fum [expr {$h-0.6}]] \
-            [format %.3fum [expr {$xdrop+0.15}]] [format %.3fum [expr {$h-0.3}]]
-        label $n c metal3
+        # on up on met4 (below the band caps)
+        via3 $xdrop $h
     }
 
     # ---- Band caps (CBW x CBL, sky130_fd_pr__cap_mim_m3_1, top plate
@@ -175,7 +191,6 @@ proc slice::draw {root vname suffix sizes} {
         set hx [expr {$cbw/2.0+0.93}]
         set hy [expr {$cbl/2.0+0.2}]
         set yb [expr {$hop+1.5}]
-        set yc [expr {$yb+$hy}]
         set ytop [expr {$yb+2*$hy}]
         set xmax [expr {$xl+$wl-$xd-0.3-1.2}]
         if {$xop-0.6+2*$hx > $xmax} {
@@ -190,9 +205,7 @@ proc slice::draw {root vname suffix sizes} {
         }
         foreach {x h s} [list $xop $hop 1 $xon $hon -1] {
             set xc [expr {$x-$s*0.6+$s*$hx}]
-            # top plate: the drop goes on up on met4 into it
-            via3 $x $h
-            vw metal4 $x [expr {$h-0.25}] $yc
+            # top plate: on the met4 line that rises from the drop
             # bottom plate: met3 from its contact end down to the VSS rail
             set xb [expr {$xc+$s*($cbw/2.0+0.6)}]
             rect metal3 [expr {$xb-0.3}] [expr {$hl-0.75}] [expr {$xb+0.3}] [expr {$yb+0.5}]
@@ -201,6 +214,19 @@ proc slice::draw {root vname suffix sizes} {
     }
     if {$ytop+0.5 > $hp-1.0} {
         error "$vname: the feed zone and band caps need [format %.2f [expr {$ytop+1.5}]] um, the preamp is $hp um high"
+    }
+
+    # ---- OP and ON on to the top edge (met4): each line rises straight
+    # from its drop through its band cap's top plate to its pin, 1.4 um
+    # from the latch's axis. The run adds 1.04 fF to OP and to ON of the
+    # outer slice (0.60 to VSS, 0.38 OP-ON, 0.06 to VDD), 0.52 fF to the
+    # shorter slice_k2 (signoff extract, slice.toml). Lines stepped out to
+    # 4.4 um from the axis above the caps (beyond the extraction's 8 um of
+    # edge coupling) cut the OP-ON coupling by 0.34 fF but added 0.58 fF
+    # to VSS and VDD: the same differential load within 0.1 fF, more wire
+    # on each net, so they rise straight.
+    foreach x [list $xop $xon] h [list $hop $hon] {
+        vw metal4 $x [expr {$h-0.25}] $hp
     }
 
     # ---- Ports, in the schematic's order, on metal in the top cell.
@@ -217,13 +243,17 @@ proc slice::draw {root vname suffix sizes} {
         pin $n $i metal2 [expr {$xl+$x-0.3}] [expr {$y-0.15}] [expr {$xl+$x}] [expr {$y+0.15}]
         incr i
     }
+    foreach n {OP ON} x [list $xop $xon] {
+        pin $n $i metal4 [expr {$x-0.15}] [expr {$hp-0.3}] [expr {$x+0.15}] $hp
+        incr i
+    }
     select top cell
     set sb [box values]
     select clear
-    puts [format "%s: %s %.2f x %.2f um, %s %.2f x %.2f um, slice %.2f x %.2f um = %.0f um2, band caps %s" \
+    puts [format "%s: %s %.2f x %.2f um, %s %.2f x %.2f um, slice %.2f x %.2f um = %.0f um2, band caps %s, latch pair w=%s" \
               $vname $pcell $wp $hp $lcell $wl $hl [lindex $sb 2] [lindex $sb 3] \
               [expr {[lindex $sb 2]*[lindex $sb 3]}] \
-              [expr {$cbw > 0 ? "${cbw} x ${cbl} um" : "none"}]]
+              [expr {$cbw > 0 ? "${cbw} x ${cbl} um" : "none"}] $wsa]
 
     set out [file join $root build layout $vname.gds]
     file mkdir [file dirname $out]

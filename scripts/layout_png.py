@@ -3,7 +3,7 @@
 Headless, through KLayout's Python module, with the kit's layer colours
 ($PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp). Only the layers a
 reader needs to see the floorplan are shown: wells, diffusion, poly, the
-high-resistance poly marker, local interconnect and metal 1 to 3.
+high-resistance poly marker, local interconnect and metal 1 to 4.
 
     $PYTHON_EXE scripts/layout_png.py [GDS] [PNG] [--width PIXELS]
 """
@@ -25,6 +25,7 @@ SHOWN = [
     (68, 20),   # met1
     (69, 20),   # met2
     (70, 20),   # met3
+    (71, 20),   # met4 (the band caps' top plates, the OP/ON runs to their pins)
 ]
 
 

@@ -12,14 +12,14 @@ xlad  VDD VSS VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 ladder
 xbias VDD VSS IBIAS PD VBN bias
 * CLKIB is the clock driver's spare complement; nothing here uses it.
 xclk  VDD VSS CLK PD CLKI CLKIB clkdrv
-*            VDD VSS INP  INN  RP RN VBN CLKI Q    QB
-xs1 VDD VSS VINP VINN T1 T7 VBN CLKI TH1 THB1 slice
-xs2 VDD VSS VINP VINN T2 T6 VBN CLKI TH2 THB2 slice_k2
-xs3 VDD VSS VINP VINN T3 T5 VBN CLKI TH3 THB3 slice_k1
-xs4 VDD VSS VINP VINN T4 T4 VBN CLKI TH4 THB4 slice_k0
-xs5 VDD VSS VINP VINN T5 T3 VBN CLKI TH5 THB5 slice_k1
-xs6 VDD VSS VINP VINN T6 T2 VBN CLKI TH6 THB6 slice_k2
-xs7 VDD VSS VINP VINN T7 T1 VBN CLKI TH7 THB7 slice
+*            VDD VSS INP  INN  RP RN VBN CLKI Q    QB   OP  ON
+xs1 VDD VSS VINP VINN T1 T7 VBN CLKI TH1 THB1 OP1 ON1 slice
+xs2 VDD VSS VINP VINN T2 T6 VBN CLKI TH2 THB2 OP2 ON2 slice_k2
+xs3 VDD VSS VINP VINN T3 T5 VBN CLKI TH3 THB3 OP3 ON3 slice_k1
+xs4 VDD VSS VINP VINN T4 T4 VBN CLKI TH4 THB4 OP4 ON4 slice_k0
+xs5 VDD VSS VINP VINN T5 T3 VBN CLKI TH5 THB5 OP5 ON5 slice_k1
+xs6 VDD VSS VINP VINN T6 T2 VBN CLKI TH6 THB6 OP6 ON6 slice_k2
+xs7 VDD VSS VINP VINN T7 T1 VBN CLKI TH7 THB7 OP7 ON7 slice
 xenc VDD VSS CLKI PD TH1 TH2 TH3 TH4 TH5 TH6 TH7 D0 D1 D2 encoder
 * Estimated wire loads: the inputs run past seven slices (about 100 um of
 * metal 2 each), each thermometer line runs to the encoder (about 50 um).

@@ -114,13 +114,13 @@ rn6 N6S INN6 {rsrc}
 rp7 P7S INP7 {rsrc}
 rn7 N7S INN7 {rsrc}
 *   slice VDD VSS INP   INN   RP RN VBN CLKI Q  QB
-xs1 VDD 0 INP1 INN1 T1 T7 VBN CLKI Q1 QB1 slice
-xs2 VDD 0 INP2 INN2 T2 T6 VBN CLKI Q2 QB2 slice_k2
-xs3 VDD 0 INP3 INN3 T3 T5 VBN CLKI Q3 QB3 slice_k1
-xs4 VDD 0 INP4 INN4 T4 T4 VBN CLKI Q4 QB4 slice_k0
-xs5 VDD 0 INP5 INN5 T5 T3 VBN CLKI Q5 QB5 slice_k1
-xs6 VDD 0 INP6 INN6 T6 T2 VBN CLKI Q6 QB6 slice_k2
-xs7 VDD 0 INP7 INN7 T7 T1 VBN CLKI Q7 QB7 slice
+xs1 VDD 0 INP1 INN1 T1 T7 VBN CLKI Q1 QB1 OP1 ON1 slice
+xs2 VDD 0 INP2 INN2 T2 T6 VBN CLKI Q2 QB2 OP2 ON2 slice_k2
+xs3 VDD 0 INP3 INN3 T3 T5 VBN CLKI Q3 QB3 OP3 ON3 slice_k1
+xs4 VDD 0 INP4 INN4 T4 T4 VBN CLKI Q4 QB4 OP4 ON4 slice_k0
+xs5 VDD 0 INP5 INN5 T5 T3 VBN CLKI Q5 QB5 OP5 ON5 slice_k1
+xs6 VDD 0 INP6 INN6 T6 T2 VBN CLKI Q6 QB6 OP6 ON6 slice_k2
+xs7 VDD 0 INP7 INN7 T7 T1 VBN CLKI Q7 QB7 OP7 ON7 slice
 * Q loaded by the encoder's flip-flop input (a kit flip-flop clocked by CLKI),
 * as benches/comp_offset.sp does: the encoder itself (38 kit cells) would
 * add a third to the run time and is judged by enc_spice and the whole ADC.
@@ -159,8 +159,8 @@ CwQ7 Q7 0 5f
 .csparam iw7={w7}
 .control
 save v(clk) v(clki) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
-save v(xs1.op) v(xs1.on) v(xs2.op) v(xs2.on) v(xs3.op) v(xs3.on) v(xs4.op) v(xs4.on)
-save v(xs5.op) v(xs5.on) v(xs6.op) v(xs6.on) v(xs7.op) v(xs7.on)
+save v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4)
+save v(op5) v(on5) v(op6) v(on6) v(op7) v(on7)
 * State lives in the const plot, which every later plot reads.
 setplot const
 let vh = vddc/2
@@ -267,13 +267,13 @@ end
 alterparam mode = 0
 reset
 ac dec 50 1e6 2e10
-let dop1 = v(xs1.op) - v(xs1.on)
-let dop2 = v(xs2.op) - v(xs2.on)
-let dop3 = v(xs3.op) - v(xs3.on)
-let dop4 = v(xs4.op) - v(xs4.on)
-let dop5 = v(xs5.op) - v(xs5.on)
-let dop6 = v(xs6.op) - v(xs6.on)
-let dop7 = v(xs7.op) - v(xs7.on)
+let dop1 = v(op1) - v(on1)
+let dop2 = v(op2) - v(on2)
+let dop3 = v(op3) - v(on3)
+let dop4 = v(op4) - v(on4)
+let dop5 = v(op5) - v(on5)
+let dop6 = v(op6) - v(on6)
+let dop7 = v(op7) - v(on7)
 foreach k 1 2 3 4 5 6 7
   let gmag = mag(dop$k)
   let gph = cph(dop$k)

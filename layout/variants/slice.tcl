@@ -1,6 +1,7 @@
 # Slice variant `slice`: the outer slices (k = +-3), cells slice, preamp,
 # latch. Sizes of spice/preamp.spice, one value a size; the keys
-# are listed in layout/preamp.tcl.
+# are listed in layout/preamp.tcl; WSA is the main StrongARM's input-pair
+# width (spice/strongarm.spice, strongarm_w3), layout/slice.tcl.
 set sizes {
     W1   11.2
     NF1  2
@@ -25,4 +26,5 @@ set sizes {
     BP   0.8
     CBW  2
     CBL  2
+    WSA  3
 }

@@ -1,6 +1,7 @@
 # Slice variant `slice_k1`: the slices k = +-1, cells slice_k1,
 # preamp_k1, latch_k1. Sizes of spice/preamp_k1.spice, one value a size; the keys
-# are listed in layout/preamp.tcl.
+# are listed in layout/preamp.tcl; WSA is the main StrongARM's input-pair
+# width (spice/strongarm.spice, strongarm_w2), layout/slice.tcl.
 set sizes {
     W1   6.0
     NF1  2
@@ -25,4 +26,5 @@ set sizes {
     BP   0.8
     CBW  2.1
     CBL  2.1
+    WSA  2
 }

@@ -1,6 +1,7 @@
 # Slice variant `slice_k2`: the slices k = +-2, cells slice_k2, preamp_k2,
 # latch_k2. Sizes of spice/preamp_k2.spice, one value a size; the keys
-# are listed in layout/preamp.tcl.
+# are listed in layout/preamp.tcl; WSA is the main StrongARM's input-pair
+# width (spice/strongarm.spice, strongarm_w2), layout/slice.tcl.
 set sizes {
     W1   7.5
     NF1  2
@@ -25,4 +26,5 @@ set sizes {
     BP   0.8
     CBW  2.2
     CBL  2.2
+    WSA  2
 }

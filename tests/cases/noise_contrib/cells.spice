@@ -1,5 +1,5 @@
 * A made-up extracted slice for measure/noise_contrib.py's tests.
-.subckt slice VDD VSS INP INN RP RN VBN CLKI Q QB
+.subckt slice VDD VSS INP INN RP RN VBN CLKI Q QB OP ON
 X1 xpre_x INP xpre_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35
 X2 xpre_xb RP xpre_s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35
 X3 op xpre_x xpre_s2t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25
