@@ -15,17 +15,25 @@
 * output carried one w=4 l=0.2 input device; in 4-bit mode it also drives
 * one half (w=1 l=0.2, spice/interp.spice) of each interpolating latch
 * beside it, and the gate area on OP and ON stays at the w=4 of the 3-bit
-* design, so the preamp's band and delay stay where they were sized. An
+* design that the preamps were sized on (review D3). An
 * inner preamp (k = 0, +-1, +-2) feeds two interpolating latches: w=2 main +
 * 1 + 1. The outer preamp (k = +-3) feeds one, the latch between k = +-2
 * and +-3; the end thresholds (+-350 mV) are direct end preamps with their
-* own latches (the trip search of the extrapolating latch, benches/end_trip.sp),
-* so it feeds nothing else: w=3 main + 1.
-* What the split costs the slice's own decision: the pair's Vt mismatch
-* grows as 1/sqrt(WL), by sqrt(2) at w=2 and sqrt(4/3) at w=3, divided by
-* the preamp gain of about 6 at the ADC input, and the latch's own noise
-* term grows alike (comp_noise's latch part runs each width that a slice
-* uses).
+* own latches, since an extrapolating latch's trip erred by up to -0.454
+* LSB4 (ss_cold; over 0.25 LSB4 at 7 of 16 corners and crossings,
+* benches/end_trip.sp, extracted slices), so it feeds nothing else: w=3
+* main + 1.
+* What the split costs the slice's own decision, at tt: the latch's offset
+* at its input reads 13.4 mV sigma at w=2 and 9.0 at w=3 against 9.9 at
+* w=4 (the latch alone, schematic, inputs through 6.3 kohm at 1.25 V, 30
+* mismatch samples; the w=3 figure within the samples' spread), about 2.1
+* against 1.6 mV at the ADC input over the preamp gain of 6.1-6.4. Its noise
+* at its input reads 0.80 mV at w=2 and 0.67 at w=3 against 0.58 at w=4
+* (comp_noise's latch part, which runs each width that a slice uses); the
+* comparator's total at tt goes from 0.599 to 0.611 mV (comp_noise,
+* extracted slices). The decision slows from 0.77 to 0.89 ns at ss_cold
+* (slice_tdec, extracted: 0.88-0.89 ns the w=2 slices, 0.80 the w=3 one;
+* the row is 1.05 ns).
 *
 * Junction areas: nf=1 devices use ad=as=0.29*W, pd=ps=2*(W+0.29). Devices
 * with nf>1 use the shared-diffusion formula with finger width Wf = W/nf:
@@ -33,9 +41,9 @@
 * pd = 2*int((nf+1)/2)*(Wf+0.29), ps = 2*int((nf+2)/2)*(Wf+0.29).
 *
 * Load on CLKI (tail gate plus four reset gates, with overlaps): about 10 fF
-* (9.2-10.4 fF over tt, ss_cold, ss_hot, ff_hot with the w=4 pair), measured
-* by benches/sa_range.sp as the charge drawn on a rising CLKI edge over VDD;
-* the pair does not load CLKI.
+* (9.2-10.4 fF over tt, ss_cold, ss_hot, ff_hot with the w=4 pair; 9.9 fF
+* at tt with the split pairs), measured by benches/sa_range.sp as the
+* charge drawn on a rising CLKI edge over VDD.
 
 * Input pair with its clocked tail: the devices that set the latch's noise
 * and offset at the sampling instant. A subcircuit of its own for each
@@ -43,12 +51,15 @@
 * the latch part of its .noise estimate.
 * Clocked tail, both widths: w=4 l=0.15, minimum length for speed: with
 * the w=4 pair the outputs integrated down by |Vtp| in 40-122 ps over the
-* corners and crossings (comp_noise, sa_tint_ps, extracted slice). Kept at
-* w=4 when the pair is narrowed: its current, not the pair's width, sets how
-* fast XP and XN fall, and the drains lose part of their junction with the
-* pair, so the integration stays as short and the decision as fast
-* (slice_tdec's latch_decision row, 1.05 ns at ss_cold, is the bound); a
-* tail scaled with the pair would halve the current. Kept small so the
+* corners and crossings (comp_noise, sa_tint_ps, extracted slice); with the
+* split pairs in 58.7 ps (w=2) and 56.4 ps (w=3) at tt (comp_noise,
+* sa_tint2_ps, sa_tint3_ps). Kept at w=4 when the pair is narrowed: its
+* current, not the pair's width, sets how fast XP and XN fall, and the
+* drains lose part of their junction with the pair, so the decision stays
+* inside slice_tdec's latch_decision row (1.05 ns at ss_cold; 0.89 ns with
+* the w=2 pair). A tail scaled with the pair would keep the pair's gm/I,
+* and so the latch's offset and noise at its input, but halve the current
+* and slow the decision that the encoder's SDC budgets. Kept small so the
 * clock driver sees a small gate.
 * Input pair: two fingers each (the drawn latch places each device's
 * fingers side by side on its own side of the axis, one drain facing each

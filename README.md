@@ -41,9 +41,9 @@ variants' band over the outer one's, 1.16 against 1.15 at ff, -40 C,
 | block | file | what it is |
 |---|---|---|
 | preamp | spice/preamp.spice | stage 1: input pair and reference pair (degenerated, one tail each) summed on X/XB with res_high_po loads RX; stage 2: shunt-feedback pair (RF from OP/ON to X/XB, loads RL) |
-| strongarm | spice/strongarm.spice | clocked NMOS-input latch, reset high while CLKI is low, no static current |
+| strongarm | spice/strongarm.spice | clocked NMOS-input latch, reset high while CLKI is low, no static current; one subcircuit a main input-pair width (strongarm_w3 in `slice`, strongarm_w2 in the inner variants: the pair shares the gate area of one w=4 l=0.2 pair on each preamp output with the 4-bit mode's interpolating halves) |
 | srlatch | spice/srlatch.spice | two cross-coupled NAND2 behind matched input buffers (no state-dependent load on the latch) |
-| slice | spice/slice*.spice, spice/preamp*.spice, layout/slice.tcl | preamp, StrongARM and SR latch joined: Q = 1 when VINP-VINN is above its tap difference. Four variants by threshold, each its own cell: `slice` (k = +-3, spice/preamp.spice), `slice_k2` (k = +-2), `slice_k1` (k = +-1), `slice_k0` (k = 0); a slice k < 0 is its positive variant with RP and RN exchanged. Drawn: layout/preamp.tcl (common-centroid stage-1 pairs with dummies, mirror-symmetric X/XB, MIM band caps on OP/ON), layout/latch.tcl (StrongARM over the SR latch on one axis, every shape a mirror pair), layout/slice.tcl (the top), one variant a size file in layout/variants/; picture of the outer variant in docs/slice_layout.png |
+| slice | spice/slice*.spice, spice/preamp*.spice, layout/slice.tcl | preamp, StrongARM and SR latch joined: Q = 1 when VINP-VINN is above its tap difference; `slice VDD VSS INP INN RP RN VBN CLKI Q QB OP ON`, OP and ON the preamp's outputs for the 4-bit mode's latches (met4 pins on the top edge over the latch). Four variants by threshold, each its own cell: `slice` (k = +-3, spice/preamp.spice), `slice_k2` (k = +-2), `slice_k1` (k = +-1), `slice_k0` (k = 0); a slice k < 0 is its positive variant with RP and RN exchanged. Drawn: layout/preamp.tcl (common-centroid stage-1 pairs with dummies, mirror-symmetric X/XB, MIM band caps on OP/ON), layout/latch.tcl (StrongARM over the SR latch on one axis, every shape a mirror pair), layout/slice.tcl (the top), one variant a size file in layout/variants/; picture of the outer variant in docs/slice_layout.png |
 | ladder | spice/ladder.spice | eight equal res_high_po segments, 10 kohm, pfet power-down switch at the VREFP end |
 | bias | spice/bias.spice | 20 uA bench current copied 1:1 into a 2-unit VBN diode (60 uA at rest with the bench's 20 uA); for about 40 ns after PD falls a 28-unit generator behind a switch drives VBN, then lets go (a keeper holds its timer off at rest); PD opens the IBIAS path and clamps VBN |
 | clkdrv | spice/clkdrv.spice | latch-based clock gate (its enable moves only while CLK and a delayed CLK are low, so no runt CLKI pulse at any phase of PD) and a tapered inverter chain into seven latches and the encoder |

@@ -36,12 +36,20 @@ mirror bias copies the bench current into the tails' VBN diode, with a wake
 boost for the first 40 ns after PD falls; PD cuts every static current, the
 ladder's included, and holds the internal clock CLKI low.
 
-| variant | slices | stage-1 tail units, stage-2 | I x R_S/2 | band caps on OP, ON |
-|---|---|---|---|---|
-| slice (spice/preamp.spice) | k = +-3 | 33 + 33, 22 | 0.28 V | 2 x 2 um MIM (8 fF) |
-| slice_k2 (spice/preamp_k2.spice) | k = +-2 | 22 + 22, 14 | 0.18 V | 2.2 x 2.2 um (10 fF) |
-| slice_k1 (spice/preamp_k1.spice) | k = +-1 | 14 + 14, 9 | 0.10 V | 2.1 x 2.1 um (9 fF) |
-| slice_k0 (spice/preamp_k0.spice) | k = 0 | 14 + 14, 9 | 0.10 V | 2.25 x 2.25 um (10 fF) |
+| variant | slices | stage-1 tail units, stage-2 | I x R_S/2 | band caps on OP, ON | main latch pair, each side |
+|---|---|---|---|---|---|
+| slice (spice/preamp.spice) | k = +-3 | 33 + 33, 22 | 0.28 V | 2 x 2 um MIM (8 fF) | w=3 l=0.2 |
+| slice_k2 (spice/preamp_k2.spice) | k = +-2 | 22 + 22, 14 | 0.18 V | 2.2 x 2.2 um (10 fF) | w=2 l=0.2 |
+| slice_k1 (spice/preamp_k1.spice) | k = +-1 | 14 + 14, 9 | 0.10 V | 2.1 x 2.1 um (9 fF) | w=2 l=0.2 |
+| slice_k0 (spice/preamp_k0.spice) | k = 0 | 14 + 14, 9 | 0.10 V | 2.25 x 2.25 um (10 fF) | w=2 l=0.2 |
+
+Each slice exports its preamplifier's outputs OP and ON (ports after QB;
+met4 pins on the slice's top edge over its latch, mirror images about the
+latch's axis) for the 4-bit mode's interpolating latches, which take input
+halves of w=1 l=0.2 from them. The main latch's input pair is narrowed by
+those halves, so the gate area on OP and ON is the w=4 l=0.2 of one latch
+pair, as the preamps were sized for: an inner preamp feeds two halves, the
+outer one (k = +-3) one (spice/strongarm.spice).
 
 ## Pins
 
