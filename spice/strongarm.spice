@@ -19,10 +19,10 @@
 * inner preamp (k = 0, +-1, +-2) feeds two interpolating latches: w=2 main +
 * 1 + 1. The outer preamp (k = +-3) feeds one, the latch between k = +-2
 * and +-3; the end thresholds (+-350 mV) are direct end preamps with their
-* own latches, since an extrapolating latch's trip erred by up to -0.454
-* LSB4 (ss_cold; over 0.25 LSB4 at 7 of 16 corners and crossings,
-* benches/end_trip.sp, extracted slices), so it feeds nothing else: w=3
-* main + 1.
+* own latches, since an extrapolating latch's trip erred by -0.28 to -0.42
+* LSB4, over 0.25 LSB4 at every corner and crossing (benches/end_trip.sp,
+* extracted slices, 10 ps time step), so it feeds nothing else: w=3 main
+* + 1.
 * What the split costs the slice's own decision, at tt: the latch's offset
 * at its input reads 13.4 mV sigma at w=2 and 9.0 at w=3 against 9.9 at
 * w=4 (the latch alone, schematic, inputs through 6.3 kohm at 1.25 V, 30
