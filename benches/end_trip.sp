@@ -17,17 +17,13 @@ end_trip: trip points of the 4-bit mode's end thresholds (extrapolated and direc
 *
 * Each latch has its own pair of slices on its own DC input (three
 * searches in the same runs), so each pair of preamps carries its main
-* latch (w=4 a side, as drawn today) and one of the latches here; in the
-* 4-bit mode a preamp output carries its main latch and up to three halves
-* at today's gate area in all, so the kickback and load at the trip are
-* near those here.
+* latch (split for the 4-bit mode: w=3 a side on slice, w=2 on the inner
+* variants) and one of the latches here; in the whole ADC a preamp output
+* carries its main latch and one half of each interpolating latch beside
+* it (benches/adc_ramp4.sp has them all).
 *
-* Bench connection: the slices do not export their preamp outputs yet, so
-* each latch's inputs name the extracted slice's internal nets OP and ON
-* (xs3e.op, ...: ngspice lets a top-level element name a subcircuit
-* instance's node). This goes when the slices' ports gain OP and ON
-* (`slice VDD VSS INP INN RP RN VBN CLKI Q QB OP ON`); a schematic run
-* (--schematic) names xs3e.xpre.op instead and is not supported here.
+* Each latch takes its inputs from the slices' OP and ON ports (nets named
+* after the instance: OP3E, ON3E, ...).
 *
 * Trip point by successive approximation, as benches/comp_offset.sp: a
 * transient of one clock cycle from the operating point (the latches in
@@ -108,23 +104,23 @@ ripl IPLS IPL {rsrc}
 rinl INLS INL {rsrc}
 ripd IPDS IPD {rsrc}
 rind INDS IND {rsrc}
-*   slice  VDD VSS INP INN RP RN VBN CLKI Q QB
-xs3e VDD 0 IPE INE T7 T1 VBN CLKI Q3E QB3E slice
-xs2e VDD 0 IPE INE T6 T2 VBN CLKI Q2E QB2E slice_k2
-xs3i VDD 0 IPI INI T7 T1 VBN CLKI Q3I QB3I slice
-xs2i VDD 0 IPI INI T6 T2 VBN CLKI Q2I QB2I slice_k2
-xs1l VDD 0 IPL INL T5 T3 VBN CLKI Q1L QB1L slice_k1
-xs0l VDD 0 IPL INL T4 T4 VBN CLKI Q0L QB0L slice_k0
+*   slice  VDD VSS INP INN RP RN VBN CLKI Q QB OP ON
+xs3e VDD 0 IPE INE T7 T1 VBN CLKI Q3E QB3E OP3E ON3E slice
+xs2e VDD 0 IPE INE T6 T2 VBN CLKI Q2E QB2E OP2E ON2E slice_k2
+xs3i VDD 0 IPI INI T7 T1 VBN CLKI Q3I QB3I OP3I ON3I slice
+xs2i VDD 0 IPI INI T6 T2 VBN CLKI Q2I QB2I OP2I ON2I slice_k2
+xs1l VDD 0 IPL INL T5 T3 VBN CLKI Q1L QB1L OP1L ON1L slice_k1
+xs0l VDD 0 IPL INL T4 T4 VBN CLKI Q0L QB0L OP0L ON0L slice_k0
 * The direct end on its own supply source (its current), MODE4 set by alter.
 *   slice_end VDD VSS INP INN RP RN VBN CLKI Q QB MODE4
 vdde VDDE 0 {vdd}
 vmode MODE4 0 {vdd}
 xsd VDDE 0 IPD IND TH TL VBN CLKI QD QBD MODE4 slice_end
-* The latches (bench connection to OP/ON, see above).
+* The latches on the slices' OP/ON.
 *   interp  VDD VSS AP AN BP BN CLKI4 Q QB
-xie VDD 0 xs3e.op xs3e.on xs2e.op xs2e.on CLKI QE QBE interp_end
-xii VDD 0 xs3i.op xs3i.on xs2i.op xs2i.on CLKI QI QBI interp
-xil VDD 0 xs1l.op xs1l.on xs0l.op xs0l.on CLKI QL QBL interp
+xie VDD 0 op3e on3e op2e on2e CLKI QE QBE interp_end
+xii VDD 0 op3i on3i op2i on2i CLKI QI QBI interp
+xil VDD 0 op1l on1l op0l on0l CLKI QL QBL interp
 * Q loaded by the encoder's flip-flop input.
 xle CLKI QE 0 0 VDD VDD LQE sky130_fd_sc_hd__dfxtp_1
 xli CLKI QI 0 0 VDD VDD LQI sky130_fd_sc_hd__dfxtp_1
@@ -132,8 +128,8 @@ xll CLKI QL 0 0 VDD VDD LQL sky130_fd_sc_hd__dfxtp_1
 xld CLKI QD 0 0 VDD VDD LQD sky130_fd_sc_hd__dfxtp_1
 .save v(vdd) v(qe) v(qi) v(ql) v(qd) v(t7) v(t1) v(t6) v(t2) v(t5) v(t3)
 + v(th) v(tl) v(xsd.op) v(xsd.on) i(vdde)
-+ v(xs3e.op) v(xs3e.on) v(xs2e.op) v(xs2e.on) v(xs3i.op) v(xs3i.on)
-+ v(xs2i.op) v(xs2i.on) v(xs1l.op) v(xs1l.on) v(xs0l.op) v(xs0l.on)
++ v(op3e) v(on3e) v(op2e) v(on2e) v(op3i) v(on3i)
++ v(op2i) v(on2i) v(op1l) v(on1l) v(op0l) v(on0l)
 .control
 * windows: +-80 mV about each nominal threshold
 set wele = 0.27
@@ -181,12 +177,12 @@ repeat 12
   meas tran dqd find v(qd) at=4.3n
   meas tran vh find v(vdd) at=4.3n
 * the latches' weighted inputs at the operating point (before the first edge)
-  let ade = v(xs3e.op) - v(xs3e.on)
-  let bde = v(xs2e.op) - v(xs2e.on)
-  let adi = v(xs3i.op) - v(xs3i.on)
-  let bdi = v(xs2i.op) - v(xs2i.on)
-  let adl = v(xs1l.op) - v(xs1l.on)
-  let bdl = v(xs0l.op) - v(xs0l.on)
+  let ade = v(op3e) - v(on3e)
+  let bde = v(op2e) - v(on2e)
+  let adi = v(op3i) - v(on3i)
+  let bdi = v(op2i) - v(on2i)
+  let adl = v(op1l) - v(on1l)
+  let bdl = v(op0l) - v(on0l)
   let wte = (3*ade - bde)/4
   let wti = (adi + bdi)/2
   let wtl = (adl + bdl)/2
