@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: bias-crossings noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench enc4-bench flow datasheet model-linearity capcorner ranges sim clean
+.PHONY: ramp4-corners end-trip bias-crossings noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench enc4-bench flow datasheet model-linearity capcorner ranges sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -143,6 +143,25 @@ bias-crossings: setup layout
 NC_CORNER ?= ss_hot_lo_rlo
 noise-contrib: setup layout
 	signoff sim signoff/crossings.toml noise_contrib --corner $(NC_CORNER) --out build/noise_contrib
+
+# The 4-bit ramp at the corners that CI does not run (CI: tt and ss_cold in
+# signoff/mode4.toml), at most RANGES_JOBS at once; each run's figures in
+# build/ramp4_corners/CORNER.log, recorded in docs/review.md, failures too.
+RAMP4_CORNERS ?= ss_hot ff_hot
+ramp4-corners: setup layout
+	@mkdir -p build/ramp4_corners
+	@echo $(RAMP4_CORNERS) | tr ' ' '\n' | \
+	  xargs -P $(RANGES_JOBS) -I{} sh -c 'signoff sim signoff/mode4.toml adc_ramp4 --corner {} \
+	    --out build/ramp4_corners/{} > build/ramp4_corners/{}.log 2>&1 || { cat build/ramp4_corners/{}.log; exit 1; }'
+	@grep -h '^adc_ramp4 \|^row ' build/ramp4_corners/*.log
+
+# The end-threshold search (design review D5; signoff/end_trip.toml: the
+# extrapolated and the direct end, two interpolating latches) at the four
+# corners and the twelve crossings, with its few mismatch samples at tt;
+# not CI (about 1.8 min of one core a run; CI's 4-bit ramp places every
+# threshold in the whole ADC at tt and ss_cold). Recorded in docs/review.md.
+end-trip: setup layout
+	signoff run signoff/end_trip.toml
 
 # One bench at one corner while designing: make sim BENCH=preamp_ac CORNER=tt
 BENCH ?= preamp_ac

@@ -64,6 +64,8 @@ vn3 N3S 0 dc {vcm-0.15} ac 0.5 180
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 OP3 ON3 slice
+* The 4-bit mode's latches and wire on every preamp output (review D3).
+.include benches/preamp_load4.inc
 * Replicas of RX and RF of each variant, 1 uA each.
 irx3 0 RX3 1u
 xrx3 RX3 0 0 sky130_fd_pr__res_high_po w=2.85 l=18.91

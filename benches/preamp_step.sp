@@ -45,6 +45,8 @@ vn3 N3S 0 pwl(0 {vcm-0.15+0.0025} {ts} {vcm-0.15+0.0025} {ts+tr} {vcm-0.15-0.002
 rp3 P3S INP3 {rsrc}
 rn3 N3S INN3 {rsrc}
 xs3 VDD 0 INP3 INN3 T7 T1 VBN CLKI Q3 QB3 OP3 ON3 slice
+* The 4-bit mode's latches and wire on every preamp output (review D3).
+.include benches/preamp_load4.inc
 .control
 save op0 on0 op1 on1 op2 on2 op3 on3
 tran 2p 9n

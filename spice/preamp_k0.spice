@@ -97,9 +97,13 @@ XRF1 OP X VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 XRF2 ON XB VSS sky130_fd_pr__res_high_po w=0.35 l=40.1
 
 * ---- Band hold ----
-* MIM 2.25 x 2.25 um (about 10 fF) from OP and from ON to VSS: the band and
-* the 120 MHz delay of the outer variant (the variant without it is faster).
-XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
-XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+* MIM 2 x 2 um (about 8 fF, the kit's smallest) from OP and from ON to VSS:
+* the band and the 120 MHz delay of the outer variant (the variant without
+* it is faster). 2.25 x 2.25 um um before the 4-bit mode: an inner
+* preamp carries two interpolating halves to the outer's one, and with
+* 2.25 x 2.25 um um its delay at 120 MHz read 22.6 ps behind the outer's
+* at ss_hot (preamp_ac, extracted, the 4-bit loads); with 2 um, 14.2 ps.
+XCOP OP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCON ON VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends preamp_k0
 

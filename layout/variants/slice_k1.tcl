@@ -24,7 +24,7 @@ set sizes {
     KRL  3
     KRF  4
     BP   0.8
-    CBW  2.1
-    CBL  2.1
+    CBW  2
+    CBL  2
     WSA  2
 }

@@ -40,8 +40,8 @@ ladder's included, and holds the internal clock CLKI low.
 |---|---|---|---|---|---|
 | slice (spice/preamp.spice) | k = +-3 | 33 + 33, 22 | 0.28 V | 2 x 2 um MIM (8 fF) | w=3 l=0.2 |
 | slice_k2 (spice/preamp_k2.spice) | k = +-2 | 22 + 22, 14 | 0.18 V | 2.2 x 2.2 um (10 fF) | w=2 l=0.2 |
-| slice_k1 (spice/preamp_k1.spice) | k = +-1 | 14 + 14, 9 | 0.10 V | 2.1 x 2.1 um (9 fF) | w=2 l=0.2 |
-| slice_k0 (spice/preamp_k0.spice) | k = 0 | 14 + 14, 9 | 0.10 V | 2.25 x 2.25 um (10 fF) | w=2 l=0.2 |
+| slice_k1 (spice/preamp_k1.spice) | k = +-1 | 14 + 14, 9 | 0.10 V | 2 x 2 um (8 fF) | w=2 l=0.2 |
+| slice_k0 (spice/preamp_k0.spice) | k = 0 | 14 + 14, 9 | 0.10 V | 2 x 2 um (8 fF) | w=2 l=0.2 |
 
 Each slice exports its preamplifier's outputs OP and ON (ports after QB;
 met4 pins on the slice's top edge over its latch, mirror images about the
