@@ -61,11 +61,17 @@ outer one (k = +-3) one (spice/strongarm.spice).
 | IBIAS | current in | 20 uA into the bias diode, about 0.76 V | opened by a series switch in PD |
 | CLK | digital in | 0 / VDD, 250 MHz | sample at the rising edge |
 | PD | digital in | 0 / VDD | 1 = power-down: static currents off, CLKI low, encoder reset (D = 0) |
-| D0, D1, D2 | digital out | 0 / VDD, sky130_fd_sc_hd drive | offset binary: 0 below -300 mV, 7 above +300 mV; each benched into one kit flip-flop input |
+| MODE4 | digital in | 0 / VDD | 1 = 4-bit mode; may change at any time, the new mode's code from the fourth rising edge after the change |
+| D0, D1, D2, D3 | digital out | 0 / VDD, sky130_fd_sc_hd drive | MSB-aligned offset binary. 3-bit mode: D[3:1] = 0 below -300 mV, 7 above +300 mV, D0 = 0. 4-bit mode: D[3:0] = 0 below -350 mV, 15 above +350 mV; each benched into one kit flip-flop input |
 
-D counts how many of the seven thresholds, the tap differences -300, -200,
-..., +300 mV, the input VINP - VINN exceeds: the code changes from k - 1 to k
-at (k - 4) x 100 mV, one LSB = 100 mV.
+In 3-bit mode D[3:1] counts how many of the seven thresholds, the tap
+differences -300, -200, ..., +300 mV, the input VINP - VINN exceeds: the
+code changes from k - 1 to k at (k - 4) x 100 mV, one LSB = 100 mV. In 4-bit
+mode D[3:0] counts the fifteen thresholds j x 50 mV, j = -7..+7 (LSB4 =
+50 mV): the seven slices give the even j, six interpolating latches on
+adjacent preamps' outputs the odd j inside +-300 mV, and two end slices on
+the ladder's end taps +-350 mV. A system sees the same full scale in both
+modes.
 
 ## Operating conditions
 
