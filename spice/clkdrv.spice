@@ -204,18 +204,19 @@ XMP4B N14 EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * Stage 1: 1/2 um, as CLKI's (it carries no CLKIB buffer).
 XMN14 N24 N14 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP14 N24 N14 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Stage 2: 1/2 um and output stage 2.5/5 um, against CLKI's 3/6 and 10/20:
-* CLKI4's load (eight interpolating latches at about 5 fF and the wire) is
-* about a third of CLKI's. Sized for the skew: CLKI4's 50% edges within
-* 7 ps of CLKI's at tt, ss_cold and ff_hot (scratch deck: the clock driver
-* with seven StrongARMs and the encoder's kit-cell netlist on CLKI, eight
-* interp latches on CLKI4, schematic; 1.5/3 and 4/8 um left CLKI4 36-44 ps
-* early, 1/2 and 3/6 um 12 ps early). clkdrv_tran prints it on the whole
-* load (clk4_skew_ps).
-XMN24 N34 N24 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP24 N34 N24 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN34 CLKI4 N34 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMP34 CLKI4 N34 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Stage 2: 0.84/1.68 um and output stage 2/4 um, against CLKI's 3/6 and
+* 10/20: CLKI4's load (six interpolating latches and two end slices' latches
+* at about 5 fF each, and the wire) is about a quarter of CLKI's (seven
+* StrongARMs at 10 fF, the encoder's 42 flip-flop clocks, the wire). Sized
+* for the skew on the whole load (clkdrv_tran, tt, schematic clock driver
+* and latches, extracted slices; a shortened copy of its deck): CLKI4's
+* 50% crossings 3.9 ps before CLKI's rising and 0.7 ps after its falling;
+* 1/2 and 2.5/5 um left CLKI4 31 ps early, 1/2 and 2/4 um 9 ps early,
+* 0.84/1.68 and 1.5/3 um 37 ps late.
+XMN24 N34 N24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP24 N34 N24 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMN34 CLKI4 N34 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP34 CLKI4 N34 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Estimated wire loads: CLKI4 runs past the seven slices as CLKI does.
 CwCLKI4 CLKI4 VSS 60f
 CwN34 N34 VSS 5f
