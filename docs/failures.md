@@ -639,3 +639,39 @@ docs/review.md. The row is no longer pending.
 - Fix: the bench reads the current at 4.3 ns, in the reset phase after a
   decision: 11 nA at tt with MODE4 low (-0.03 to +0.20 uA over the
   corners and crossings), 166 uA with MODE4 high.
+
+## 4-bit loads on the preamp outputs: band and delay match at the res-high crossings (preamp_ac, extracted slices, schematic interp halves)
+- Seen: with the 4-bit mode's loads hung on every preamp output in
+  preamp_ac and preamp_step (benches/preamp_load4.inc: the interpolating
+  halves in reset, two on the inner variants and one on the outer, and
+  2.5 fF of estimated wire a net; the slices' OP/ON pins add 1.0 fF,
+  extracted), the variants' 120 MHz delays split: at ss_hot slice_k0 and
+  slice_k1 read 22.6 and 21.4 ps behind the outer variant (row 20 ps), and
+  the outer variant's band read 503.8 MHz at ss_hot and 489.8 MHz at ff,
+  85 C, 1.71 V, res high (row 500; 512.5 before the mode).
+- Cause: an inner preamp feeds two interpolating latches and the outer one
+  only one, so the inner outputs carry one half more than the outer's;
+  and the wire and pins add 3.5 fF a net where the worst crossing had 2.5%
+  of band to spare (design review D3 foresaw it: 6 fF takes ss_hot to about
+  500 MHz).
+- Attempt 1: slice_k0 and slice_k1 band caps from 2.25 and 2.1 um to the
+  kit's smallest MIM, 2 x 2 um. ss_hot: delays within 14.2 ps, band 503.8
+  MHz; tt 5.4 ps; every corner met. Kept. At ff, -40 C, res high the inner
+  variants now run ahead: delay 24.5 ps at 1.89 V, band spread 1.185 (1.16
+  at 1.71 V).
+- Attempt 2: the outer variant's main latch pair from w=3 to w=2 (under the
+  gate budget, not at it). ff_hot_lo_rhi: the outer's band 494.8 MHz;
+  ff_cold_hi_rhi: delay 21.1 ps, spread 1.174. Neither row met; reverted,
+  so that the outer carries the plan's gate area and its latch keeps its
+  offset and noise.
+- Attempt 3: slice_k2's band cap from 2.2 to 2 um. ff_hot_lo_rhi: slice_k2
+  493.3 to 510.3 MHz, the outer still 489.8 (with w=3). Reverted: it does
+  not lift the row, and slice_k2 is the variant that sets the noise row at
+  its worst crossing (0.777 mV against 0.8; a smaller band cap there was
+  not run).
+- Left: the outer variant's band cap is already the kit's smallest MIM, so
+  the next lever is a smaller band capacitor than a MIM gives (a MOS or
+  finger capacitor on the outer variant, with the inner ones' caps
+  matched), more current in the outer preamp, or the drawn macro's real
+  wire to the latches, which the 2.5 fF budget only estimates. The rows stay
+  in signoff/pending.
