@@ -144,10 +144,10 @@ NC_CORNER ?= ss_hot_lo_rlo
 noise-contrib: setup layout
 	signoff sim signoff/crossings.toml noise_contrib --corner $(NC_CORNER) --out build/noise_contrib
 
-# The 4-bit ramp at the corners that CI does not run (CI: tt and ss_cold in
-# signoff/mode4.toml), at most RANGES_JOBS at once; each run's figures in
+# The 4-bit slow ramp at the four corners (not CI: about 40 minutes of one
+# core a run), at most RANGES_JOBS at once; each run's figures in
 # build/ramp4_corners/CORNER.log, recorded in docs/review.md, failures too.
-RAMP4_CORNERS ?= ss_hot ff_hot
+RAMP4_CORNERS ?= tt ss_cold ss_hot ff_hot
 ramp4-corners: setup layout
 	@mkdir -p build/ramp4_corners
 	@echo $(RAMP4_CORNERS) | tr ' ' '\n' | \

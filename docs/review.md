@@ -217,7 +217,7 @@ core-minutes table below is from it).
 | # | finding | answered by | result |
 |---|---|---|---|
 | D1 | the noise levers were sized as amplitude, and the bias block's power counted at half | comp_noise at ff_hot and every crossing after the levers, with its contributors (make noise-contrib); adc_sine p_mw at tt after each lever | bias lever: 7.78 -> 7.30 mW (adc_sine, tt, the first sizing's slice); the slices sized by threshold and the 10 kohm ladder then 7.41 mW with the noise at 0.705 mV at ff_hot and 0.757 mV at the worst corner of the whole ranges (ss, 85 C, 1.71 V, res low, k = +2; docs/ranges.md) against the 0.78 mV target. Contributors there (k = +2, preamp part 0.743 mV): stage 2 0.37, reference pair 0.31, input pair 0.31, R_S 0.30, RX 0.24, ladder 0.19, stage-1 tails 0.15, RL 0.10, RF 0.09, the bench's 50 ohm sources 0.05 mV (make noise-contrib); the latch term adds 0.15 mV in quadrature. The smaller latches and clock driver were not needed |
-| D2 | 4-bit power over 8 mW | not built (4-bit mode) | - |
+| D2 | 4-bit power over 8 mW | adc_sine4 (the 121 MHz full-scale sine in 4-bit mode, whole ADC) beside adc_sine (3-bit) at tt, each printing the macro's VDD, the IBIAS source and the references; the end slices' supply current from end_trip | 4-bit 8.88 mW against 3-bit 7.85 mW (signoff sim, tt, extracted slices, the integration branch): VDD 8.75 against 7.73 mW, IBIAS source 0.036 and references 0.087 mW in both. Of the 1.03 mW, the two end preamps draw 0.60 (166 uA each at tt, end_trip) and the eight latches, CLKI4 and the encoder's 4-bit path 0.43. The 3-bit mode itself rose from 7.41 mW with the encoder's 4-bit path (42 flip-flops on CLKI, 15 before) and CLKI's larger load. The 4-bit power row stays in signoff/pending with its figure; the datasheet states the trade |
 | D3 | 6 fF on OP/ON for the extra latches takes the band under 500 MHz | the main latch's pair split (w=3 on the outer variant, w=2 on the inner ones, spice/strongarm.spice) so that with the interpolating halves (w=1) each preamp output keeps the w=4 of the 3-bit design; the slices export OP/ON (met4 pins over the latch, 1.0 fF extracted); 2.5 fF of estimated wire a net in spice/bukflash.spice; preamp_ac and preamp_step hang the halves and the wire on every output (benches/preamp_load4.inc) at the four corners and the twelve crossings; slice_k0 and slice_k1 band caps to the kit's 2 x 2 um MIM | preamp_ac, extracted (signoff sim of the integration branch): 603 MHz tt, 540 ss_cold, 504 ss_hot, 689 ff_hot, delay match within 14.2 ps; at the crossings 489.8 MHz at ff_hot_lo_rhi (pending), delay 24.5 ps and band spread 1.185 at ff_cold_hi_rhi (pending); three attempts in docs/failures.md |
 | D4 | a one-hot Gray-ROM encoder breaks the 3-bit rows | the 3-bit path unchanged in function (encoder_path3 in rtl/encoder.sv: majority of three and the 7-input count on T[2m], its own raw register); the 4-bit path beside it with its rule stated in the RTL header (majority of three over the 15 bits, the upper half when three of c[10:6] are 1, then a 7-input count of that half), the mode selected in the half cycle before the rising-edge retime; enc_bench in 3-bit mode; enc4_bench on all 2^15 inputs against the ideal code and the rule's reference; enc_flow with the select in place | enc_bench: 0 failures, 128 patterns; enc4_bench: the 16 thermometer codes and every single bubble exact, 0 codes unlike the rule, worst double bubble 2 codes over 1080, first new-mode code at the 3rd rising edge after a MODE4 change (RTL; 4th with a missed first flop); enc_flow: setup slack +0.034 ns slow (the mode select; the 3-bit count +0.049), +0.828 ns fast, hold +0.597 / +0.156 ns, T paths +0.548 ns slow (signoff sim of commit bcb868b, not CI's run) |
 | D5 | the extrapolated end thresholds err by about twice the first estimate | benches/end_trip.sp (signoff/end_trip.toml, `make end-trip`): trip searches of the extrapolating latch (interp_end, 3:1) on the extracted k = +3 and +2 preamps with the ladder, of two interpolating latches, and of the direct end slice, at the four corners and twelve crossings, 10 ps time step | extrapolated: -0.28 to -0.42 LSB4 (inward) at all 16, over 0.25 everywhere; so the ends are direct (spice/slice_end.spice, quarter-scale preamp_end on the ladder's split end taps): -0.07 to -0.11 LSB4, which is the ladder's scale error with the bench's 50 ohm references; interpolating latches within -0.09 LSB4 (branch h-interp's runs, before the main latch's split; the end slice's offset sigma 15.9 mV = 0.32 LSB4 over 12 samples at tt, larger than the extrapolated latch's 10.4 mV) |
@@ -227,8 +227,22 @@ core-minutes table below is from it).
 | F1 | scaling the outer slice's current cuts its noise power by 6-12%, not 23%, unless its band is held | the outer variant (slice) at 1.5 x the first sizing's current with 2 x 2 um MIM caps on OP/ON; comp_noise's tot3_mv | k = +3: 0.669 mV at ff_hot, 0.736 at ss, 85 C, 1.71 V, res low (the first sizing: 0.820 and 0.885) |
 | F2 | lowering RF to hold an inner variant's gain widens its band 1.3-2.3 times | band caps on every inner variant; preamp_ac prints each variant's bandwidth and the project rows preamp_bw_spread (<= 1.15 x the outer's) | 1.14 or under at every corner of the ranges but ff, -40 C, 1.89 V, res high: 1.16 (pending, three attempts in docs/failures.md) |
 | F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | 30 samples a corner, the worst corner: 6.88 (k = +3), 7.39 (k = +2), 5.67 (k = +1), 5.41 mV (k = 0); at tt 6.61, 7.11, 5.35, 5.16 (CI, c587dfa; the first sizing: 8.15 at k = +3, tt) |
-| F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md); the 4-bit sine is not built |
+| F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md) before the 4-bit mode; with its loads 14.2 ps at ss_hot and 24.5 ps at ff_cold_hi_rhi (pending, D3). The 4-bit sine (adc_sine4, tt, whole ADC, extracted): 0 codes more than 1 LSB4 off |
 | F5 | only `slice` was a listed cell; the layout script had fixed names | layout/variants/ (one size file a variant), every cell named after its variant and one GDS a variant; slice, slice_k2, slice_k1 and slice_k0 listed in every configuration; each passes DRC and LVS in signoff/slice.toml, with its own bandwidth row | every whole-ADC run takes the four variants extracted (cells.spice of each run folder) |
+
+## The 4-bit ramp (make ramp4-corners; not CI)
+
+adc_ramp4: the whole ADC in 4-bit mode (MODE4 high) on the slow ramp,
+-440 to +440 mV in 200 cycles (4.4 mV, 0.088 LSB4 a step), extracted
+slices, schematic interpolating latches and end slices. The worst
+transition error in LSB4 (50 mV), limit 0.5:
+
+| corner | worst | transition 1 (-350 mV) | transition 15 (+350 mV) |
+|---|---|---|---|
+| tt | 0.093 | +0.093 | -0.091 |
+
+The ends sit inward by the ladder's scale error (end_trip: -0.07 to -0.11
+LSB4); every odd (interpolated) transition is within 0.08 LSB4 at tt.
 
 ## The bias block at the crossings
 
