@@ -25,12 +25,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import ramp_post, wake_post  # noqa: E402
+from measure import ramp4_post, ramp_post, wake_post  # noqa: E402
 from measure.adcwave import MeasureError, load  # noqa: E402
 from measure.datasheet import (codes_after_edges, f_3db, find_run, find_samples, load_ac,  # noqa: E402
                                load_spectrum, mean_sigma, netlist_of_run, printed, run_param)
 from measure.sheet import load_config, read_report, read_reports, table_markdown  # noqa: E402
-from measure.transitions import (IDEAL, LSB, ideal_code, ramp_transitions,  # noqa: E402
+from measure.transitions import (IDEAL, IDEAL4, LSB, LSB4, NCODES4, ideal_code, ramp_transitions,  # noqa: E402
                                  transition_errors_lsb, worst_abs)
 
 import matplotlib  # noqa: E402
@@ -42,6 +42,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SIZE = (6.4, 4.0)      # inches at 100 dpi: 640 x 400 px
 DPI = 100
 PLOTS = ["preamp_ac", "adc_ramp", "comp_offset", "model_spectrum", "adc_wake", "layout", "table"]
+# Not in the default set: their runs are not CI's (make ramp4-corners).
+EXTRA = ["adc_ramp4"]
 MAX_BYTES = 100_000
 
 
@@ -135,6 +137,35 @@ def plot_adc_ramp(roots, out):
             f"{vin.size} samples, {(vin[1] - vin[0]) / LSB:.3f} LSB a step; each code read "
             f"{ramp_post.LATENCY} cycles after its clock edge")
     return save(fig, out, "adc_ramp.png")
+
+
+def plot_adc_ramp4(roots, out):
+    d = find_run(roots, "adc_ramp4", "tt")
+    vdd = run_param(d, "vdd")
+    cols = load(os.path.join(d, "ramp4.dat"), needed=ramp4_post.NEEDED)
+    vin, code = ramp4_post.samples(cols, vdd)
+    levels = ramp_transitions(vin, code, NCODES4)
+    worst = worst_abs(transition_errors_lsb(levels, IDEAL4, LSB4))
+    said = printed(d, "tr4_err_lsb4")
+    if abs(worst - said) > 1e-3:
+        raise MeasureError(f"{d}: worst transition error {worst:.4f} LSB4 from ramp4.dat, "
+                           f"the run printed tr4_err_lsb4 = {said}")
+    fig, ax = plt.subplots(figsize=SIZE)
+    v = np.linspace(vin.min(), vin.max(), 2001)
+    ax.step(v * 1e3, ideal_code(v, IDEAL4), where="post", color="0.6", lw=2, label="ideal")
+    ax.plot(vin * 1e3, code, ".", ms=3, color="C0", label="code at each clock edge")
+    ax.plot(levels * 1e3, np.arange(len(levels)) + 0.5, "|", ms=10, color="C3",
+            label="transition levels")
+    ax.set_xlabel("differential input (mV)")
+    ax.set_ylabel("output code D[3:0], MODE4 high")
+    ax.set_yticks(range(0, 16, 3))
+    ax.set_title(f"4-bit code transfer, slow ramp: worst transition error {worst:.3f} LSB4", fontsize=10)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8, loc="upper left")
+    caption(fig, f"adc_ramp4 at tt, whole ADC in 4-bit mode; {netlist_of_run(d)}",
+            f"{vin.size} samples, {(vin[1] - vin[0]) / LSB4:.3f} LSB4 a step (LSB4 = 50 mV); each code "
+            f"read {ramp4_post.LATENCY} cycles after its clock edge")
+    return save(fig, out, "adc_ramp4.png")
 
 
 # ---------------------------------------------------------------- 3. offset histogram
@@ -267,9 +298,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         only = a.only.split(",")
-        unknown = [p for p in only if p not in PLOTS]
+        unknown = [p for p in only if p not in PLOTS + EXTRA]
         if unknown:
-            raise MeasureError(f"unknown --only {unknown}; choose from {PLOTS}")
+            raise MeasureError(f"unknown --only {unknown}; choose from {PLOTS + EXTRA}")
         for r in a.runs if set(only) - {"layout", "table"} else []:
             if not os.path.isdir(r):
                 raise MeasureError(f"no run root {r}")
@@ -279,6 +310,8 @@ def main(argv=None):
             made.append(plot_preamp_ac(a.runs, a.out))
         if "adc_ramp" in only:
             made.append(plot_adc_ramp(a.runs, a.out))
+        if "adc_ramp4" in only:
+            made.append(plot_adc_ramp4(a.runs, a.out))
         if "comp_offset" in only:
             made.append(plot_comp_offset(a.runs, a.out, a.samples))
         if "model_spectrum" in only:

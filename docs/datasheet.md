@@ -193,16 +193,62 @@ CI's `signoff run`; each caption names its run.
   full-scale input (model_sine, tt, model).
 - docs/adc_wake.png: the wake-up at the worst release phase (adc_wake, tt,
   whole ADC, extracted).
+- docs/adc_ramp4.png: the 4-bit code transfer on the slow ramp (adc_ramp4,
+  tt, whole ADC in 4-bit mode, extracted slices).
 - docs/slice_layout.png: the drawn outer slice (layout/slice.tcl with
   layout/variants/slice.tcl, rendered by scripts/layout_png.py through
   KLayout's Python module).
 
+## The 4-bit mode
+
+MODE4 high selects 4 bits at the same full scale: fifteen thresholds at
+j x 50 mV (LSB4 = 50 mV). The seven slices give the even j; six
+interpolating latches (spice/interp.spice, half-size StrongARMs whose input
+pair is split between two adjacent preamps' outputs) give the odd j inside
++-300 mV; two end slices (spice/slice_end.spice: the outer preamp at
+quarter scale, powered only in 4-bit mode, on the ladder's split end
+segments) give +-350 mV. An extrapolating latch was tried first for the
+ends and tripped 0.28-0.42 LSB4 inward at every corner and crossing
+(benches/end_trip.sp; design review D5). The interpolating latches and end
+slices are clocked by CLKI4, which the clock driver holds low in 3-bit
+mode. The encoder's 4-bit path states its bubble rule in rtl/encoder.sv
+(majority of three over the 15 bits, then a count of the half chosen by
+c[10:6]); D[3:0] keeps two cycles of latency. MODE4 may change at any
+time: the new mode's code is on D from the fourth rising edge after it.
+
+| figure, 4-bit mode | tt | limit (project's own) | run |
+|---|---|---|---|
+| worst transition error, slow ramp | 0.093 LSB4 | 0.5 LSB4 | adc_ramp4, whole ADC, extracted slices (make ramp4-corners; not CI) |
+| codes more than 1 LSB4 off, 121 MHz full-scale sine | 0 | printed | adc_sine4, whole ADC, extracted |
+| active power | 8.88 mW | 8 mW (not met) | adc_sine4 |
+| rising edges from a MODE4 change to the new mode's code | 3 | 4 | adc_mode, whole ADC, extracted, six changes at three clock phases |
+| CLKI4 against CLKI | -3.9 ps rising, +0.7 falling (ss_cold +1.4, +1.3) | +-20 ps | clkdrv_tran, schematic clock driver and latches |
+| encoder: thermometer codes and single bubbles wrong, all 2^15 inputs | 0 | 0 | enc4_bench (RTL, Icarus) |
+| encoder: worst double-bubble error | 2 codes | printed | enc4_bench |
+
+The power trade (design review D2): the 3-bit mode reads 7.85 mW and the
+4-bit mode 8.88 mW (adc_sine and adc_sine4 at tt, the same build). The two
+end preamps draw 0.60 mW of the difference, the eight latches, CLKI4 and
+the encoder's 4-bit path the other 0.43 mW. The comparator noise row,
+binding in 3-bit mode, took the margin first; the 4-bit power row stays
+open in signoff/pending.
+
+The figures in this section are from `signoff sim` runs of the build that
+CI's run below checks, at tt unless named; docs/adc_ramp4.png is the 4-bit
+code transfer from the slow ramp (adc_ramp4, tt, extracted slices).
+
 ## What is not met
 
 Every row of the specification is met. Listed in signoff/pending with its
-best figure and its attempts (docs/failures.md): the project's own row on
-the inner variants' band over the outer one's, 1.16 against 1.15 at ff,
--40 C, 1.89 V, res high (their delays at 120 MHz, which a fast input sees,
-are within 16 ps there and everywhere). Outside CI, the extracted wiring
-scaled by the cap corner's 1.19 takes the outer slice's band at ss_hot to
-499.1 MHz (docs/review.md, E3).
+best figure and its attempts (docs/failures.md):
+- the project's own row on the inner variants' band over the outer one's,
+  1.185 against 1.15 at ff, -40 C, 1.89 V, res high (1.16 before the 4-bit
+  mode's loads), and 1.160 at 1.71 V;
+- with the 4-bit mode's latch halves and 2.5 fF of estimated wire on every
+  preamp output, the outer slice's band at ff, 85 C, 1.71 V, res high:
+  489.8 MHz against 500 (every corner is met, 503.8 MHz at ss_hot), and the
+  variants' delay match at ff, -40 C, 1.89 V, res high: 24.5 ps against 20;
+- the 4-bit mode's power, 8.88 mW against 8 mW at tt.
+Outside CI, the extracted wiring scaled by the cap corner's 1.19 takes the
+outer slice's band at ss_hot to 499.1 MHz (docs/review.md, E3; run before
+the 4-bit loads).
