@@ -99,6 +99,17 @@ one; the offset is untrimmed (the macro has no trim).
 | encoder setup / hold slack, fast ff_n40C_1v95 (>= 0 ns) | 0.814 / 0.076 | | | | enc_flow, routed and extracted, 5% derate | met |
 | encoder routing and antenna violations (0) | 0 | | | | enc_flow | met |
 
+The 4-bit mode (signoff/mode4.toml, rows of the project's own; `signoff
+sim` of the integrated build at tt, extracted slices): 0 codes more than
+1 LSB4 off on the 121 MHz full-scale sine (adc_sine4), the new mode's code
+at the third rising edge after a MODE4 change (adc_mode; limit 4), the
+encoder exact on every thermometer code and single bubble of all 2^15
+inputs (enc4_bench), and 8.88 mW against the 8 mW row (pending; the 3-bit
+mode reads 7.85 mW). The 4-bit slow ramp runs outside CI (`make
+ramp4-corners`, about 40 minutes of one core a run): 0.093 LSB4 worst at
+tt against 0.5. docs/datasheet.md has the mode's pins, thresholds and
+figures.
+
 The drawn slices (signoff/slice.toml): DRC 0 in KLayout and in Magic, LVS
 match and an extracted bandwidth row for each of the four variants: SIGNOFF
 PASS. bukflash.toml: SIGNOFF PASS.

@@ -220,7 +220,7 @@ core-minutes table below is from it).
 | D2 | 4-bit power over 8 mW | adc_sine4 (the 121 MHz full-scale sine in 4-bit mode, whole ADC) beside adc_sine (3-bit) at tt, each printing the macro's VDD, the IBIAS source and the references; the end slices' supply current from end_trip | 4-bit 8.88 mW against 3-bit 7.85 mW (signoff sim, tt, extracted slices, the integration branch): VDD 8.75 against 7.73 mW, IBIAS source 0.036 and references 0.087 mW in both. Of the 1.03 mW, the two end preamps draw 0.60 (166 uA each at tt, end_trip) and the eight latches, CLKI4 and the encoder's 4-bit path 0.43. The 3-bit mode itself rose from 7.41 mW with the encoder's 4-bit path (42 flip-flops on CLKI, 15 before) and CLKI's larger load. The 4-bit power row stays in signoff/pending with its figure; the datasheet states the trade |
 | D3 | 6 fF on OP/ON for the extra latches takes the band under 500 MHz | the main latch's pair split (w=3 on the outer variant, w=2 on the inner ones, spice/strongarm.spice) so that with the interpolating halves (w=1) each preamp output keeps the w=4 of the 3-bit design; the slices export OP/ON (met4 pins over the latch, 1.0 fF extracted); 2.5 fF of estimated wire a net in spice/bukflash.spice; preamp_ac and preamp_step hang the halves and the wire on every output (benches/preamp_load4.inc) at the four corners and the twelve crossings; slice_k0 and slice_k1 band caps to the kit's 2 x 2 um MIM | preamp_ac, extracted (signoff sim of the integration branch): 603 MHz tt, 540 ss_cold, 504 ss_hot, 689 ff_hot, delay match within 14.2 ps; at the crossings 489.8 MHz at ff_hot_lo_rhi (pending), delay 24.5 ps and band spread 1.185 at ff_cold_hi_rhi (pending); three attempts in docs/failures.md |
 | D4 | a one-hot Gray-ROM encoder breaks the 3-bit rows | the 3-bit path unchanged in function (encoder_path3 in rtl/encoder.sv: majority of three and the 7-input count on T[2m], its own raw register); the 4-bit path beside it with its rule stated in the RTL header (majority of three over the 15 bits, the upper half when three of c[10:6] are 1, then a 7-input count of that half), the mode selected in the half cycle before the rising-edge retime; enc_bench in 3-bit mode; enc4_bench on all 2^15 inputs against the ideal code and the rule's reference; enc_flow with the select in place | enc_bench: 0 failures, 128 patterns; enc4_bench: the 16 thermometer codes and every single bubble exact, 0 codes unlike the rule, worst double bubble 2 codes over 1080, first new-mode code at the 3rd rising edge after a MODE4 change (RTL; 4th with a missed first flop); enc_flow: setup slack +0.034 ns slow (the mode select; the 3-bit count +0.049), +0.828 ns fast, hold +0.597 / +0.156 ns, T paths +0.548 ns slow (signoff sim of commit bcb868b, not CI's run) |
-| D5 | the extrapolated end thresholds err by about twice the first estimate | benches/end_trip.sp (signoff/end_trip.toml, `make end-trip`): trip searches of the extrapolating latch (interp_end, 3:1) on the extracted k = +3 and +2 preamps with the ladder, of two interpolating latches, and of the direct end slice, at the four corners and twelve crossings, 10 ps time step | extrapolated: -0.28 to -0.42 LSB4 (inward) at all 16, over 0.25 everywhere; so the ends are direct (spice/slice_end.spice, quarter-scale preamp_end on the ladder's split end taps): -0.07 to -0.11 LSB4, which is the ladder's scale error with the bench's 50 ohm references; interpolating latches within -0.09 LSB4 (branch h-interp's runs, before the main latch's split; the end slice's offset sigma 15.9 mV = 0.32 LSB4 over 12 samples at tt, larger than the extrapolated latch's 10.4 mV) |
+| D5 | the extrapolated end thresholds err by about twice the first estimate | benches/end_trip.sp (signoff/end_trip.toml, `make end-trip`): trip searches of the extrapolating latch (interp_end, 3:1) on the extracted k = +3 and +2 preamps with the ladder, of two interpolating latches, and of the direct end slice, at the four corners and twelve crossings, 10 ps time step | extrapolated: -0.28 to -0.42 LSB4 (inward) at all 16, over 0.25 everywhere; so the ends are direct (spice/slice_end.spice, quarter-scale preamp_end on the ladder's split end taps): -0.07 to -0.11 LSB4, which is the ladder's scale error with the bench's 50 ohm references; interpolating latches within -0.09 LSB4 (branch h-interp's runs, before the main latch's split; the end slice's offset sigma 15.9 mV = 0.32 LSB4 over 12 samples at tt, larger than the extrapolated latch's 10.4 mV). On the integrated design (main latch split, OP/ON ports; signoff sim, tt and ss_cold): extrapolated -0.286 and -0.339, direct -0.082 and -0.079, interpolating (k = +2/+3) -0.061 and -0.058, (k = 0/+1) -0.021 and -0.025 LSB4; the end slice draws 11 nA and -27 nA with MODE4 low |
 | E1 | the drawn slice trips +1.5 to +2.8 mV early with no mismatch | the StrongARM and the SR latch redrawn as mirror pairs (layout/latch.tcl), the OP/ON feed and the latch's crossings shielded (layout/slice.tcl); row comp_trip_k0 (k = 0 slice, nominal run of comp_offset, within +-0.3 mV at every corner); comp_offset prints the mean beside each sigma (stretch rows) | comp_trip_k0 0.088 mV at tt; XP/XN 3.58/3.58 fF, OUTP/OUTN to CLKI 0.212/0.213 fF, OP/ON to CLKI 0.042/0.042 fF (signoff extract, outer variant); means over 30 samples at tt (stretch rows): -1.33 (k = +3), +0.34 (k = +2), +0.47 (k = +1), +0.03 mV (k = 0), each within 1.2 standard errors (sigma/sqrt(30)) of zero |
 | E2 | the latch decision was quoted from the schematic latch, and the extracted slice misses 0.8 ns at ss_cold | slice_tdec (one extracted slice of each variant at 0.5 mV past its own trip point, worst direction); row latch_decision at most the SDC's 1.05 ns; flow/encoder.sdc takes 1.05 ns for the T inputs; enc_flow prints the T paths' slack (t_setup_slow_ns, t_setup_fast_ns) | slice_tdec 0.54 ns tt, 0.77 ns ss_cold (the redrawn latch; the first drawn slice read 0.91 at ss_cold); enc_flow with 1.05 ns: setup slow +0.005 ns (the count path, not a T path), T paths +0.546 ns slow, +0.814 fast (docs/failures.md: placement density 0.60) |
 | E3 | the extracted wiring stays nominal at the cap corners | make capcorner (below) | ss_hot x1.19: 499.1 MHz, under 500 (listed); ff_hot x0.81: 0.730 mV |
