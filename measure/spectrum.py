@@ -4,8 +4,9 @@ The record holds N codes of a sine with M cycles in N samples (M and N
 coprime, 0 < M < N/2), so the signal falls in bin M alone and no window is
 needed. Powers are one-sided: bins 1 .. N/2 - 1 count twice, bin N/2 once,
 DC is left out. SINAD = signal power / everything else; ENOB = (SINAD -
-1.76 dB) / 6.02 dB. A record of the wrong length, a non-integer or
-out-of-range code, or a bin that is not coherent raises MeasureError.
+1.76 dB) / 6.02 dB. Codes 0..7 (3-bit), or 0..15 with ncodes=16 (4-bit
+mode). A record of the wrong length, a non-integer or out-of-range code,
+or a bin that is not coherent raises MeasureError.
 """
 from math import gcd
 
@@ -14,16 +15,19 @@ import numpy as np
 from measure.adcwave import MeasureError
 
 NCODES = 8
+NCODES4 = 16
 
 
-def _record(codes, n, m):
+def _record(codes, n, m, ncodes=NCODES):
     codes = np.asarray(codes, float)
     if codes.ndim != 1 or codes.size != n or n < 16:
         raise MeasureError(f"spectrum: {codes.size} codes, the record needs {n}")
     if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
         raise MeasureError("spectrum: codes are not integers")
-    if codes.min() < 0 or codes.max() > NCODES - 1:
-        raise MeasureError(f"spectrum: code outside 0..{NCODES - 1}")
+    if ncodes not in (NCODES, NCODES4):
+        raise MeasureError(f"spectrum: {ncodes} codes is neither the 3-bit nor the 4-bit mode")
+    if codes.min() < 0 or codes.max() > ncodes - 1:
+        raise MeasureError(f"spectrum: code outside 0..{ncodes - 1}")
     if not (0 < m < n / 2) or gcd(int(m), int(n)) != 1:
         raise MeasureError(f"spectrum: {m} cycles in {n} samples is not coherent")
     return codes
@@ -41,9 +45,9 @@ def one_sided_power(codes):
     return p
 
 
-def sinad_db(codes, m):
+def sinad_db(codes, m, ncodes=NCODES):
     """SINAD in dB of N codes holding M sine cycles (bin M)."""
-    codes = _record(codes, len(codes), m)
+    codes = _record(codes, len(codes), m, ncodes)
     p = one_sided_power(codes)
     sig = p[m]
     rest = float(np.sum(p[1:]) - sig)
@@ -56,13 +60,15 @@ def enob(sinad):
     return (sinad - 1.76) / 6.02
 
 
-def spectrum_dbfs(codes, m, fs, full_scale=NCODES / 2):
+def spectrum_dbfs(codes, m, fs, ncodes=NCODES):
     """Rows (freq_hz, dbfs) for bins 0 .. N/2. Full scale is a sine of
-    amplitude full_scale codes (4 codes: 0.4 V peak at 100 mV a code). The
-    codes are taken about mid-scale (3.5), so bin 0 is the converter's offset."""
-    codes = _record(codes, len(codes), m)
+    amplitude ncodes/2 codes (4 codes: 0.4 V peak at 100 mV a code; 8 codes
+    at 50 mV in 4-bit mode). The codes are taken about mid-scale (3.5 or
+    7.5), so bin 0 is the converter's offset."""
+    codes = _record(codes, len(codes), m, ncodes)
+    full_scale = ncodes / 2
     n = codes.size
-    p = one_sided_power(codes - (NCODES - 1) / 2.0)
+    p = one_sided_power(codes - (ncodes - 1) / 2.0)
     amp = np.sqrt(np.where(np.arange(p.size) == 0, p, 2.0 * p))   # DC: its level; others: peak
     if n % 2 == 0:
         amp[-1] = np.sqrt(p[-1])

@@ -14,9 +14,12 @@
 //   +mode=wake  +vd0= +ncyc= [+rel=]                 (PD high for 5 cycles, released
 //               rel ns after rising edge 5 (default 1; 0 < rel < period),
 //               constant input vd0)
-// Each mode takes +out=FILE. Every row: n (edge index), t_ns (the edge's 50%
-// crossing), vin (VINP - VINN at that instant, V), pd, d (D read 0.1 ns before
-// the edge, as measure/adcwave.clocked_codes reads it; x when unknown).
+// Each mode takes +out=FILE, and +mode4=1 for 4-bit mode (MODE4 high from
+// t = 0; default 0, 3-bit mode). Every row: n (edge index), t_ns (the edge's
+// 50% crossing), vin (VINP - VINN at that instant, V), pd, m4 (MODE4), d
+// (D[3:0] as a number 0..15, read 0.1 ns before the edge, as
+// measure/adcwave.clocked_codes reads it; x when unknown). In 3-bit mode the
+// code is D[3:1] and D0 is 0: measure/model_post.py takes it apart.
 // Parameters OFFSET_SEED and NOISE_SEED (iverilog -P) pick the draws;
 // NOISE_SCALE = 0 turns the comparator noise off.
 
@@ -33,18 +36,18 @@ module bukflash_model_tb;
     localparam real T0  = 0.535;                  // first rising 50% crossing, ns
 
     real        vinp, vinn, vd;
-    logic       clk, pd;
-    logic [2:0] d;
+    logic       clk, pd, mode4;
+    logic [3:0] d;
 
     bukflash_model #(.OFFSET_SEED(OFFSET_SEED), .NOISE_SEED(NOISE_SEED), .NOISE_SCALE(NOISE_SCALE),
                      .TSTEP(TSTEP))
-        dut (.VINP(vinp), .VINN(vinn), .CLK(clk), .PD(pd), .D(d));
+        dut (.VINP(vinp), .VINN(vinn), .CLK(clk), .PD(pd), .MODE4(mode4), .D(d));
 
     // stimulus settings
     reg [8*16-1:0]  mode;
     reg [8*256-1:0] out;
     real    vd0, vd1, amp, fin, t_a, t_b, t_rel;
-    integer nset, nramp, ntail, mcyc, nsmp, ncyc, nend, fd, n;
+    integer nset, nramp, ntail, mcyc, nsmp, ncyc, nend, fd, n, m4;
 
     // the differential input at time t (ns)
     function real vin_at(input real t);
@@ -79,13 +82,14 @@ module bukflash_model_tb;
     end
 
     // one row a rising edge: D read 0.1 ns before it
-    logic [2:0] d_before;
+    logic [3:0] d_before;
     always @(posedge clk) begin
         if (n <= nend) begin
             if ($isunknown(d_before))
-                $fwrite(fd, "%0d %.6f %.9f %0d x\n", n, $realtime, vin_at($realtime), pd);
+                $fwrite(fd, "%0d %.6f %.9f %0d %0d x\n", n, $realtime, vin_at($realtime), pd, mode4);
             else
-                $fwrite(fd, "%0d %.6f %.9f %0d %0d\n", n, $realtime, vin_at($realtime), pd, d_before);
+                $fwrite(fd, "%0d %.6f %.9f %0d %0d %0d\n", n, $realtime, vin_at($realtime), pd, mode4,
+                        d_before);
         end
         n = n + 1;
     end
@@ -95,13 +99,16 @@ module bukflash_model_tb;
         n = 0;
         vd0 = 0.0; vd1 = 0.0; amp = 0.0; fin = 0.0;
         nset = 0; nramp = 0; ntail = 0; mcyc = 0; nsmp = 0; ncyc = 0;
-        vinp = VCM; vinn = VCM; d_before = 3'bx;
+        vinp = VCM; vinn = VCM; d_before = 4'bx;
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
         if (!$value$plusargs("out=%s", out)) $fatal(1, "no +out");
         fd = $fopen(out, "w");
         if (fd == 0) $fatal(1, "cannot write %0s", out);
-        $fwrite(fd, "n t_ns vin pd d\n");
+        $fwrite(fd, "n t_ns vin pd m4 d\n");
         pd = 1'b0;
+        if (!$value$plusargs("mode4=%d", m4)) m4 = 0;
+        if (m4 != 0 && m4 != 1) $fatal(1, "+mode4=%0d is neither 0 nor 1", m4);
+        mode4 = m4[0];
         if (mode == "ramp") begin
             if (!($value$plusargs("vd0=%f", vd0) && $value$plusargs("vd1=%f", vd1) &&
                   $value$plusargs("nset=%d", nset) && $value$plusargs("nramp=%d", nramp) &&

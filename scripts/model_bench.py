@@ -1,36 +1,48 @@
 #!/usr/bin/env python3
 """Command benches of the real-number model (model/bukflash_model.sv).
 
-    python3 scripts/model_bench.py tt-ramp [--jobs N]   model_tt: prints dev_lsb
-    python3 scripts/model_bench.py sine [--jobs N]      model_sine: prints enob, sinad_db
+    python3 scripts/model_bench.py tt-ramp [--jobs N]    model_tt: prints dev_lsb
+    python3 scripts/model_bench.py sine [--jobs N]       model_sine: prints enob, sinad_db
+    python3 scripts/model_bench.py tt-ramp4 [--jobs N]   model_tt4: prints dev4_lsb4, tr4_err_lsb4
+    python3 scripts/model_bench.py sine4 [--jobs N]      model_sine4: prints enob4, sinad4_db
 
 Run by signoff with SIGNOFF_DIR (the run folder, where everything is
 written), SIGNOFF_HEADER (models, corner, parameters) and SIGNOFF_NETLIST
-(the slice extracted from the drawn layout; ladder, bias and clock driver
-from their schematics). Each ngspice deck below is that header and netlist
-followed by a deck of the project's own, in a folder of its own under
-SIGNOFF_DIR, one thread a run, at most --jobs runs at once (default 1).
+(the slices extracted from the drawn layout; ladder, bias, clock driver,
+interpolating latch and end slice from their schematics). Each ngspice deck
+below is that header and netlist followed by a deck of the project's own,
+in a folder of its own under SIGNOFF_DIR, one thread a run, at most --jobs
+runs at once (default 1).
 
 The model's parameters, all simulated here at the corner of the run:
   ladder_dc        benches/ladder_dc.sp: the ladder's DC tap differences
-  slice_trip       benches/model/slice_trip.sp: the seven slices' trip points
-                   at their own tap pairs (three rounds of an eight-way search,
-                   resolution 0.08 mV: +-0.04 mV), clock and decision delays,
-                   each preamp's gain, -3 dB frequency, phase there, peaking
+  slice_trip       benches/model/slice_trip.sp: the trip points (three rounds
+                   of an eight-way search, resolution 0.08 mV: +-0.04 mV),
+                   clock and decision delays, each preamp's gain, -3 dB
+                   frequency, phase there, peaking. The 3-bit benches run it
+                   with MODE4 low (the seven slices); the 4-bit ones with
+                   MODE4 high, which adds the six interpolating latches, the
+                   two end slices (searched, timed; the end preamps' gain,
+                   band and .noise) and the CLK to CLKI4 delay
   comp_noise       benches/comp_noise.sp: the comparator noise (.noise estimate)
   bias_tran        benches/bias_tran.sp: VBN settling after PD release (tt-ramp
-                   only; sine holds PD low from t = 0 and takes VBN as settled)
+                   only; the others hold PD low from t = 0 and take VBN as
+                   settled)
 Each slice's cell (variant) is read from slice_trip's instance lines; the
-noise of slice j is comp_noise's totK_mv for K = |j - 4|.
+noise of slice j is comp_noise's totK_mv for K = |j - 4|; an interpolating
+latch's and an end slice's noise are made of comp_noise's preamp and w=2
+latch figures and slice_trip's end-preamp .noise (measure/model_post.py).
 tt-ramp adds adc_ramp (benches/adc_ramp.sp: the whole ADC on transistors on
 the slow ramp), runs the model on the same ramp, and counts the model's
 wake-up at adc_wake's four release phases; sine adds SEEDS mismatch samples
 of slice_trip (seven slices each) for the thresholds' sigma, pooled over
 every slice's draws (each variant's own printed for the record), and runs
-the model on a coherent full-scale sine. Cost of sine (tt, extracted
-slices, --jobs 1): fifteen seeds took 580 s of ngspice (the slice decks
-about 100 s, each sample about 30 s on a loaded machine); five, about 4.5
-min.
+the model on a coherent full-scale sine. tt-ramp4 and sine4 are the same in
+4-bit mode: adc_ramp4 (benches/adc_ramp4.sp, measure/ramp4_post.py) and
+SEEDS4 samples, whose draws give three sigmas (slices, the interpolating
+latches' own offsets, end slices). Cost of sine (tt, extracted slices,
+--jobs 1): fifteen seeds took 580 s of ngspice (the slice decks about 100 s,
+each sample about 30 s on a loaded machine); five, about 4.5 min.
 
 Any failed simulation, measure or compile, or a figure that cannot be
 parsed, exits 1 with the reason on stderr.
@@ -50,10 +62,11 @@ sys.path.insert(0, ROOT)
 import numpy as np  # noqa: E402
 
 from measure import model_post as mp  # noqa: E402
+from measure import ramp4_post  # noqa: E402
 from measure import ramp_post  # noqa: E402
 from measure import spectrum  # noqa: E402
 from measure.adcwave import MeasureError, load  # noqa: E402
-from measure.transitions import IDEAL, LSB, transition_errors_lsb, worst_abs  # noqa: E402
+from measure.transitions import IDEAL, IDEAL4, LSB, LSB4, transition_errors_lsb, worst_abs  # noqa: E402
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -77,6 +90,10 @@ WIDE = (0.080, 3)
 # corner against about 4.5 for five. Each variant's own sigma is printed for
 # the record (thr_sigma_CELL_mv, with its draws).
 SEEDS = tuple(range(101, 106))
+# model_sine4: three of the same seeds, each a draw of the seven slices, six
+# interpolating latches and two end slices (three search phases a seed, three
+# times a 3-bit sample's runs); see bench_sine4.
+SEEDS4 = tuple(range(101, 104))
 POOLED = "all"
 MISMATCH = (0.040, 2)
 # Wake-up (model_tt): PD released at benches/adc_wake.sp's four phases, ns
@@ -136,46 +153,25 @@ def run_deck(name, body, params=(), header=None):
 
 
 # ---------------------------------------------------------------- slice runs
-def trip_run(name, centres, half, nround, full, header=None):
-    """slice_trip about the given centres (V, slices 1..7); returns its figures."""
+def trip_run(name, centres, half, nround, full, m4, header=None):
+    """slice_trip about the given centres (V, targets T[1..15]); returns its
+    figures (measure/model_post.py, trip_deck)."""
     w = half / 4.0
-    params = [("nround", nround), ("full", 1 if full else 0)]
-    params += [(f"lo{j}", float(centres[j - 1] - half)) for j in range(1, 8)]
-    params += [(f"w{j}", float(w)) for j in range(1, 8)]
+    params = [("nround", nround), ("full", 1 if full else 0), ("m4", 1 if m4 else 0)]
+    params += [(f"lo{j}", float(centres[j - 1] - half)) for j in range(1, 16)]
+    params += [(f"w{j}", float(w)) for j in range(1, 16)]
     out, _ = run_deck(name, deck_body("benches/model/slice_trip.sp"), params, header)
-    figs = mp.figures(out)
-    if mp.last(figs, "slice_trip_done") != 1:
-        raise BenchError(f"{name}: did not finish")
-    rounds = [v for n, v in figs if n == "round"]
-    if len(rounds) != nround:
-        raise BenchError(f"{name}: {len(rounds)} rounds printed, {nround} run")
-    res = {"trip": np.array([mp.last(figs, f"trip{j}") for j in range(1, 8)])}
-    # zeros of the first round: 0 or 9 means the trip point lies outside the levels
-    z1 = [v for n, v in figs if n.startswith("zeros")][:7]
-    res["outside"] = [j + 1 for j, z in enumerate(z1) if z in (0, 9)]
-    zl = [v for n, v in figs if n.startswith("zeros")][-7:]
-    res["edge_last"] = [j + 1 for j, z in enumerate(zl) if z in (0, 9)]
-    taps = np.array([[v for n, v in figs if n == f"tap{j}"] for j in range(1, 8)])
-    if taps.shape != (7, nround):
-        raise BenchError(f"{name}: tap differences missing")
-    if np.max(np.ptp(taps, axis=1)) > 20e-6:
-        raise BenchError(f"{name}: tap differences change between rounds: not one mismatch draw")
-    res["taps"] = taps[:, -1]
-    if full:
-        res["tclk_ps"] = mp.last(figs, "tclk_ps")
-        for key in ("tdec5_ps", "tdec05_ps", "gain", "f3db", "lag3_deg", "peak_db"):
-            res[key] = np.array([mp.last(figs, f"{key}{j}") for j in range(1, 8)])
-    return res
+    return mp.trip_deck(mp.figures(out), nround, m4, full)
 
 
-def search(name, centres, first, second, full, header=None):
-    r = trip_run(name, centres, *first, full, header)
+def search(name, centres, first, second, full, m4, header=None):
+    r = trip_run(name, centres, *first, full, m4, header)
     if r["outside"] or r["edge_last"]:
-        print(f"note: {name}: slices {r['outside'] + r['edge_last']} outside +-{first[0] * 1e3:.0f} mV, "
+        print(f"note: {name}: targets T{r['outside'] + r['edge_last']} outside +-{first[0] * 1e3:.0f} mV, "
               f"searched again over +-{second[0] * 1e3:.0f} mV", file=sys.stderr)
-        r = trip_run(name + "_wide", centres, *second, full, header)
+        r = trip_run(name + "_wide", centres, *second, full, m4, header)
         if r["outside"] or r["edge_last"]:
-            raise BenchError(f"{name}: slices {r['outside'] + r['edge_last']} trip outside "
+            raise BenchError(f"{name}: targets T{r['outside'] + r['edge_last']} trip outside "
                              f"+-{second[0] * 1e3:.0f} mV of their thresholds")
     return r
 
@@ -194,32 +190,68 @@ def mismatch_header(seed):
     return path
 
 
-def slice_params(pool, bias=True):
+S = [j - 1 for j in mp.SLICE_T]          # the slices' places in a 15-target array
+I = [j - 1 for j in mp.INTERP_T]
+E = [j - 1 for j in mp.END_T]
+
+
+def slice_params(pool, bias=True, m4=False):
     """Run the slice decks; return the figures. Without bias (model_sine, whose
     PD stays low from t = 0) bias_tran is not run and the model takes VBN as
-    settled from t = 0 (tbias_ns 0)."""
+    settled from t = 0 (tbias_ns 0). With m4 slice_trip runs in 4-bit mode
+    (MODE4 high) and the interpolating latches' and end slices' figures are
+    added under "mode4"."""
     lad = pool.submit(run_deck, "ladder_dc", deck_body("benches/ladder_dc.sp"))
     noi = pool.submit(run_deck, "comp_noise", deck_body("benches/comp_noise.sp"))
     bia = pool.submit(run_deck, "bias_tran", deck_body("benches/bias_tran.sp")) if bias else None
     lf = mp.figures(lad.result()[0])
     # ladder_dc prints tap_errk_lsb = (dk - k x 100 mV) / 100 mV for the pair k
-    tap = mp.ladder_taps(*[LSB * (k + mp.last(lf, f"tap_err{k}_lsb")) for k in (1, 2, 3)])
-    trip = pool.submit(search, "slice_trip", tap, NOMINAL, WIDE, True).result()
+    d = [LSB * (k + mp.last(lf, f"tap_err{k}_lsb")) for k in (1, 2, 3)]
+    tap = mp.ladder_taps(*d)
+    centres = mp.search_centres(tap, d[2])
+    trip = pool.submit(search, "slice_trip", centres, NOMINAL, WIDE, True, m4).result()
     nf = mp.figures(noi.result()[0])
     cells = mp.slice_cells(deck_body("benches/model/slice_trip.sp"))
     tbias = mp.last(mp.figures(bia.result()[0]), "vbn_t98_ns") if bias else 0.0
-    f0, qp = zip(*[mp.pole_pair(f, g) for f, g in zip(trip["f3db"], trip["lag3_deg"])])
-    tdec5 = trip["tdec5_ps"] / 1e3
-    tau = np.array([mp.regeneration_tau(a, b) for a, b in zip(trip["tdec5_ps"], trip["tdec05_ps"])]) / 1e3
-    return {
+    gain, f3db, lag = trip["gain"][S], trip["f3db"][S], trip["lag3_deg"][S]
+    f0, qp = zip(*[mp.pole_pair(f, g) for f, g in zip(f3db, lag)])
+    tdec5 = trip["tdec5_ps"][S] / 1e3
+    tau = np.array([mp.regeneration_tau(a, b) for a, b in zip(trip["tdec5_ps"][S], trip["tdec05_ps"][S])]) / 1e3
+    p = {
         "fclk": float(env("SIGNOFF_FCLK")),
-        "tap": tap, "trip": trip["trip"], "vos": trip["trip"] - tap, "trip_taps": trip["taps"],
-        "gain": trip["gain"], "f3db": trip["f3db"], "lag3_deg": trip["lag3_deg"], "peak_db": trip["peak_db"],
+        "tap": tap, "trip": trip["trip"][S], "vos": trip["trip"][S] - tap, "trip_taps": trip["taps"][S],
+        "gain": gain, "f3db": f3db, "lag3_deg": lag, "peak_db": trip["peak_db"][S],
         "f0": np.array(f0), "qp": np.array(qp),
         "tdec5_ns": tdec5, "tau_ns": tau, "tclk_ns": trip["tclk_ps"] / 1e3,
         "cells": cells, "vn": mp.slice_noise(nf), "tbias_ns": tbias, "bias_run": bias,
-        "vos_sigma": np.zeros(7),
+        "vos_sigma": np.zeros(7), "centres": centres,
+        # every target's nominal trip point (its search centre where not searched: 3-bit mode)
+        "trip15": np.where(np.isfinite(trip["trip"]), trip["trip"], centres),
     }
+    if m4:
+        vn_pre, sa = mp.preamp_noise(nf)
+        ef0, eqp = zip(*[mp.pole_pair(f, g) for f, g in zip(trip["f3db"][E], trip["lag3_deg"][E])])
+        p["mode4"] = {
+            "tclk4_ns": trip["tclk4_ps"] / 1e3,
+            "i_trip": trip["trip"][I],
+            "i_vos": mp.interp_offsets(trip["trip"], trip["gain"]),
+            "i_tdec5_ns": trip["tdec5_ps"][I] / 1e3,
+            "i_tau_ns": np.array([mp.regeneration_tau(a, b)
+                                  for a, b in zip(trip["tdec5_ps"][I], trip["tdec05_ps"][I])]) / 1e3,
+            "i_vn": mp.interp_noise(vn_pre, gain, sa),
+            "i_vos_sigma": np.zeros(6),
+            "e_tap": trip["taps"][E], "e_trip": trip["trip"][E], "e_vos": trip["trip"][E] - trip["taps"][E],
+            "e_gain": trip["gain"][E], "e_f3db": trip["f3db"][E], "e_lag3_deg": trip["lag3_deg"][E],
+            "e_peak_db": trip["peak_db"][E], "e_f0": np.array(ef0), "e_qp": np.array(eqp),
+            "e_tdec5_ns": trip["tdec5_ps"][E] / 1e3,
+            "e_tau_ns": np.array([mp.regeneration_tau(a, b)
+                                  for a, b in zip(trip["tdec5_ps"][E], trip["tdec05_ps"][E])]) / 1e3,
+            "e_vnpre": trip["vnpre_mv"][E] * 1e-3,
+            "e_vn": np.array([mp.end_noise(v * 1e-3, g, sa) for v, g in zip(trip["vnpre_mv"][E], trip["gain"][E])]),
+            "e_vos_sigma": np.zeros(2),
+            "sa_vn2": sa, "vn_pre": vn_pre,
+        }
+    return p
 
 
 def print_params(p):
@@ -240,6 +272,33 @@ def print_params(p):
     print(f"tclk_ps = {p['tclk_ns'] * 1e3:.1f}")
     if p["bias_run"]:
         print(f"tbias_ns = {p['tbias_ns']:.3f}")
+    m4 = p.get("mode4")
+    if m4 is None:
+        return
+    print(f"tclk4_ps = {m4['tclk4_ns'] * 1e3:.1f}")
+    for m in range(1, 7):
+        print(f"i{m}_trip_mv = {m4['i_trip'][m - 1] * 1e3:.4f}")
+        print(f"i{m}_vos_mv = {m4['i_vos'][m - 1] * 1e3:.4f}")
+        print(f"i{m}_tdec5_ps = {m4['i_tdec5_ns'][m - 1] * 1e3:.1f}")
+        print(f"i{m}_tau_ps = {m4['i_tau_ns'][m - 1] * 1e3:.2f}")
+        print(f"i{m}_vn_mv = {m4['i_vn'][m - 1] * 1e3:.4f}")
+        print(f"i{m}_vos_sigma_used_mv = {m4['i_vos_sigma'][m - 1] * 1e3:.4f}")
+    for i, e in enumerate(("el", "eh")):
+        print(f"{e}_tap_mv = {m4['e_tap'][i] * 1e3:.4f}")
+        print(f"{e}_trip_mv = {m4['e_trip'][i] * 1e3:.4f}")
+        print(f"{e}_vos_mv = {m4['e_vos'][i] * 1e3:.4f}")
+        print(f"{e}_gain_vv = {m4['e_gain'][i]:.4f}")
+        print(f"{e}_f3db_mhz = {m4['e_f3db'][i] / 1e6:.2f}")
+        print(f"{e}_lag3_deg = {m4['e_lag3_deg'][i]:.2f}")
+        print(f"{e}_f0_mhz = {m4['e_f0'][i] / 1e6:.2f}")
+        print(f"{e}_qp = {m4['e_qp'][i]:.4f}")
+        print(f"{e}_peak_db = {m4['e_peak_db'][i]:.4f}")
+        print(f"{e}_tdec5_ps = {m4['e_tdec5_ns'][i] * 1e3:.1f}")
+        print(f"{e}_tau_ps = {m4['e_tau_ns'][i] * 1e3:.2f}")
+        print(f"{e}_vnpre_mv = {m4['e_vnpre'][i] * 1e3:.4f}")
+        print(f"{e}_vn_mv = {m4['e_vn'][i] * 1e3:.4f}")
+        print(f"{e}_vos_sigma_used_mv = {m4['e_vos_sigma'][i] * 1e3:.4f}")
+    print(f"sa_vn2_mv = {m4['sa_vn2'] * 1e3:.4f}")
 
 
 # ---------------------------------------------------------------- the model
@@ -250,9 +309,10 @@ def run_model(p, bench, args, tag, offset_seed=1, noise_seed=1, tstep=0.005, noi
     os.makedirs(d, exist_ok=True)
     mp.write_params(os.path.join(d, "bukflash_params.svh"), p, [
         f"GENERATED by scripts/model_bench.py, bench {bench}, corner {os.environ.get('SIGNOFF_CORNER', '?')},",
-        "from the ladder_dc, slice_trip and comp_noise runs in this run folder"
+        "from the ladder_dc, slice_trip (" + ("4-bit mode, MODE4 high" if "mode4" in p else "3-bit mode, MODE4 low")
+        + ") and comp_noise runs in this run folder"
         + (" and bias_tran's" if p["bias_run"] else "; bias_tran not run: BK_TBIAS 0, VBN settled from t = 0"),
-        "(slice extracted from the drawn layout). Do not edit."])
+        "(slices extracted from the drawn layout). Do not edit."])
     vvp = os.path.join(d, f"model_{tag}.vvp")
     cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", d, "-o", vvp,
            "-P", f"bukflash_model_tb.OFFSET_SEED={offset_seed}",
@@ -273,24 +333,35 @@ def run_model(p, bench, args, tag, offset_seed=1, noise_seed=1, tstep=0.005, noi
     return rows
 
 
-def ramp_settings():
-    """nset, nramp, ntail, vd0, vd1 as benches/adc_ramp.sp sets them."""
-    with open(os.path.join(ROOT, "benches/adc_ramp.sp")) as f:
+def ramp_settings(deck, post):
+    """nset, nramp, ntail, vd0, vd1 as the whole-ADC ramp deck sets them,
+    checked against its post's NSET and NRAMP."""
+    with open(os.path.join(ROOT, deck)) as f:
         text = f.read()
     got = {}
     for key in ("nset", "nramp", "ntail", "vd0", "vd1"):
         m = re.search(rf"(?m)^\.param\b.*\b{key}=([-0-9.eE+]+)", text)
         if not m:
-            raise BenchError(f"benches/adc_ramp.sp sets no {key}")
+            raise BenchError(f"{deck} sets no {key}")
         got[key] = float(m.group(1))
-    if (got["nset"], got["nramp"]) != (ramp_post.NSET, ramp_post.NRAMP):
-        raise BenchError("benches/adc_ramp.sp and measure/ramp_post.py disagree on nset/nramp")
+    if (got["nset"], got["nramp"]) != (post.NSET, post.NRAMP):
+        raise BenchError(f"{deck} and {post.__name__} disagree on nset/nramp")
     return got
+
+
+def ramp_args(rs, bits):
+    return ["+mode=ramp", f"+vd0={rs['vd0']}", f"+vd1={rs['vd1']}", f"+nset={int(rs['nset'])}",
+            f"+nramp={int(rs['nramp'])}", f"+ntail={int(rs['ntail'])}", f"+mode4={1 if bits == 4 else 0}"]
+
+
+def sine_args(bits):
+    return ["+mode=sine", f"+amp={AMP}", f"+mcyc={MCYC}", f"+nsmp={NSMP}", f"+nset={NSET_SINE}",
+            f"+mode4={1 if bits == 4 else 0}"]
 
 
 # ---------------------------------------------------------------- benches
 def bench_tt_ramp(jobs):
-    rs = ramp_settings()
+    rs = ramp_settings("benches/adc_ramp.sp", ramp_post)
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
         ramp = pool.submit(run_deck, "adc_ramp", deck_body("benches/adc_ramp.sp"))
         p = slice_params(pool)
@@ -298,8 +369,7 @@ def bench_tt_ramp(jobs):
     cols = load(os.path.join(rdir, "ramp.dat"), needed=ramp_post.NEEDED)
     tr_worst, tr_errs = ramp_post.analyse(cols, float(env("SIGNOFF_VDD")))
     tr_levels = IDEAL + np.asarray(tr_errs) * LSB
-    args = ["+mode=ramp", f"+vd0={rs['vd0']}", f"+vd1={rs['vd1']}", f"+nset={int(rs['nset'])}",
-            f"+nramp={int(rs['nramp'])}", f"+ntail={int(rs['ntail'])}"]
+    args = ramp_args(rs, 3)
     rows = mp.read_rows(run_model(p, "model_tt", args, "ramp"))
     m_levels = mp.ramp_levels(rows, int(rs["nset"]), int(rs["nramp"]))
     m_errs = transition_errors_lsb(m_levels)
@@ -323,27 +393,69 @@ def bench_tt_ramp(jobs):
     print_params(p)
 
 
+def bench_tt_ramp4(jobs):
+    """model_tt4: the whole ADC on transistors on adc_ramp4's slow ramp in
+    4-bit mode, and the model in 4-bit mode on the same ramp."""
+    rs = ramp_settings("benches/adc_ramp4.sp", ramp4_post)
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        ramp = pool.submit(run_deck, "adc_ramp4", deck_body("benches/adc_ramp4.sp"))
+        p = slice_params(pool, m4=True)
+        _, rdir = ramp.result()
+    cols = load(os.path.join(rdir, "ramp4.dat"), needed=ramp4_post.NEEDED)
+    tr_worst, tr_errs = ramp4_post.analyse(cols, float(env("SIGNOFF_VDD")))
+    tr_levels = IDEAL4 + np.asarray(tr_errs) * LSB4
+    args = ramp_args(rs, 4)
+    nset, nramp = int(rs["nset"]), int(rs["nramp"])
+    m_levels = mp.ramp_levels(mp.read_rows(run_model(p, "model_tt4", args, "ramp4")), nset, nramp, bits=4)
+    m_errs = transition_errors_lsb(m_levels, IDEAL4, LSB4)
+    q_levels = mp.ramp_levels(mp.read_rows(run_model(p, "model_tt4", args, "ramp4_quiet", noise_scale=0.0)),
+                              nset, nramp, bits=4)
+    print(f"dev4_lsb4 = {mp.dev_lsb(m_levels, tr_levels, bits=4):.4f}")
+    print(f"dev4_quiet_lsb4 = {mp.dev_lsb(q_levels, tr_levels, bits=4):.4f}")
+    print(f"model_tr4_err_lsb4 = {worst_abs(m_errs):.4f}")
+    print(f"tr4_err_lsb4 = {tr_worst:.4f}")
+    print(f"ramp4_step_lsb4 = {(rs['vd1'] - rs['vd0']) / nramp / LSB4:.4f}")
+    for j in range(15):
+        print(f"tr{j + 1}_model_lsb4 = {m_errs[j]:.4f}")
+        print(f"tr{j + 1}_xtor_lsb4 = {tr_errs[j]:.4f}")
+    print_params(p)
+
+
+def mismatch_samples(pool, p, seeds, m4):
+    """slice_trip's search on each seed's mismatch draw, about the nominal trip
+    points; one result (measure/model_post.py, trip_deck) a seed."""
+    futs = [pool.submit(search, f"slice_mm{s}", p["trip15"], MISMATCH, WIDE, False, m4, mismatch_header(s))
+            for s in seeds]
+    return [f.result() for f in futs]
+
+
+def model_sine_record(p, bench, bits, tag):
+    """The model on the coherent full-scale sine: its codes, SINAD; writes
+    the codes and the spectrum in the run folder."""
+    rows = mp.read_rows(run_model(p, bench, sine_args(bits), tag))
+    _, code = mp.sampled_codes(rows, NSET_SINE, NSMP, bits=bits)
+    ncodes = 2 ** bits
+    sinad = spectrum.sinad_db(code, MCYC, ncodes)
+    d = env("SIGNOFF_DIR")
+    pre = "model" if bits == 3 else "model4"
+    with open(os.path.join(d, f"{pre}_codes.csv"), "w") as f:
+        f.write("n,code\n" + "".join(f"{i},{c}\n" for i, c in enumerate(code)))
+    with open(os.path.join(d, f"{pre}_spectrum.csv"), "w") as f:
+        f.write("freq_hz,dbfs\n" + "".join(f"{fr:.1f},{db:.3f}\n"
+                                           for fr, db in spectrum.spectrum_dbfs(code, MCYC, p["fclk"], ncodes)))
+    return sinad
+
+
 def bench_sine(jobs):
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
         p = slice_params(pool, bias=False)
-        futs = [pool.submit(search, f"slice_mm{s}", p["trip"], MISMATCH, WIDE, False, mismatch_header(s))
-                for s in SEEDS]
-        mm = [f.result() for f in futs]
-    dthr = np.array([m["trip"] - p["trip"] for m in mm])               # threshold moved by mismatch
-    vos = np.array([m["trip"] - m["taps"] for m in mm])                # comparator alone, own taps
+        mm = mismatch_samples(pool, p, SEEDS, False)
+    dthr = np.array([m["trip"][S] - p["trip"] for m in mm])         # threshold moved by mismatch
+    vos = np.array([m["trip"][S] - m["taps"][S] for m in mm])       # comparator alone, own taps
     by_cell, _ = mp.variant_sigmas(dthr, p["cells"])
     vos_cell, _ = mp.variant_sigmas(vos, p["cells"])
     _, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"], {c: POOLED for c in p["cells"]})
-    args = ["+mode=sine", f"+amp={AMP}", f"+mcyc={MCYC}", f"+nsmp={NSMP}", f"+nset={NSET_SINE}"]
-    rows = mp.read_rows(run_model(p, "model_sine", args, "sine"))
-    _, code = mp.sampled_codes(rows, NSET_SINE, NSMP)
-    sinad = spectrum.sinad_db(code, MCYC)
-    d = env("SIGNOFF_DIR")
-    with open(os.path.join(d, "model_codes.csv"), "w") as f:
-        f.write("n,code\n" + "".join(f"{i},{c}\n" for i, c in enumerate(code)))
-    with open(os.path.join(d, "model_spectrum.csv"), "w") as f:
-        f.write("freq_hz,dbfs\n" + "".join(f"{fr:.1f},{db:.3f}\n"
-                                           for fr, db in spectrum.spectrum_dbfs(code, MCYC, p["fclk"])))
+    sinad = model_sine_record(p, "model_sine", 3, "sine")
     print(f"enob = {spectrum.enob(sinad):.4f}")
     print(f"sinad_db = {sinad:.3f}")
     print(f"fin_mhz = {MCYC * p['fclk'] / NSMP / 1e6:.3f}")
@@ -358,9 +470,46 @@ def bench_sine(jobs):
     print_params(p)
 
 
+def bench_sine4(jobs):
+    """model_sine4: slice_trip in 4-bit mode, SEEDS4 mismatch samples of it
+    (slices, interpolating latches and end slices), the model in 4-bit mode
+    on the coherent full-scale sine."""
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        p = slice_params(pool, bias=False, m4=True)
+        mm = mismatch_samples(pool, p, SEEDS4, True)
+    m4 = p["mode4"]
+    gain15 = np.full(15, np.nan)
+    gain15[S] = p["gain"]
+    # slices: the threshold's move, pooled over every slice (as model_sine)
+    dthr = np.array([m["trip"][S] - p["trip"] for m in mm])
+    _, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"], {c: POOLED for c in p["cells"]})
+    # interpolating latches: their own offset's move (the draw's trip less its
+    # two slices' gain-weighted trips in the same draw, nominal gains)
+    dvi = np.array([mp.interp_offsets(m["trip"], gain15) - m4["i_vos"] for m in mm])
+    m4["i_vos_sigma"] = np.full(6, mp.sigma(dvi.ravel()))
+    # end slices: the threshold's move, pooled over both
+    dve = np.array([m["trip"][E] - m4["e_trip"] for m in mm])
+    m4["e_vos_sigma"] = np.full(2, mp.sigma(dve.ravel()))
+    sinad = model_sine_record(p, "model_sine4", 4, "sine4")
+    print(f"enob4 = {spectrum.enob(sinad):.4f}")
+    print(f"sinad4_db = {sinad:.3f}")
+    print(f"fin_mhz = {MCYC * p['fclk'] / NSMP / 1e6:.3f}")
+    print(f"thr_sigma_mv = {float(p['vos_sigma'][0]) * 1e3:.4f}")
+    print(f"i_vos_sigma_mv = {float(m4['i_vos_sigma'][0]) * 1e3:.4f}")
+    print(f"e_thr_sigma_mv = {float(m4['e_vos_sigma'][0]) * 1e3:.4f}")
+    print(f"mm_draws = {dthr.size}")
+    print(f"i_mm_draws = {dvi.size}")
+    print(f"e_mm_draws = {dve.size}")
+    print(f"mm_seeds = {len(SEEDS4)}")
+    print_params(p)
+
+
+BENCHES = {"tt-ramp": bench_tt_ramp, "sine": bench_sine, "tt-ramp4": bench_tt_ramp4, "sine4": bench_sine4}
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["tt-ramp", "sine"])
+    ap.add_argument("bench", choices=list(BENCHES))
     ap.add_argument("--jobs", type=int, default=1, choices=[1, 2])
     a = ap.parse_args()
     for tool in ("ngspice", "iverilog", "vvp"):
@@ -368,7 +517,7 @@ def main():
             print(f"model_bench: missing tool {tool}", file=sys.stderr)
             return 1
     try:
-        (bench_tt_ramp if a.bench == "tt-ramp" else bench_sine)(a.jobs)
+        BENCHES[a.bench](a.jobs)
     except (BenchError, MeasureError, OSError, subprocess.SubprocessError) as e:
         print(f"model_bench: {e}", file=sys.stderr)
         return 1
