@@ -33,6 +33,13 @@ SLICE_T = (2, 4, 6, 8, 10, 12, 14)           # slice m on T[2m]
 INTERP_T = (3, 5, 7, 9, 11, 13)              # interpolating latch m on T[2m+1]
 END_T = (1, 15)                              # end slices, -350 and +350 mV
 PREAMP_T = SLICE_T + END_T
+# A mismatch sample's rounds share one draw: the mean tap differences of the
+# rounds of one phase agree within TAP_WITHIN, of all phases within
+# TAP_ACROSS, V. slice_trip, MODE4 high, tt, three fixed seeds (extracted
+# slices): 9-10 uV within a phase, 21-23 uV across phases; one draw to the
+# next moved the worst tap by 87-360 uV.
+TAP_WITHIN = 20e-6
+TAP_ACROSS = 40e-6
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -186,7 +193,9 @@ def trip_deck(figs, nround, m4, full):
         t = np.array([v for n, v in figs if n == f"tap_t{j}"])
         if t.size != nround * nph:
             raise MeasureError(f"slice_trip: tap of T{j} printed {t.size} times, {nround * nph} rounds run")
-        if np.ptp(t) > 20e-6:
+        # one draw: within a phase the taps hold to TAP_WITHIN; the phases'
+        # input patterns load the ladder differently (about 21-23 uV at tt)
+        if np.max(np.ptp(t.reshape(nph, nround), axis=1)) > TAP_WITHIN or np.ptp(t) > TAP_ACROSS:
             raise MeasureError(f"slice_trip: the tap of T{j} changes between rounds: not one mismatch draw")
         res["taps"][j - 1] = t[-1]
     if not full:
@@ -248,6 +257,23 @@ def interp_offsets(trip, gain):
                                f"{ta} .. {tb} V")
         out.append(ti - (ga * ta + gb * tb) / (ga + gb))
     return np.array(out)
+
+
+def interp_own_sigma(thr_sigma, slice_sigma, gain):
+    """The sigma of the interpolating latches' own offsets that gives their
+    trip points the sigma thr_sigma that the transistors' draws gave. In the
+    model latch m trips at the gain-weighted mean of its two slices'
+    thresholds, each drawn with its slice's sigma s, plus its own offset:
+    thr_sigma^2 = mean over m of (G_m^2 s_m^2 + G_(m+1)^2 s_(m+1)^2) /
+    (G_m + G_(m+1))^2 + own^2. Returns (own, the part inherited from the
+    slices, rms over the six latches); own is 0 where the slices' part alone
+    exceeds thr_sigma."""
+    s = np.asarray(slice_sigma, float)
+    g = np.asarray(gain, float)
+    if s.shape != (7,) or g.shape != (7,) or not (thr_sigma >= 0) or np.any(g <= 0) or np.any(s < 0):
+        raise MeasureError("interp sigma: seven slice sigmas and gains and a latch sigma expected")
+    inh2 = np.mean(((g[:-1] * s[:-1]) ** 2 + (g[1:] * s[1:]) ** 2) / (g[:-1] + g[1:]) ** 2)
+    return math.sqrt(max(0.0, thr_sigma ** 2 - inh2)), math.sqrt(inh2)
 
 
 def preamp_noise(figs):

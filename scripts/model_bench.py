@@ -483,10 +483,17 @@ def bench_sine4(jobs):
     # slices: the threshold's move, pooled over every slice (as model_sine)
     dthr = np.array([m["trip"][S] - p["trip"] for m in mm])
     _, p["vos_sigma"] = mp.variant_sigmas(dthr, p["cells"], {c: POOLED for c in p["cells"]})
-    # interpolating latches: their own offset's move (the draw's trip less its
-    # two slices' gain-weighted trips in the same draw, nominal gains)
+    # interpolating latches: their trip points' moves; the model's latch m
+    # inherits the gain-weighted mean of its two slices' draws, and its own
+    # offset is drawn with the sigma that makes up the rest
+    # (measure/model_post.py, interp_own_sigma). For the record, the sigma of
+    # the residual (each draw's trip less its own slices' weighted trips),
+    # which also carries the slices' main-latch offsets, which the latch does
+    # not see.
+    dti = np.array([m["trip"][I] - m4["i_trip"] for m in mm])
+    i_own, i_inh = mp.interp_own_sigma(mp.sigma(dti.ravel()), p["vos_sigma"], p["gain"])
+    m4["i_vos_sigma"] = np.full(6, i_own)
     dvi = np.array([mp.interp_offsets(m["trip"], gain15) - m4["i_vos"] for m in mm])
-    m4["i_vos_sigma"] = np.full(6, mp.sigma(dvi.ravel()))
     # end slices: the threshold's move, pooled over both
     dve = np.array([m["trip"][E] - m4["e_trip"] for m in mm])
     m4["e_vos_sigma"] = np.full(2, mp.sigma(dve.ravel()))
@@ -495,7 +502,10 @@ def bench_sine4(jobs):
     print(f"sinad4_db = {sinad:.3f}")
     print(f"fin_mhz = {MCYC * p['fclk'] / NSMP / 1e6:.3f}")
     print(f"thr_sigma_mv = {float(p['vos_sigma'][0]) * 1e3:.4f}")
-    print(f"i_vos_sigma_mv = {float(m4['i_vos_sigma'][0]) * 1e3:.4f}")
+    print(f"i_thr_sigma_mv = {mp.sigma(dti.ravel()) * 1e3:.4f}")
+    print(f"i_inherited_sigma_mv = {i_inh * 1e3:.4f}")
+    print(f"i_vos_sigma_mv = {i_own * 1e3:.4f}")
+    print(f"i_residual_sigma_mv = {mp.sigma(dvi.ravel()) * 1e3:.4f}")
     print(f"e_thr_sigma_mv = {float(m4['e_vos_sigma'][0]) * 1e3:.4f}")
     print(f"mm_draws = {dthr.size}")
     print(f"i_mm_draws = {dvi.size}")

@@ -671,3 +671,53 @@ def test_model_4bit_sine_near_ideal(tmp_path):
     e4 = spectrum.enob(spectrum.sinad_db(code, M, 16))
     assert e4 == pytest.approx(spectrum.enob(spectrum.sinad_db(ideal, M, 16)), abs=0.05)
     assert e4 > 3.85
+
+
+def test_interp_own_sigma_known():
+    """Equal gains and slice sigmas s: a latch inherits s / sqrt(2); with the
+    transistors' latch sigma t the own part is sqrt(t^2 - s^2 / 2). Gains
+    2:1 between neighbours weigh the first one's draw by 2/3."""
+    own, inh = mp.interp_own_sigma(5e-3, np.full(7, 4e-3), np.full(7, 6.0))
+    assert inh == pytest.approx(4e-3 / math.sqrt(2))
+    assert own == pytest.approx(math.sqrt(25e-6 - 8e-6))
+    g = np.array([12.0, 6.0, 12.0, 6.0, 12.0, 6.0, 12.0])
+    s = np.full(7, 3e-3)
+    _, inh2 = mp.interp_own_sigma(0.0, s, g)
+    assert inh2 == pytest.approx(3e-3 * math.sqrt(5) / 3)       # sqrt(4 + 1) / 3 of s
+    assert mp.interp_own_sigma(1e-3, np.full(7, 4e-3), np.full(7, 6.0))[0] == 0.0   # inherited exceeds it
+    with pytest.raises(MeasureError):
+        mp.interp_own_sigma(5e-3, np.full(6, 4e-3), np.full(7, 6.0))
+    with pytest.raises(MeasureError):
+        mp.interp_own_sigma(float("nan"), np.full(7, 4e-3), np.full(7, 6.0))
+
+
+def shift_taps(text, phase, dv):
+    """The case log with tap_t4 moved by dv in every round of one phase."""
+    out, ph = [], 0
+    for line in text.splitlines():
+        if line.startswith("phase = "):
+            ph = int(line.split()[-1])
+        if ph == phase and line.startswith("tap_t4 = "):
+            line = f"tap_t4 = {float(line.split()[-1]) + dv:.6f}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("phase,dv,ok", [(3, 30e-6, True), (3, 50e-6, False), (2, -50e-6, False)])
+def test_trip_deck_taps_across_phases(phase, dv, ok):
+    """The phases' input patterns load the ladder differently (about 22 uV):
+    a phase whose taps all sit 30 uV off is one draw; 50 uV is another."""
+    figs = mp.figures(shift_taps(trip_log4(), phase, dv))
+    if ok:
+        mp.trip_deck(figs, 2, True, True)
+    else:
+        with pytest.raises(MeasureError):
+            mp.trip_deck(figs, 2, True, True)
+
+
+def test_trip_deck_tap_within_a_phase_fails():
+    text = trip_log4()
+    i = text.index("round = 2")
+    text = text[:i] + text[i:].replace("tap_t4 = -0.198400", "tap_t4 = -0.198375", 1)   # 25 uV in one round
+    with pytest.raises(MeasureError):
+        mp.trip_deck(mp.figures(text), 2, True, True)

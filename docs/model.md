@@ -2,24 +2,46 @@
 
 `model/bukflash_model.sv` is bukflash as real-number SystemVerilog for
 Icarus Verilog 13 (`iverilog -g2012`): seven comparator slices behind a
-clock driver, and the encoder's own RTL (`rtl/encoder.sv`, instantiated, so
-the latency is its real two cycles). `model/bukflash_model_tb.sv` drives it
-as the whole-ADC benches drive the transistors. Every value of the circuit
-comes from `bukflash_params.svh`, which `scripts/model_bench.py` writes in
-its run folder from simulations of the same corner; none is typed into the
-model, and without the file it does not compile.
+clock driver, in 4-bit mode (MODE4 high) six interpolating latches and two
+end slices beside them, and the encoder's own RTL (`rtl/encoder.sv`,
+instantiated, so the latency is its real two cycles and the mode change its
+real synchroniser). Its ports are the macro's: VINP, VINN (real, volts),
+CLK, PD, MODE4, D[3:0] (MSB-aligned: in 3-bit mode D[3:1] is the code and
+D0 is 0). `model/bukflash_model_tb.sv` drives it as the whole-ADC benches
+drive the transistors. Every value of the circuit comes from
+`bukflash_params.svh`, which `scripts/model_bench.py` writes in its run
+folder from simulations of the same corner; none is typed into the model.
+Without the file it does not compile, and a missing macro stops the compile
+too (Icarus reads an undefined macro as nothing, so the preamp's and the
+latch's parameters have no defaults). A parameter file without the 4-bit
+mode's figures (no `BK_MODE4`: model_tt, model_sine) builds the model
+without the interpolating latches and end slices, and a run stops if MODE4
+rises.
+
+| port | dir | what it is |
+|---|---|---|
+| VINP, VINN | in, real | the input pins, V (differential signal VINP - VINN) |
+| CLK | in | the clock pin, 250 MHz |
+| PD | in | power-down: CLKI and CLKI4 low, encoder reset |
+| MODE4 | in | 4-bit mode: CLKI4 runs, the end preamps are powered, the encoder counts 15 thresholds |
+| D[3:0] | out | the code, two cycles after its sample |
 
 ## Equations (one slice j = 1..7, threshold near (j - 4) x 100 mV)
 
+A slice is a preamp and a latch on it, two modules (bukflash_preamp_model,
+bukflash_latch_model), as in the circuit: the preamp's output y = V(OP) -
+V(ON) is a continuous real signal, which the interpolating latches of the
+4-bit mode also read.
+
 | part | model | parameter, from |
 |---|---|---|
-| threshold | thr_j = TAP_j + VOS_j + sigma_j x n_j, n_j one fixed-seed Gaussian draw | TAP_j: ladder_dc's tap differences V(Tj) - V(T(8-j)); VOS_j: slice_trip's trip point less TAP_j; sigma_j: 0 in model_tt; in model_sine the sigma of every slice's mismatch draws, pooled |
-| preamp | y = GAIN_j H_j(s) [(VINP - VINN) - thr_j], H = 1/(1 + s/(Q W0) + s^2/W0^2), integrated every 5 ps (two exact first-order steps when Q <= 0.5) | GAIN_j, and W0, Q fitted to slice_trip's -3 dB frequency and the phase lag there, slice j's own |
-| decision | at each rising CLKI edge: Q = sign(y/GAIN + e), e a Gaussian draw of rms VN_j, taking TDEC5 + TAU ln(5 mV/|v|); a decision longer than the high phase is cut by the reset and Q holds | VN_j: comp_noise's totK_mv for K = abs(j - 4), that slice's preamp with its latch term (.noise estimate); TDEC5, TAU: slice_trip's CLKI-to-Q times at 5 and 0.5 mV |
+| threshold | thr_j = TAP_j + VOS_j + sigma_j x n_j, n_j one fixed-seed Gaussian draw, subtracted at the preamp's input | TAP_j: ladder_dc's tap differences V(Tj) - V(T(8-j)); VOS_j: slice_trip's trip point less TAP_j; sigma_j: 0 in model_tt; in model_sine the sigma of every slice's mismatch draws, pooled |
+| preamp | y_j = GAIN_j H_j(s) [(VINP - VINN) - thr_j], H = 1/(1 + s/(Q W0) + s^2/W0^2), integrated every 5 ps (two exact first-order steps when Q <= 0.5) | GAIN_j, and W0, Q fitted to slice_trip's -3 dB frequency and the phase lag there, slice j's own |
+| latch | at each rising CLKI edge: Q = sign(v + e), v = y_j / GAIN_j (the input-referred overdrive), e a Gaussian draw of rms VN_j, taking TDEC5 + TAU ln(5 mV/|v + e|); a decision longer than the high phase is cut by the reset and Q holds | VN_j: comp_noise's totK_mv for K = abs(j - 4), that slice's preamp with its latch term (.noise estimate); TDEC5, TAU: slice_trip's CLKI-to-Q times at 5 and 0.5 mV |
 | SR latch | Q holds until the next decision | |
 | clock driver | CLKI = CLK AND en, delayed TCLK; en follows PD only while CLK is low | TCLK: slice_trip's CLK-to-CLKI delay |
 | power-down | PD high: CLKI low (no decision), encoder reset (D = 0); after the release every decision is 0 until TBIAS has passed | TBIAS: bias_tran's vbn_t98_ns |
-| encoder | rtl/encoder.sv | |
+| encoder | rtl/encoder.sv: slice j on T[2j] | |
 
 ## The variants
 
@@ -35,12 +57,79 @@ slice 8 - j are not one cell. The noise of slice j is comp_noise's total for
 its |k| (tot0_mv .. tot3_mv); its mismatch sigma is the pooled one
 (below), since the variants' own differ less than their draws resolve.
 
+## The 4-bit mode
+
+With MODE4 high the thresholds are j x 50 mV, j = -7..+7 (LSB4 = 50 mV),
+on the encoder's fifteen inputs T[1..15]: slice m gives T[2m] (the even j,
+its 3-bit threshold), the interpolating latch between slices m and m + 1
+gives T[2m+1] (the odd j inside +-300 mV), and the two end slices give T[1]
+(-350 mV) and T[15] (+350 mV). The interpolating latches and the end slices
+are clocked by CLKI4, which the clock driver holds low in 3-bit mode, so
+there they never decide and their Q holds; the end preamps are powered only
+while MODE4 is high.
+
+| part | model | parameter, from |
+|---|---|---|
+| interpolating latch m (T[2m+1], m = 1..6) | a latch on y_m + y_(m+1): at each rising CLKI4 edge Q = sign(v + e), v = (y_m + y_(m+1)) / (GAIN_m + GAIN_(m+1)) - VOSI_m - sigmaI x n | VOSI_m: slice_trip's trip point t_I of latch m (MODE4 high, its two slices on one input) less (GAIN_m t_m + GAIN_(m+1) t_(m+1)) / (GAIN_m + GAIN_(m+1)), the input at which the sum of the two preamps crosses zero; TDEC5, TAU: its own, from CLKI4; VN: below; sigmaI: 0 in model_tt4, below in model_sine4 |
+| end slice (T[1], T[15]) | a preamp and a latch as a slice, clocked by CLKI4; the preamp's output is 0 while MODE4 is low and its pole pair starts from 0 when MODE4 rises; thr = TAP + VOS + sigmaE x n | TAP: slice_trip's mean V(TL) - V(TH) (T[1]) or V(TH) - V(TL) (T[15]) in the same run; VOS: its trip point less TAP (the end is placed by the run, not by the taps: review D5); GAIN, W0, Q: slice_trip's AC on the end preamp; TDEC5, TAU: its own; VN: below |
+| CLKI4 | CLK AND en4, delayed TCLK4; en4 = PD low and MODE4 high, following only while CLK is low | TCLK4: slice_trip's CLK-to-CLKI4 delay |
+| encoder | rtl/encoder.sv, MODE4 and all of T[15:1] | |
+
+Why the sum: the interpolating latch is a StrongARM whose input pair is
+split into two equal halves, one on each preamp's outputs (spice/interp.spice),
+so its drain currents compare (AP - AN) + (BP - BN): it trips where y_m +
+y_(m+1) = 0. With linear preamps, y = GAIN (v - t), that is at the gain-
+weighted mean of the two thresholds, half way between them when the gains
+are equal. The model's preamps are linear; the real ones sit at about +-50
+mV of overdrive at the latch's trip and compress a little, and VOSI_m
+carries that at DC, as the slice's own VOS carries its offset: the model
+trips where the transistors do, and moves with its slices' thresholds.
+
+Noise (a .noise estimate, as the slice's): an interpolating latch sees its
+two preamps' noise, weighted by their gains, and its own pair's, sa (comp_noise's
+sa_vn2_mv, the w=2 latch's noise at its own input: the split pair is w=2 a
+side in two halves of w=1, and each half takes the mean of its two inputs,
+so at the sum it is 2 sa):
+
+    VN_I = sqrt((G_m vn_m)^2 + (G_(m+1) vn_(m+1))^2 + (2 sa)^2) / (G_m + G_(m+1))
+
+with vn comp_noise's preamp-alone vnK_mv. An end slice: its preamp's .noise
+(slice_trip, MODE4 high: the output noise V(OP) - V(ON) from 1 MHz to 10 GHz
+over its gain) and its latch's (the interpolating latch with both halves on
+the one preamp), VN_E = sqrt(vnpre^2 + (sa / GAIN_E)^2).
+
+Mismatch (model_sine4): the slices draw from the pooled sigma of their
+trip points' moves, as in model_sine. The end slices draw from the pooled
+sigma of their two trip points' moves. An interpolating latch inherits the
+gain-weighted mean of its two slices' draws; its own offset is drawn with
+the sigma that makes its trip point's sigma the transistors':
+
+    sigmaI^2 = sigma_tI^2 - mean over m of (G_m^2 s_m^2 + G_(m+1)^2 s_(m+1)^2) / (G_m + G_(m+1))^2
+
+with sigma_tI the sigma of the latches' trip points' moves over the draws
+and s the slices' sigma. The residual of each draw (its trip less its own
+slices' weighted trips in that draw) is printed for the record
+(i_residual_sigma_mv); it reads higher, since a slice's trip carries its
+main latch's offset, which the interpolating latch does not see, while the
+model's latch inherits the slice's whole draw.
+
+The trip search (benches/model/slice_trip.sp) runs with MODE4 high in three
+phases: the slices and the end slices on their own inputs; then the
+latches between slices 1-2, 3-4 and 5-6 with each pair on one input; then
+those between 2-3, 4-5 and 6-7. Each phase has its own delay run (the
+latches' from CLKI4), and the AC run adds the end preamps. The 3-bit
+benches run the same deck with MODE4 low, the first phase alone: the
+interpolating latches and end slices are there as loads, as in the macro.
+
 ## Benches
 
-Both are command benches (`scripts/model_bench.py`) on the cells slice
-(extracted from the drawn layout), ladder, bias and clkdrv; each deck is
+All four are command benches (`scripts/model_bench.py`) on the cells
+slice, slice_k2, slice_k1, slice_k0 (extracted from the drawn layout),
+interp, slice_end, ladder, bias and clkdrv (schematics); each deck is
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in front of a deck of the
-project's, in a folder of its own under `$SIGNOFF_DIR`.
+project's, in a folder of its own under `$SIGNOFF_DIR`. model_tt and
+model_sine run in 3-bit mode (MODE4 low everywhere, the model's parameter
+file without the 4-bit figures), model_tt4 and model_sine4 in 4-bit mode.
 
 - **model_tt** (tt): ladder_dc, slice_trip (benches/model/slice_trip.sp:
   the seven slices at their own tap pairs in the ADC's ladder, bias and
@@ -70,11 +159,33 @@ project's, in a folder of its own under `$SIGNOFF_DIR`.
   samples (119.87 MHz), 0.4 V differential peak; prints enob and sinad_db
   and writes model_codes.csv (n,code) and model_spectrum.csv (freq_hz,dbfs,
   bins 0 to fs/2) in the run folder.
+- **model_tt4** (tt): model_tt's parameter runs with slice_trip in 4-bit
+  mode (three phases, above); adc_ramp4 runs the whole ADC on transistors
+  in 4-bit mode on its slow ramp (benches/adc_ramp4.sp, read by
+  measure/ramp4_post.py: 200 cycles of 4.4 mV, 0.088 LSB4 a step), and the
+  model runs in 4-bit mode on the same ramp. Prints dev4_lsb4 (worst |model
+  - transistor| transition level, LSB4), dev4_quiet_lsb4, model_tr4_err_lsb4,
+  tr4_err_lsb4 (the transistors' worst transition error, so the run also
+  serves as the 4-bit ramp at tt), each transition of both
+  (trJ_model_lsb4, trJ_xtor_lsb4), ramp4_step_lsb4 and every parameter, the
+  4-bit mode's included (iM_*, el_*, eh_*, tclk4_ps, sa_vn2_mv).
+- **model_sine4** (tt): the same parameter runs without bias_tran, then
+  three mismatch samples of slice_trip in 4-bit mode (seeds 101 .. 103, two
+  search rounds a phase, 1.6 mV: 21 slice, 18 interpolating latch and 6 end
+  slice draws), the sigmas above, and the model in 4-bit mode on model_sine's
+  coherent sine. Prints enob4 and sinad4_db; thr_sigma_mv, i_thr_sigma_mv,
+  i_inherited_sigma_mv, i_vos_sigma_mv (the one drawn), i_residual_sigma_mv,
+  e_thr_sigma_mv with their draws; writes model4_codes.csv and
+  model4_spectrum.csv.
 
 measure/spectrum.py (SINAD, ENOB, dBFS spectrum) and measure/model_post.py
 (parameters, the model's rows, dev_lsb, wake-up) are tested by
 tests/test_model.py, which also runs the model itself in Icarus on
-tests/cases/model/bukflash_params.svh.
+tests/cases/model/bukflash_params.svh (3-bit) and
+tests/cases/model/mode4/bukflash_params.svh (4-bit: a slice's offset that
+moves its two interpolating latches by half as much, a gain of twice the
+others that pulls its latches towards it, a latch's own offset, the end
+slices placed off the taps).
 
 ## Wake-up: the model against adc_wake
 

@@ -35,10 +35,16 @@ sheet_values_garbled.csv has a non-numeric value and must be refused.
 model/: inputs of tests/test_model.py. bukflash_params.svh is a parameter
 file of the real-number model written by hand (ideal taps, no noise or
 mismatch, +25 mV offset on slice 3 alone) for the model's known-answer ramp
-and its power-down run; rows_garbled.txt (a letter O in a number) and
-rows_skipped_edge.txt (edge 2 missing) are model output rows that
+and its power-down run; mode4/bukflash_params.svh is one with the 4-bit
+mode's figures (slice 3 +12.5 mV, slice 6 at gain 12, interpolating latch
+5 -10 mV of its own, the end slices at -340 and +345 mV), for the 4-bit
+known-answer ramp. rows_garbled.txt (a letter O in a number),
+rows_skipped_edge.txt (edge 2 missing), rows_d0_in_3bit.txt (D0 = 1 with
+MODE4 low) and rows_code16.txt (D = 16) are model output rows that
 measure/model_post.py must refuse; trip_log_failed.txt is a slice_trip log
-with a failed measure and a garbled figure.
+with a failed measure and a garbled figure; trip_log_m4.txt a slice_trip
+log of a 4-bit nominal run of two rounds, values chosen by hand, which the
+tests read and garble.
 
 recover_garbled.dat (a letter O in a level) and recover_short.dat (12 rows,
 too few clock edges for the samples): recover.dat-style files that
