@@ -639,3 +639,26 @@ docs/review.md. The row is no longer pending.
 - Fix: the bench reads the current at 4.3 ns, in the reset phase after a
   decision: 11 nA at tt with MODE4 low (-0.03 to +0.20 uA over the
   corners and crossings), 166 uA with MODE4 high.
+
+## model_sine4: one mismatch draw refused (model_sine4, tt, extracted slices, schematic interp and slice_end)
+- Seen: the first model_sine4 run stopped after its three mismatch samples
+  with "the tap of T2 changes between rounds: not one mismatch draw".
+- Cause: the check held every round's mean tap differences to 20 uV, as the
+  3-bit search's rounds hold them (one input pattern). In 4-bit mode
+  slice_trip has three phases with different inputs on the slices, which
+  load the ladder differently: within a phase the taps held to 9-10 uV,
+  across phases they moved 21-23 uV. One draw to the next moved the worst
+  tap by 87-360 uV (the three seeds and the nominal run).
+- Fix: measure/model_post.py holds the taps to 20 uV within a phase and to
+  40 uV across phases (TAP_WITHIN, TAP_ACROSS); tests/test_model.py checks
+  both.
+
+## model: a parameter missing from bukflash_params.svh took a default (tests/test_model.py, model in Icarus)
+- Seen: a 4-bit parameter file without BK_I_TAU4 compiled and ran.
+- Cause: Icarus reads an undefined macro as nothing, with no warning unless
+  it stops the parse; `.TAU(`BK_I_TAU4)` became `.TAU()`, which takes the
+  parameter's default. The 3-bit model had the same hole (a missing
+  BK_TAU3 took 0.02 ns). Only a missing file stopped the compile.
+- Fix: the preamp's and latch's parameters have no defaults, so an empty
+  override is an error; tests/test_model.py removes one 3-bit and three
+  4-bit macros in turn and expects the compile to fail.
