@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_GDS := build/layout/slice.gds
 
-.PHONY: ramp4-corners end-trip bias-crossings noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench enc4-bench flow datasheet model-linearity capcorner ranges sim clean
+.PHONY: ramp4-corners model4-tt end-trip bias-crossings noise-contrib setup ramp test pytest check-generated signoff layout layout-png encoder-netlist enc-bench enc4-bench flow datasheet model-linearity capcorner ranges sim clean
 
 setup: $(STAMP)
 $(STAMP): requirements.txt
@@ -154,6 +154,12 @@ ramp4-corners: setup layout
 	  xargs -P $(RANGES_JOBS) -I{} sh -c 'signoff sim signoff/mode4.toml adc_ramp4 --corner {} \
 	    --out build/ramp4_corners/{} > build/ramp4_corners/{}.log 2>&1 || { cat build/ramp4_corners/{}.log; exit 1; }'
 	@grep -h '^adc_ramp4 \|^row ' build/ramp4_corners/*.log
+
+# The model against the transistors in 4-bit mode at tt (not CI: its
+# transistor ramp takes about 40 minutes of one core); recorded in
+# docs/review.md.
+model4-tt: setup layout
+	signoff sim signoff/mode4.toml model_tt4 --corner tt --out build/model4_tt
 
 # The end-threshold search (design review D5; signoff/end_trip.toml: the
 # extrapolated and the direct end, two interpolating latches) at the four
