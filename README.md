@@ -107,7 +107,7 @@ encoder exact on every thermometer code and single bubble of all 2^15
 inputs (enc4_bench), and 8.88 mW against the 8 mW row (pending; the 3-bit
 mode reads 7.85 mW). The 4-bit slow ramp runs outside CI (`make
 ramp4-corners`, about 40 minutes of one core a run): 0.093 LSB4 worst at
-tt against 0.5. docs/datasheet.md has the mode's pins, thresholds and
+tt, 0.125 at ss_cold, 0.093 at ss_hot and ff_hot, against 0.5. docs/datasheet.md has the mode's pins, thresholds and
 figures.
 
 The drawn slices (signoff/slice.toml): DRC 0 in KLayout and in Magic, LVS

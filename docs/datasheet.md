@@ -218,7 +218,7 @@ time: the new mode's code is on D from the fourth rising edge after it.
 
 | figure, 4-bit mode | tt | limit (project's own) | run |
 |---|---|---|---|
-| worst transition error, slow ramp | 0.093 LSB4 | 0.5 LSB4 | adc_ramp4, whole ADC, extracted slices (make ramp4-corners; not CI) |
+| worst transition error, slow ramp | 0.093 LSB4 (ss_cold 0.125, ss_hot 0.093, ff_hot 0.093) | 0.5 LSB4 | adc_ramp4, whole ADC, extracted slices (make ramp4-corners; not CI) |
 | codes more than 1 LSB4 off, 121 MHz full-scale sine | 0 | printed | adc_sine4, whole ADC, extracted |
 | active power | 8.88 mW | 8 mW (not met) | adc_sine4 |
 | rising edges from a MODE4 change to the new mode's code | 3 | 4 | adc_mode, whole ADC, extracted, six changes at three clock phases |

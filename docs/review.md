@@ -240,9 +240,15 @@ transition error in LSB4 (50 mV), limit 0.5:
 | corner | worst | transition 1 (-350 mV) | transition 15 (+350 mV) |
 |---|---|---|---|
 | tt | 0.093 | +0.093 | -0.091 |
+| ss_cold | 0.125 (transition 11) | +0.005 | -0.091 |
+| ss_hot | 0.093 | +0.093 | -0.091 |
+| ff_hot | 0.093 | +0.093 | -0.091 |
 
-The ends sit inward by the ladder's scale error (end_trip: -0.07 to -0.11
-LSB4); every odd (interpolated) transition is within 0.08 LSB4 at tt.
+Every corner meets 0.5 LSB4. The ends sit inward by the ladder's scale
+error (end_trip: -0.07 to -0.11 LSB4); a step is 0.088 LSB4, so most
+levels read to that grain. Runs: `signoff sim` of commit 2345eb6 for
+ss_cold, ss_hot and ff_hot (`make ramp4-corners`), of commit 319d160 for
+tt (before CLKI4's last stages were resized: 2.5/5 um, skew -31 ps).
 
 ## The bias block at the crossings
 
