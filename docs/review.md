@@ -16,7 +16,7 @@ docs/design_review.rst.
 | R4 | comp_offset folded the distribution | comp_offset prints the signed k = +3 offset, one value a sample, and vos0_mv for the record; the deck now takes it as the successive-approximation trip point less the slice's own tap difference (trip3 - V(T7,T1)), so it keeps its sign | first cut: tests/test_measure.py::test_offset_keeps_sign_of_known_draws fed 30 known signed draws to the ramp's post (retired with the ramp); now: on four tt samples the search gave +1.62, +3.68, +3.62, -9.44 mV where the ramp gave +1.31, +3.35, +3.81, -9.03 mV (comp_offset, tt, extracted slice); CI (a74532e): means +0.47 to +1.88 mV about sigmas 7.99-8.55 mV, 30 samples a corner |
 | R5 | encoder cannot finish in the half cycle | pipelined RTL (falling-edge raw register, full-cycle encode, rising-edge retime, two cycles of latency); enc_spice runs the kit-cell netlist at tt, ss_cold, ss_hot, ff_hot; adc_ramp and adc_sine run it inside the whole ADC. The flow's slack rows come with enc_flow (pending) | enc_spice (row encoder_netlist): enc_ok = 1 at all four corners in CI's run, clock to D 0.28 ns tt, 0.40 ns ss_cold; enc_bench: 0 failures, 128 patterns |
 | R6 | noise and offset budgeted at k = 0 without the tails | comp_noise at k = 0 and +3 at every corner (prints both and the worse), with the StrongARM's estimate added; contributors recorded below | comp_noise (CI's signoff run): vn_mv 0.793 tt, 0.727 ss_cold, 0.800 ss_hot, 0.946 ff_hot against 0.8: missed at ss_hot and ff_hot, pending (docs/failures.md). k = +3 is the worse slice at every corner; the latch adds 0.55 mV at its input at tt, 0.68 at ff_hot |
-| R7 | CI time over budget | offset runs by successive approximation (one-cycle steps, four slices); whole-ADC ramp of 208 cycles; benches trimmed to what their figures need (docs/failures.md, "CI over its time"); core-minutes of each bench from CI's run below | 171 core-minutes in all from the run folders, 163 minutes of CPU, 23 minutes of wall time on 8 cores (commit c587dfa); on 2 cores (.ci/run under taskset, two cores seen by signoff): see below |
+| R7 | CI time over budget | offset runs by successive approximation (one-cycle steps, four slices); whole-ADC ramp of 208 cycles; benches trimmed to what their figures need (docs/failures.md, "CI over its time"); core-minutes of each bench from CI's run below | 171 core-minutes in all from the run folders, 163 minutes of CPU, 23 minutes of wall time on 8 cores (commit c587dfa); on 2 cores (.ci/run of the same commit in a fresh clone under `taskset -c 6,7`, so that signoff saw two cores and ran two runs at a time): 79.1 minutes of wall time, 150.9 minutes of CPU, every verdict as on 8 cores |
 | R8 | grounding IBIAS in PD passes only if the bench gates its source | the macro opens its IBIAS path in PD; every whole-ADC bench feeds IBIAS from its own pfet_01v8 source on a supply of its own that stays on, counted in adc_pd's i_ua | adc_pd at ff_hot: i_ua = 1.95 uA (limit 5): macro VDD 1.95 uA, IBIAS source 0.3 nA once the path opens, VREFP 7 pA. The bench's flip-flop loads on D now have a supply of their own (docs/failures.md) |
 
 # Review of the first cut: C1-C7
@@ -168,6 +168,13 @@ releases run 11 cycles each in place of 14 (each release's count and VBN
 settling the same at the four corners); adc_ramp and adc_recover start
 from their settled operating point with 4 and 2 cycles before the first
 sample in place of 12 and 8 (the same transitions and wrong codes).
+
+On two cores: .ci/run of c587dfa in a fresh clone with an empty HOME,
+under `taskset -c 6,7` (signoff takes its job count from the cores it may
+use, so it ran two runs at a time; the other six cores carried other work
+meanwhile), took 79.1 minutes of wall time and 150.9 minutes of CPU, with
+the same verdicts (bukflash and slice SIGNOFF PASS, crossings SIGNOFF OPEN
+on its one pending row, faults 4 of 4), inside CI's 120 minutes.
 
 ## Noted in the runs
 
