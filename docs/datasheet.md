@@ -225,6 +225,8 @@ time: the new mode's code is on D from the fourth rising edge after it.
 | CLKI4 against CLKI | -3.9 ps rising, +0.7 falling (ss_cold +1.4, +1.3) | +-20 ps | clkdrv_tran, schematic clock driver and latches |
 | encoder: thermometer codes and single bubbles wrong, all 2^15 inputs | 0 | 0 | enc4_bench (RTL, Icarus) |
 | encoder: worst double-bubble error | 2 codes | printed | enc4_bench |
+| model against the transistors, worst transition level | 0.088 LSB4 | 0.1 LSB4 | model_tt4 (make model4-tt; not CI): the model and adc_ramp4's deck at tt |
+| model ENOB, 120 MHz full scale, offsets from fixed-seed draws | 3.94 | 3.6 | model_sine4, model with the transistors' parameters at tt |
 
 The power trade (design review D2): the 3-bit mode reads 7.85 mW and the
 4-bit mode 8.88 mW (adc_sine and adc_sine4 at tt, the same build). The two
