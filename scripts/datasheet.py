@@ -30,7 +30,7 @@ from measure.adcwave import MeasureError, load  # noqa: E402
 from measure.datasheet import (codes_after_edges, f_3db, find_run, find_samples, load_ac,  # noqa: E402
                                load_spectrum, mean_sigma, netlist_of_run, printed, run_param)
 from measure.sheet import load_config, read_report, read_reports, table_markdown  # noqa: E402
-from measure.transitions import (IDEAL, IDEAL4, LSB, LSB4, NCODES4, ideal_code, ramp_transitions,  # noqa: E402
+from measure.transitions import (IDEAL, IDEAL4, LSB, LSB4, NCODES, NCODES4, ideal_code, ramp_transitions,  # noqa: E402
                                  transition_errors_lsb, worst_abs)
 
 import matplotlib  # noqa: E402
@@ -109,63 +109,48 @@ def plot_preamp_ac(roots, out):
 
 
 # ---------------------------------------------------------------- 2. ramp transfer
-def plot_adc_ramp(roots, out):
-    d = find_run(roots, "adc_ramp", "tt")
+def plot_ramp(roots, out, bench, datafile, post, ncodes, ideal, lsb, unit, figure, bits, ticks, what):
+    """The code transfer of a slow-ramp run at tt (3-bit adc_ramp or 4-bit adc_ramp4): its
+    codes, the ideal staircase and the transition levels, checked against the run's own
+    printed worst error."""
+    d = find_run(roots, bench, "tt")
     vdd = run_param(d, "vdd")
-    cols = load(os.path.join(d, "ramp.dat"), needed=ramp_post.NEEDED)
-    vin, code = ramp_post.samples(cols, vdd)
-    levels = ramp_transitions(vin, code)
-    worst = worst_abs(transition_errors_lsb(levels))
-    said = printed(d, "tr_err_lsb")
+    cols = load(os.path.join(d, datafile), needed=post.NEEDED)
+    vin, code = post.samples(cols, vdd)
+    levels = ramp_transitions(vin, code, ncodes)
+    worst = worst_abs(transition_errors_lsb(levels, ideal, lsb))
+    said = printed(d, figure)
     if abs(worst - said) > 1e-3:
-        raise MeasureError(f"{d}: worst transition error {worst:.4f} LSB from ramp.dat, "
-                           f"the run printed tr_err_lsb = {said}")
+        raise MeasureError(f"{d}: worst transition error {worst:.4f} {unit} from {datafile}, "
+                           f"the run printed {figure} = {said}")
     fig, ax = plt.subplots(figsize=SIZE)
     v = np.linspace(vin.min(), vin.max(), 2001)
-    ax.step(v * 1e3, ideal_code(v), where="post", color="0.6", lw=2, label="ideal")
+    ax.step(v * 1e3, ideal_code(v, ideal), where="post", color="0.6", lw=2, label="ideal")
     ax.plot(vin * 1e3, code, ".", ms=3, color="C0", label="code at each clock edge")
     ax.plot(levels * 1e3, np.arange(len(levels)) + 0.5, "|", ms=10, color="C3",
             label="transition levels")
     ax.set_xlabel("differential input (mV)")
-    ax.set_ylabel("output code D[2:0]")
-    ax.set_yticks(range(8))
-    ax.set_xticks(np.append(IDEAL, [-0.4, 0.4]) * 1e3)
-    ax.set_title(f"Code transfer, slow ramp: worst transition error {worst:.3f} LSB", fontsize=10)
+    ax.set_ylabel(f"output code {bits}")
+    ax.set_yticks(ticks)
+    if ncodes == NCODES:
+        ax.set_xticks(np.append(IDEAL, [-0.4, 0.4]) * 1e3)
+    ax.set_title(f"{what}, slow ramp: worst transition error {worst:.3f} {unit}", fontsize=10)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8, loc="upper left")
-    caption(fig, f"adc_ramp at tt, whole ADC; {netlist_of_run(d)}",
-            f"{vin.size} samples, {(vin[1] - vin[0]) / LSB:.3f} LSB a step; each code read "
-            f"{ramp_post.LATENCY} cycles after its clock edge")
-    return save(fig, out, "adc_ramp.png")
+    caption(fig, f"{bench} at tt, whole ADC; {netlist_of_run(d)}",
+            f"{vin.size} samples, {(vin[1] - vin[0]) / lsb:.3f} {unit} a step; each code read "
+            f"{post.LATENCY} cycles after its clock edge")
+    return save(fig, out, f"{bench}.png")
+
+
+def plot_adc_ramp(roots, out):
+    return plot_ramp(roots, out, "adc_ramp", "ramp.dat", ramp_post, NCODES, IDEAL, LSB, "LSB",
+                     "tr_err_lsb", "D[3:1], MODE4 low", range(8), "Code transfer")
 
 
 def plot_adc_ramp4(roots, out):
-    d = find_run(roots, "adc_ramp4", "tt")
-    vdd = run_param(d, "vdd")
-    cols = load(os.path.join(d, "ramp4.dat"), needed=ramp4_post.NEEDED)
-    vin, code = ramp4_post.samples(cols, vdd)
-    levels = ramp_transitions(vin, code, NCODES4)
-    worst = worst_abs(transition_errors_lsb(levels, IDEAL4, LSB4))
-    said = printed(d, "tr4_err_lsb4")
-    if abs(worst - said) > 1e-3:
-        raise MeasureError(f"{d}: worst transition error {worst:.4f} LSB4 from ramp4.dat, "
-                           f"the run printed tr4_err_lsb4 = {said}")
-    fig, ax = plt.subplots(figsize=SIZE)
-    v = np.linspace(vin.min(), vin.max(), 2001)
-    ax.step(v * 1e3, ideal_code(v, IDEAL4), where="post", color="0.6", lw=2, label="ideal")
-    ax.plot(vin * 1e3, code, ".", ms=3, color="C0", label="code at each clock edge")
-    ax.plot(levels * 1e3, np.arange(len(levels)) + 0.5, "|", ms=10, color="C3",
-            label="transition levels")
-    ax.set_xlabel("differential input (mV)")
-    ax.set_ylabel("output code D[3:0], MODE4 high")
-    ax.set_yticks(range(0, 16, 3))
-    ax.set_title(f"4-bit code transfer, slow ramp: worst transition error {worst:.3f} LSB4", fontsize=10)
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8, loc="upper left")
-    caption(fig, f"adc_ramp4 at tt, whole ADC in 4-bit mode; {netlist_of_run(d)}",
-            f"{vin.size} samples, {(vin[1] - vin[0]) / LSB4:.3f} LSB4 a step (LSB4 = 50 mV); each code "
-            f"read {ramp4_post.LATENCY} cycles after its clock edge")
-    return save(fig, out, "adc_ramp4.png")
+    return plot_ramp(roots, out, "adc_ramp4", "ramp4.dat", ramp4_post, NCODES4, IDEAL4, LSB4, "LSB4",
+                     "tr4_err_lsb4", "D[3:0], MODE4 high", range(0, 16, 3), "4-bit code transfer")
 
 
 # ---------------------------------------------------------------- 3. offset histogram
