@@ -94,6 +94,11 @@ SEEDS = tuple(range(101, 106))
 # interpolating latches and two end slices (three search phases a seed, three
 # times a 3-bit sample's runs); see bench_sine4.
 SEEDS4 = tuple(range(101, 104))
+# model_sine4 also runs the model on DRAWS4 draws of its offsets (seeds
+# 1 .. DRAWS4, about 8 s of Icarus each) and prints the worst and the median:
+# enob4 is one draw, and the 4-bit record moves with the draw (model_sine4,
+# tt, 50 draws of the same parameters: 3.64 to 3.96 bits, median 3.84).
+DRAWS4 = 8
 POOLED = "all"
 MISMATCH = (0.040, 2)
 # Wake-up (model_tt): PD released at benches/adc_wake.sp's four phases, ns
@@ -498,8 +503,19 @@ def bench_sine4(jobs):
     dve = np.array([m["trip"][E] - m4["e_trip"] for m in mm])
     m4["e_vos_sigma"] = np.full(2, mp.sigma(dve.ravel()))
     sinad = model_sine_record(p, "model_sine4", 4, "sine4")
+    # for the record: the same sine on DRAWS4 draws of the model's offsets
+    # (and noise), seeds 1 .. DRAWS4, the first being enob4's
+    enobs = []
+    for s in range(1, DRAWS4 + 1):
+        rows = mp.read_rows(run_model(p, "model_sine4", sine_args(4), f"sine4_d{s}", offset_seed=s, noise_seed=s))
+        enobs.append(spectrum.enob(spectrum.sinad_db(mp.sampled_codes(rows, NSET_SINE, NSMP, bits=4)[1], MCYC, 16)))
+    if abs(enobs[0] - spectrum.enob(sinad)) > 1e-9:
+        raise BenchError("the first draw's ENOB is not enob4's: the draws are not the seeds they name")
     print(f"enob4 = {spectrum.enob(sinad):.4f}")
     print(f"sinad4_db = {sinad:.3f}")
+    print(f"enob4_worst_draw = {min(enobs):.4f}")
+    print(f"enob4_median_draw = {float(np.median(enobs)):.4f}")
+    print(f"enob4_draws = {DRAWS4}")
     print(f"fin_mhz = {MCYC * p['fclk'] / NSMP / 1e6:.3f}")
     print(f"thr_sigma_mv = {float(p['vos_sigma'][0]) * 1e3:.4f}")
     print(f"i_thr_sigma_mv = {mp.sigma(dti.ravel()) * 1e3:.4f}")
