@@ -33,13 +33,15 @@ SLICE_T = (2, 4, 6, 8, 10, 12, 14)           # slice m on T[2m]
 INTERP_T = (3, 5, 7, 9, 11, 13)              # interpolating latch m on T[2m+1]
 END_T = (1, 15)                              # end slices, -350 and +350 mV
 PREAMP_T = SLICE_T + END_T
-# A mismatch sample's rounds share one draw: the mean tap differences of the
-# rounds of one phase agree within TAP_WITHIN, of all phases within
-# TAP_ACROSS, V. slice_trip, MODE4 high, tt, three fixed seeds (extracted
-# slices): 9-10 uV within a phase, 21-23 uV across phases; one draw to the
-# next moved the worst tap by 87-360 uV.
-TAP_WITHIN = 20e-6
-TAP_ACROSS = 40e-6
+# A mismatch sample's rounds share one draw: each preamp's tap difference at
+# the run's operating point (optap_tj, uV, printed to 1 uV), which no input
+# level moves, agrees over every round of every phase within OPTAP_TOL, uV.
+# The mean taps over a round (tap_tj) are not held: the kickback of the
+# round's decisions moves them, by 21 uV in the +-80 mV search (slice_trip,
+# MODE4 high, tt, extracted slices, nominal; 9-10 uV within a phase of the
+# +-20 mV search), while one draw to the next moved the worst mean tap by
+# 87-360 uV (three seeds).
+OPTAP_TOL = 3.0
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -160,8 +162,9 @@ def trip_deck(figs, nround, m4, full):
     arrays over the targets T[1..15] (NaN where not searched: the latches and
     end slices in 3-bit mode). Phases: 1 (slices, and the end slices with
     m4), then with m4 2 and 3 (the interpolating latches), nround rounds
-    each. Returns trip, taps (each preamp's V(RP) - V(RN), the last round's;
-    they must not change between rounds: one mismatch draw), outside (targets
+    each. Returns trip, taps (each preamp's mean V(RP) - V(RN), the last
+    round's; its operating-point value must not change between rounds: one
+    mismatch draw, OPTAP_TOL), outside (targets
     whose first round's count of 0 decisions was 0 or 9: the trip point lay
     outside the levels), edge_last (the same in the last round) and, with
     full, tclk_ps (tclk4_ps), tdec5_ps, tdec05_ps, gain, f3db, lag3_deg,
@@ -191,12 +194,13 @@ def trip_deck(figs, nround, m4, full):
         res["trip"][j - 1] = last(figs, f"trip_t{j}")
     for j in PREAMP_T:
         t = np.array([v for n, v in figs if n == f"tap_t{j}"])
-        if t.size != nround * nph:
-            raise MeasureError(f"slice_trip: tap of T{j} printed {t.size} times, {nround * nph} rounds run")
-        # one draw: within a phase the taps hold to TAP_WITHIN; the phases'
-        # input patterns load the ladder differently (about 21-23 uV at tt)
-        if np.max(np.ptp(t.reshape(nph, nround), axis=1)) > TAP_WITHIN or np.ptp(t) > TAP_ACROSS:
-            raise MeasureError(f"slice_trip: the tap of T{j} changes between rounds: not one mismatch draw")
+        op = np.array([v for n, v in figs if n == f"optap_t{j}"])
+        if t.size != nround * nph or op.size != nround * nph:
+            raise MeasureError(f"slice_trip: tap of T{j} printed {t.size} times and its operating point "
+                               f"{op.size}, {nround * nph} rounds run")
+        if np.ptp(op) > OPTAP_TOL:
+            raise MeasureError(f"slice_trip: the operating-point tap of T{j} spans {np.ptp(op):.0f} uV over "
+                               f"the rounds: not one mismatch draw")
         res["taps"][j - 1] = t[-1]
     if not full:
         return res

@@ -77,8 +77,13 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 # Nominal search: +-20 mV about each tap difference (nine levels 5 mV apart),
 # three rounds (each round 1/7 of the last's step; resolution 0.12 mV:
-# +-0.06 mV); a trip point outside it is searched again over +-80 mV, three
-# rounds (0.47 mV: +-0.23 mV).
+# +-0.06 mV); a trip point outside its first round's levels is searched again
+# over +-80 mV, three rounds (0.47 mV: +-0.23 mV), and then once more as at
+# first about what that found, so that the delay runs' 0.5 mV of overdrive
+# sit about a trip point known as finely as the first search's. A later
+# round whose levels all decide one way is the latch's memory of the round
+# before at that round's step (0.1 mV in the nominal search's third round):
+# its trip point is taken at the edge of those levels, and a note names it.
 NOMINAL = (0.020, 3)
 WIDE = (0.080, 3)
 # Mismatch samples (sine): +-40 mV about the nominal trip point, two rounds
@@ -170,14 +175,26 @@ def trip_run(name, centres, half, nround, full, m4, header=None):
 
 
 def search(name, centres, first, second, full, m4, header=None):
+    """slice_trip's search about centres with the settings first (half
+    width, rounds); a target outside the first round's levels sends the
+    search wide (second, without the delay and AC runs) and then once more
+    with first about the wide search's trip points."""
     r = trip_run(name, centres, *first, full, m4, header)
-    if r["outside"] or r["edge_last"]:
-        print(f"note: {name}: targets T{r['outside'] + r['edge_last']} outside +-{first[0] * 1e3:.0f} mV, "
+    if r["outside"]:
+        print(f"note: {name}: targets T{r['outside']} outside +-{first[0] * 1e3:.0f} mV, "
               f"searched again over +-{second[0] * 1e3:.0f} mV", file=sys.stderr)
-        r = trip_run(name + "_wide", centres, *second, full, m4, header)
-        if r["outside"] or r["edge_last"]:
-            raise BenchError(f"{name}: targets T{r['outside'] + r['edge_last']} trip outside "
+        w = trip_run(name + "_wide", centres, *second, False, m4, header)
+        if w["outside"]:
+            raise BenchError(f"{name}: targets T{w['outside']} trip outside "
                              f"+-{second[0] * 1e3:.0f} mV of their thresholds")
+        again = np.where(np.isfinite(w["trip"]), w["trip"], np.asarray(centres, float))
+        r = trip_run(name + "_again", again, *first, full, m4, header)
+        if r["outside"]:
+            raise BenchError(f"{name}: targets T{r['outside']} outside +-{first[0] * 1e3:.0f} mV "
+                             f"of the wide search's trip points")
+    if r["edge_last"]:
+        print(f"note: {name}: targets T{r['edge_last']} decided one way at every level of the last round "
+              f"(the latch's memory at that round's step); trip taken at the levels' edge", file=sys.stderr)
     return r
 
 

@@ -523,7 +523,8 @@ def test_trip_deck_3bit_reads_the_slices_only():
 @pytest.mark.parametrize("edit", [
     ("zeros_t9 = 5\n", ""),                     # a count lost
     ("trip_t13 = ", "trip_x13 = "),             # a trip point lost
-    ("tap_t4 = -0.198400\ntap_t6", "tap_t4 = -0.198300\ntap_t6"),   # a tap moves: not one draw
+    ("optap_t4 = -198400\ntap_t6", "optap_t4 = -198300\ntap_t6"),  # a tap's DC moves: not one draw
+    ("optap_t15 = 347200\n", ""),             # an operating-point tap lost
     ("phase = 3\n", ""),                        # a phase lost
     ("vnpre_t15_mv = 1.25", "vnpre_t15_mv = 1.2S"),               # garbled
     ("slice_trip_done = 1", "slice_trip_done = 0"),
@@ -691,23 +692,33 @@ def test_interp_own_sigma_known():
         mp.interp_own_sigma(float("nan"), np.full(7, 4e-3), np.full(7, 6.0))
 
 
-def shift_taps(text, phase, dv):
-    """The case log with tap_t4 moved by dv in every round of one phase."""
+def shift_taps(text, phase, dv, name="tap_t4"):
+    """The case log with one tap line (mean tap, V, or operating-point tap,
+    uV) moved by dv in every round of one phase."""
     out, ph = [], 0
     for line in text.splitlines():
         if line.startswith("phase = "):
             ph = int(line.split()[-1])
-        if ph == phase and line.startswith("tap_t4 = "):
-            line = f"tap_t4 = {float(line.split()[-1]) + dv:.6f}"
+        if ph == phase and line.startswith(f"{name} = "):
+            line = f"{name} = {float(line.split()[-1]) + dv:.6f}"
         out.append(line)
     return "\n".join(out) + "\n"
 
 
-@pytest.mark.parametrize("phase,dv,ok", [(3, 30e-6, True), (3, 50e-6, False), (2, -50e-6, False)])
-def test_trip_deck_taps_across_phases(phase, dv, ok):
-    """The phases' input patterns load the ladder differently (about 22 uV):
-    a phase whose taps all sit 30 uV off is one draw; 50 uV is another."""
-    figs = mp.figures(shift_taps(trip_log4(), phase, dv))
+@pytest.mark.parametrize("phase,dv", [(3, 50e-6), (2, -50e-6)])
+def test_trip_deck_mean_taps_move_with_kickback(phase, dv):
+    """The mean taps move with the round's decisions (21 uV in the wide
+    search): a phase whose mean taps sit 50 uV off, with the operating point
+    unmoved, is one draw, and the last round's mean is returned."""
+    r = mp.trip_deck(mp.figures(shift_taps(trip_log4(), phase, dv)), 2, True, True)
+    assert r["taps"][3] == pytest.approx(-0.198400 + (dv if phase == 3 else 0.0))
+
+
+@pytest.mark.parametrize("phase,dv,ok", [(3, 2.0, True), (3, 4.0, False), (2, -4.0, False), (1, 4.0, False)])
+def test_trip_deck_operating_point_taps(phase, dv, ok):
+    """One draw: the operating-point taps agree within OPTAP_TOL (3 uV) over
+    every round; 4 uV in one phase, up or down, is another draw."""
+    figs = mp.figures(shift_taps(trip_log4(), phase, dv, "optap_t4"))
     if ok:
         mp.trip_deck(figs, 2, True, True)
     else:
@@ -715,9 +726,9 @@ def test_trip_deck_taps_across_phases(phase, dv, ok):
             mp.trip_deck(figs, 2, True, True)
 
 
-def test_trip_deck_tap_within_a_phase_fails():
+def test_trip_deck_operating_point_tap_in_one_round_fails():
     text = trip_log4()
     i = text.index("round = 2")
-    text = text[:i] + text[i:].replace("tap_t4 = -0.198400", "tap_t4 = -0.198375", 1)   # 25 uV in one round
+    text = text[:i] + text[i:].replace("optap_t4 = -198400", "optap_t4 = -198396", 1)   # 4 uV in one round
     with pytest.raises(MeasureError):
         mp.trip_deck(mp.figures(text), 2, True, True)

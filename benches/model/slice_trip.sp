@@ -38,7 +38,8 @@
 * decisions places the trip point in (L_(z-1), L_z]; the next round searches
 * that interval with w / 7, from one of its steps below L_(z-1): a trip point
 * within a hair of L_(z-1) may decide either way there. z = 0 or 9 (the trip
-* point outside the levels) is printed as a flag, and the script fails on it.
+* point outside the levels) is printed as a flag (scripts/model_bench.py,
+* search: searched again when the first round's, noted when a later one's).
 * After round r the interval is 8 w_j / 7^r wide.
 *
 * With full = 1 (the nominal run) more runs follow; a mismatch sample
@@ -58,8 +59,10 @@
 * output noise V(OP)-V(ON) from 1 MHz to 10 GHz over its gain (a .noise
 * estimate, as comp_noise's preamp part).
 * Each round also prints the mean tap differences over the run (tap_tj:
-* V(RP) - V(RN) of target j's preamp), so that a mismatch sample's rounds
-* can be checked to share one draw.
+* V(RP) - V(RN) of target j's preamp; the kickback of the round's decisions
+* moves them by tens of uV) and the same differences at the run's operating
+* point, clock low (optap_tj, uV): the ladder's own DC, which no input level
+* moves, so that a mismatch sample's rounds can be checked to share one draw.
 vdd VDD 0 {vdd}
 vrp VRPS 0 {vrefp}
 vrn VRNS 0 {vrefn}
@@ -321,9 +324,20 @@ while ph le nph
     let tap_t14 = mean(v(t7) - v(t1))
     let tap_t1 = mean(v(tl) - v(th))
     let tap_t15 = mean(v(th) - v(tl))
+    let optap_t2 = (v(t1)[0] - v(t7)[0])*1e6
+    let optap_t4 = (v(t2)[0] - v(t6)[0])*1e6
+    let optap_t6 = (v(t3)[0] - v(t5)[0])*1e6
+    let optap_t8 = (v(t4)[0] - v(t4)[0])*1e6
+    let optap_t10 = (v(t5)[0] - v(t3)[0])*1e6
+    let optap_t12 = (v(t6)[0] - v(t2)[0])*1e6
+    let optap_t14 = (v(t7)[0] - v(t1)[0])*1e6
+    let optap_t1 = (v(tl)[0] - v(th)[0])*1e6
+    let optap_t15 = (v(th)[0] - v(tl)[0])*1e6
     foreach j 2 4 6 8 10 12 14 1 15
       let cur = tap_t$j
       echo "tap_t$j = $&cur"
+      let cur = optap_t$j
+      echo "optap_t$j = $&cur"
     end
     foreach j $tg
       let z = 0

@@ -689,6 +689,31 @@ docs/review.md. The row is no longer pending.
   40 uV across phases (TAP_WITHIN, TAP_ACROSS); tests/test_model.py checks
   both.
 
+## model_sine4: the draw check and the wide search failed again (CI's run of f3d3634; model_sine4, tt, extracted slices, schematic interp and slice_end)
+- Seen: CI's run stopped model_sine4 with "the tap of T2 changes between
+  rounds: not one mismatch draw". Run again at tt here, the nominal search
+  sent T12 to the +-80 mV search (its third round decided 0 at all nine
+  levels), and that search's delay run stopped: the latch on T7 never
+  toggled with +-0.5 mV about the trip point that the wide search found.
+- Cause: three in one. (1) The +-80 mV search's inputs move the mean taps by
+  21 uV within a phase and 41 uV across phases (kickback of the round's
+  decisions), past the 20 and 40 uV the check allowed. (2) A latch's trip
+  point moves with the inputs of the cycles before it by 0.1 to 0.3 mV (T12's
+  third round at 0.1 mV steps, against the round before; T7's trip read
+  -48.16 mV in the +-20 mV search and -48.43 in the +-80 mV one), so a last
+  round at one edge is that memory, not a trip point far away. (3) The wide
+  search ends 0.47 mV wide, so its trip point can sit 0.3 mV from where the
+  delay run's alternating pattern trips, and 0.5 mV of overdrive then does
+  not toggle the latch.
+- Fix: slice_trip prints each tap difference at the run's operating point
+  (optap_tj; no input level moves it) and measure/model_post.py holds those
+  to 3 uV over every round: in this run they were identical in all nine
+  rounds of each draw and 150 to 440 uV apart from one draw to the next. A
+  target outside its first round's levels is searched over +-80 mV without
+  the delay and AC runs and then again over +-20 mV about what that found;
+  a later round at one edge is accepted with a note (scripts/model_bench.py,
+  search).
+
 ## model: a parameter missing from bukflash_params.svh took a default (tests/test_model.py, model in Icarus)
 - Seen: a 4-bit parameter file without BK_I_TAU4 compiled and ran.
 - Cause: Icarus reads an undefined macro as nothing, with no warning unless
