@@ -17,16 +17,20 @@ met, the comparator noise included: the slices are sized by threshold in
 four drawn variants (the outer slices k = +-3 with more current and their
 band held by MIM capacitors, the inner ones with less degeneration and less
 current), the ladder is 10 kohm and the bias block's two 160 uA branches are
-gone, so the noise (.noise estimate) reads 0.51-0.70 mV at the four corners
-and 0.76 mV at the worst corner of the whole ranges, at 7.41 mW. Every slice
+gone, so the noise (.noise estimate) reads 0.52-0.72 mV at the four corners
+and 0.78 mV at the worst crossing, at 7.85 mW. Every slice
 variant is drawn (layout/, Magic Tcl on the kit's device generators),
 extracted and placed back, so every row of the whole ADC runs on extracted
 slices; the real-number model (model/) takes its parameters from the
 bench's own slice runs and is compared with the transistors; the encoder
 goes through the kit's stock OpenROAD flow (flow/); four planted faults are
-caught. One row of the project's own is not met at one crossing: the inner
-variants' band over the outer one's, 1.16 against 1.15 at ff, -40 C,
-1.89 V, res high (signoff/pending). The datasheet is docs/datasheet.md.
+caught. A 4-bit interpolating mode (MODE4) is built beside the 3-bit one.
+Not met, each in signoff/pending with its best figure: the 4-bit mode's
+power, 8.88 mW against 8 mW; and, with the 4-bit mode's loads on every
+preamp output, three preamp rows at res-high crossings (the band spread
+1.185 against the project's 1.15, the outer slice's band 489.8 MHz against
+500, the delay match 24.5 ps against the project's 20). The datasheet is
+docs/datasheet.md.
 
 ## Block diagram
 
@@ -58,8 +62,8 @@ variants' band over the outer one's, 1.16 against 1.15 at ff, -40 C,
 
 Every figure below is from `signoff` (ngspice; the model in Icarus; the
 encoder flow in OpenROAD), at the corner named, in CI's run of .ci/run in a
-fresh clone (commit c587dfa; 23 minutes of wall time and 163 minutes of CPU
-on 8 cores). The netlist column says what was simulated: "extracted" is the
+fresh clone (commit f13ad35; 97 minutes of wall time and 547 minutes of CPU
+on 8 cores, with every bench sharing the cores). The netlist column says what was simulated: "extracted" is the
 four drawn slice variants (layout/, extracted by signoff, capacitance only)
 with the ladder, bias, clock driver and encoder from their schematics.
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C),
@@ -70,52 +74,57 @@ one; the offset is untrimmed (the macro has no trim).
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot | bench, netlist | status |
 |---|---|---|---|---|---|---|
-| preamp -3 dB bandwidth into its latch (>= 500 MHz; stretch 750) | 632 | 565 | 527 | 725 | preamp_ac, extracted (slice.toml: each variant's own) | met; stretch missed |
+| preamp -3 dB bandwidth into its latch (>= 500 MHz; stretch 750) | 603 | 540 | 504 | 689 | preamp_ac, extracted (slice.toml: each variant's own) | met; stretch missed |
 | preamp gain (>= 4 V/V) | 6.08 | 6.44 | 5.94 | 5.32 | preamp_ac, extracted | met |
 | preamp peaking (<= 1 dB) | 0 | 0 | 0 | 0 | preamp_ac, extracted | met (overdamped) |
-| step overshoot, feedback stability (<= 15 %) | 0.32 | 0.44 | 0.31 | 0.20 | preamp_step, extracted | met |
-| comparator noise, .noise estimate (<= 0.8 mV rms) | 0.599 | 0.511 | 0.635 | 0.705 | comp_noise, extracted | met; 0.757 at the worst corner of the ranges |
-| inner variants' band over the outer's (<= 1.15, project row) | 1.08 | 1.09 | 1.05 | 1.06 | preamp_ac, extracted | met; 1.16 at one crossing (pending) |
-| variants' delay at 120 MHz against the outer's (<= 20 ps, project row) | 2.4 | 3.1 | 12.9 | 6.3 | preamp_ac, extracted | met |
-| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 6.61 | 6.31 | 6.88 | 6.73 | comp_offset, extracted with mismatch | met |
-| offset sigma, k = +2 / +1 / 0 slices (<= 10 mV, project rows) | 7.11 / 5.35 / 5.16 | 6.83 / 5.26 / 5.11 | 7.31 / 5.39 / 5.24 | 7.39 / 5.67 / 5.41 | comp_offset, extracted with mismatch | met |
-| k = 0 slice's trip with no mismatch (+-0.3 mV, project row) | 0.088 | 0.088 | 0.088 | 0.146 | comp_offset nominal run, extracted | met |
-| worst transition error, slow ramp (<= 0.35 LSB) | 0.041 | 0.043 | 0.041 | 0.043 | adc_ramp, whole ADC, extracted | met (resolution 0.044 LSB a step) |
+| step overshoot, feedback stability (<= 15 %) | 0.27 | 0.38 | 0.25 | 0.15 | preamp_step, extracted | met |
+| comparator noise, .noise estimate (<= 0.8 mV rms) | 0.611 | 0.519 | 0.648 | 0.723 | comp_noise, extracted | met; 0.777 at the worst crossing |
+| inner variants' band over the outer's (<= 1.15, project row) | 1.10 | 1.12 | 1.08 | 1.07 | preamp_ac, extracted | met; 1.185 and 1.160 at two crossings (pending) |
+| variants' delay at 120 MHz against the outer's (<= 20 ps, project row) | 5.4 | 7.9 | 14.2 | 10.0 | preamp_ac, extracted | met; 24.5 at one crossing (pending) |
+| comparator offset sigma, k = +3, 30 fixed-seed samples (<= 10 mV) | 5.85 | 5.72 | 5.98 | 6.19 | comp_offset, extracted with mismatch | met |
+| offset sigma, k = +2 / +1 / 0 slices (<= 10 mV, project rows) | 6.95 / 6.46 / 5.96 | 6.67 / 6.24 / 5.67 | 7.16 / 6.55 / 6.13 | 7.21 / 6.92 / 6.40 | comp_offset, extracted with mismatch | met |
+| k = 0 slice's trip with no mismatch (+-0.3 mV, project row) | 0.029 | 0.029 | 0.029 | 0.088 | comp_offset nominal run, extracted | met |
+| worst transition error, slow ramp (<= 0.35 LSB) | 0.041 | 0.041 | 0.041 | 0.043 | adc_ramp, whole ADC, extracted | met (resolution 0.044 LSB a step) |
 | codes > 1 LSB off, 121 MHz full-scale sine (0) | 0 | | | | adc_sine, whole ADC, extracted | met |
 | wrong codes after full-scale overdrive (0, project row) | 0 | 0 | 0 | 0 | adc_recover, whole ADC, extracted, 28 samples | met |
-| active power (<= 8 mW) | 7.41 | | | | adc_sine, whole ADC, extracted | met |
+| active power (<= 8 mW) | 7.85 | | | | adc_sine, whole ADC, extracted | met |
 | wake-up, worst of four PD phases (<= 8 cycles) | 6 | 6 | 6 | 5 | adc_wake, whole ADC, extracted | met |
-| power-down current, VDD + IBIAS source + VREFP (<= 5 uA) | | | | 2.33 | adc_pd, whole ADC, extracted | met |
+| power-down current, VDD + IBIAS source + VREFP (<= 5 uA) | | | | 4.07 | adc_pd, whole ADC, extracted | met |
 | VBN overshoot after PD release (<= 5 mV, project row) | 0.05 | 0.06 | 0.06 | 0.05 | bias_tran, seven extracted slices | met |
-| VBN ripple, clock running (<= 1 mV, project row) | 0.33 | 0.28 | 0.30 | 0.46 | bias_tran, seven extracted slices | met |
+| VBN ripple, clock running (<= 1 mV, project row) | 0.22 | 0.20 | 0.20 | 0.31 | bias_tran, seven extracted slices | met |
 | VBN after a supply ramp with PD low (>= 0.6 V, project row) | 0.757 | 0.798 | 0.754 | 0.719 | bias_start, seven extracted slices | met |
-| latch decision, CLKI to Q at 0.5 mV (<= 1.05 ns, the encoder's SDC) | 0.55 | 0.77 | 0.76 | 0.44 | slice_tdec, extracted, one slice of each variant | met |
-| input capacitance, each input (reported) | 202 | 201 | 200 | 202 fF | adc_cin, whole ADC, extracted | reported |
+| latch decision, CLKI to Q at 0.5 mV (<= 1.05 ns, the encoder's SDC) | 0.60 | 0.89 | 0.87 | 0.48 | slice_tdec, extracted, one slice of each variant | met |
+| input capacitance, each input (reported) | 217 | 216 | 216 | 219 fF | adc_cin, whole ADC, extracted | reported |
 | slice area (reported) | 4344 um2 (92.6 x 46.9 um); slice_k2 2790, slice_k1 and slice_k0 2834 | | | | slice.toml, drawn | reported |
 | encoder bench: failures (0), patterns (>= 128) | 0, 128 | | | | enc_bench, RTL in Icarus | met |
 | model against transistors, worst transition level (<= 0.1 LSB) | 0.044 | | | | model_tt: model, and whole ADC extracted | met (one ramp step) |
-| model ENOB, 119.87 MHz full-scale sine (stretch >= 2.7 bits) | 2.95 | 2.95 | 2.95 | 2.94 | model_sine, model | met |
-| encoder setup / hold slack, slow ss_100C_1v60 (>= 0 ns) | 0.005 / 0.165 | | | | enc_flow, routed and extracted, 5% derate | met |
-| encoder setup / hold slack, fast ff_n40C_1v95 (>= 0 ns) | 0.814 / 0.076 | | | | enc_flow, routed and extracted, 5% derate | met |
+| model ENOB, 119.87 MHz full-scale sine (stretch >= 2.7 bits) | 2.94 | 2.95 | 2.96 | 2.94 | model_sine, model | met |
+| encoder setup / hold slack, slow ss_100C_1v60 (>= 0 ns) | 0.034 / 0.597 | | | | enc_flow, routed and extracted, 5% derate | met |
+| encoder setup / hold slack, fast ff_n40C_1v95 (>= 0 ns) | 0.828 / 0.156 | | | | enc_flow, routed and extracted, 5% derate | met |
 | encoder routing and antenna violations (0) | 0 | | | | enc_flow | met |
 
-The 4-bit mode (signoff/mode4.toml, rows of the project's own; `signoff
-sim` of the integrated build at tt, extracted slices): 0 codes more than
+The 4-bit mode (signoff/mode4.toml, rows of the project's own; the same
+run of CI, tt, extracted slices): 0 codes more than
 1 LSB4 off on the 121 MHz full-scale sine (adc_sine4), the new mode's code
 at the third rising edge after a MODE4 change (adc_mode; limit 4), the
 encoder exact on every thermometer code and single bubble of all 2^15
-inputs (enc4_bench), and 8.88 mW against the 8 mW row (pending; the 3-bit
-mode reads 7.85 mW). The 4-bit slow ramp runs outside CI (`make
+inputs (enc4_bench), the model's 4-bit ENOB 3.89 against 3.6
+(model_sine4), and 8.88 mW against the 8 mW row (pending; the 3-bit mode
+reads 7.85 mW). The 4-bit slow ramp runs outside CI (`make
 ramp4-corners`, about 40 minutes of one core a run): 0.093 LSB4 worst at
 tt, 0.125 at ss_cold, 0.093 at ss_hot and ff_hot, against 0.5. docs/datasheet.md has the mode's pins, thresholds and
 figures.
 
 The drawn slices (signoff/slice.toml): DRC 0 in KLayout and in Magic, LVS
-match and an extracted bandwidth row for each of the four variants: SIGNOFF
-PASS. bukflash.toml: SIGNOFF PASS.
+match and an extracted bandwidth row for each of the four variants, met
+(603-662 MHz tt, 504-542 ss_hot), SIGNOFF OPEN: the band rows carry the
+interpolating halves from interp's schematic, as interp is not drawn yet
+(pending). bukflash.toml: SIGNOFF PASS. mode4.toml: SIGNOFF OPEN on the
+4-bit power.
 At the crossings (signoff/crossings.toml, extracted slices) every row is met
-but the band spread at ff_cold_hi_rhi (SIGNOFF OPEN, pending); the noise
-reads 0.47-0.76 mV there;
+but the band spread at ff_cold_hi_rhi and ff_cold_lo_rhi, the band at
+ff_hot_lo_rhi and the delay match at ff_cold_hi_rhi (SIGNOFF OPEN, pending);
+the noise reads 0.48-0.78 mV there;
 the whole ranges (24 corners of process, supply, temperature and passives,
 `make ranges`) are in docs/ranges.md. The ramp's transition levels are
 read at 4.4 mV (0.044 LSB) a sample. comp_offset finds each sample's trip

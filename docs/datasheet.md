@@ -8,13 +8,13 @@ Every figure here names the run that made it: the bench, the corner and the
 netlist. "Extracted" is the four drawn comparator slice variants
 (layout/slice.tcl with layout/variants/, extracted by signoff, capacitance
 only) placed into the whole ADC at their thresholds, with the ladder, bias,
-clock driver and encoder from their schematics (the encoder as its kit-cell
-netlist); "schematic" is a run with no drawn part; "model" is the
+clock driver, encoder, interpolating latches and end slices from their
+schematics (the encoder as its kit-cell netlist); "schematic" is a run with no drawn part; "model" is the
 real-number SystemVerilog model (model/bukflash_model.sv) with its
 parameters from the same bench's slice runs. Unless a line says otherwise,
 figures are from CI's `signoff run` (.ci/run in a fresh clone, commit
-c587dfa) of the three configurations in signoff/ (bukflash, slice,
-crossings). The comparator noise is a .noise estimate (ngspice has no
+f13ad35) of the four configurations in signoff/ (bukflash, slice,
+crossings, mode4). The comparator noise is a .noise estimate (ngspice has no
 periodic noise analysis; its devices are silent in transient) and is
 labelled as one. The offset is untrimmed: the macro has no trim.
 
@@ -89,20 +89,20 @@ modes.
 - Latency: the sample taken at rising CLK edge n is on D after rising edge
   n + 2 (two cycles; rtl/encoder.sv, enc_bench in Icarus and enc_spice on the
   kit-cell netlist).
-- CLK to CLKI (the clock driver): 0.53 ns at tt, 0.69 ns ss_cold, 0.70 ns
-  ss_hot, 0.44 ns ff_hot (clkdrv_tran, clock driver schematic, seven
+- CLK to CLKI (the clock driver): 0.57 ns at tt, 0.75 ns ss_cold, 0.75 ns
+  ss_hot, 0.47 ns ff_hot (clkdrv_tran, clock driver schematic, seven
   extracted slices as load).
 - Latch decision, CLKI to Q at 0.5 mV past the slice's own trip point, the
-  worst of one slice of each variant: 0.55 ns tt, 0.77 ns ss_cold, 0.76 ns
-  ss_hot, 0.44 ns ff_hot (slice_tdec, extracted); the encoder's SDC takes
+  worst of one slice of each variant: 0.60 ns tt, 0.89 ns ss_cold, 0.87 ns
+  ss_hot, 0.48 ns ff_hot (slice_tdec, extracted); the encoder's SDC takes
   1.05 ns for the T inputs (row latch_decision, design review E2).
-- CLKI to D settled: 0.28 ns tt, 0.40 ns ss_cold and ss_hot, 0.22 ns ff_hot
+- CLKI to D settled: 0.29 ns tt, 0.42 ns ss_cold, 0.41 ns ss_hot, 0.23 ns ff_hot
   (enc_spice, the encoder's kit-cell netlist behind the clock driver), so
-  CLK to D is 0.82 ns at tt and 1.10 ns at ss_cold, the sums of the two runs.
+  CLK to D is 0.86 ns at tt and 1.16 ns at ss_cold, the sums of the two runs.
 - Encoder, routed in the stock OpenROAD flow with a 5% derate and 1.05 ns
-  of input delay on T: setup slack 0.005 ns at ss_100C_1v60 and 0.814 ns at
-  ff_n40C_1v95, hold slack 0.165 and 0.076 ns, no routing or antenna
-  violation (enc_flow); the T paths themselves keep 0.546 ns at the slow
+  of input delay on T: setup slack 0.034 ns at ss_100C_1v60 and 0.828 ns at
+  ff_n40C_1v95, hold slack 0.597 and 0.156 ns, no routing or antenna
+  violation (enc_flow); the T paths themselves keep 0.548 ns at the slow
   corner (t_setup_slow_ns), the slow corner's worst is the full-cycle count.
 - Wake-up, PD release to the first right code with a mid-scale input, worst
   of four release phases: 6 cycles tt, 6 ss_cold, 6 ss_hot, 5 ff_hot (adc_wake,
@@ -110,38 +110,41 @@ modes.
 - VBN after PD release (bias_tran, seven extracted slices as load): within
   2% in 12.1 ns tt, 14.6 ss_cold, 13.2 ss_hot, 11.4 ff_hot; overshoot
   0.05-0.06 mV (limit 5 mV); peak-to-peak ripple with the clock running
-  0.33, 0.28, 0.30, 0.46 mV (limit 1 mV). From a supply ramp with PD held
+  0.22, 0.20, 0.20, 0.31 mV (limit 1 mV). From a supply ramp with PD held
   low VBN comes up to its rest value (bias_start, every corner).
 
 ## Power
 
 Active power at tt (adc_sine, whole ADC, extracted, 121 MHz full-scale
-sine): 7.41 mW against the 8 mW limit, of which the macro's VDD, the IBIAS
-source and the two references (2.2 V x 40 uA through the 10 kohm ladder)
-take 7.28, 0.036 and 0.087 mW. The VDD part splits into 6.36 mW at rest
-(the seven preamplifiers and the bias block with the clock low, bias_tran at tt:
-3.53 mA, the bench's IBIAS source included) and about 1.0 mW of clocked
-power (clock driver, StrongARM and SR latches, encoder), the difference of
-the two runs.
+sine, 3-bit mode): 7.85 mW against the 8 mW limit, of which the macro's
+VDD, the IBIAS source and the two references (2.2 V x 40 uA through the
+10 kohm ladder) take 7.73, 0.036 and 0.087 mW. The VDD part splits into
+6.36 mW at rest (the seven preamplifiers and the bias block with the clock
+low, bias_tran at tt: 3.53 mA, the bench's IBIAS source included) and about
+1.37 mW of clocked power (clock driver, StrongARM and SR latches, encoder),
+the difference of the two runs. Before the 4-bit mode the clocked part was
+about 1.0 mW (7.41 mW in all, CI's run of c587dfa); the encoder's 4-bit
+path, clocked in both modes, is most of the rise.
 
-Power-down current (VDD, IBIAS source and VREFP): 2.33 uA at ff_hot against
-5 uA (adc_pd, whole ADC, extracted).
+Power-down current (VDD, IBIAS source and VREFP): 4.07 uA at ff_hot against
+5 uA (adc_pd, whole ADC, extracted); 2.33 uA before the 4-bit mode's
+interpolating latches, end slices and second clock gate.
 
 ## Main figures
 
 | figure | typical (tt) | worst | limit | run |
 |---|---|---|---|---|
-| preamp -3 dB bandwidth into its latch, worst slice | 632 MHz | 527 MHz ss_hot; 512 MHz at ff, 85 C, 1.71 V, res high | >= 500 MHz | preamp_ac, extracted |
+| preamp -3 dB bandwidth into its latch, worst slice, 4-bit loads | 603 MHz | 504 MHz ss_hot; 489.8 MHz at ff, 85 C, 1.71 V, res high (not met, pending) | >= 500 MHz | preamp_ac, extracted |
 | preamp gain, worst slice | 6.08 V/V | 5.32 V/V ff_hot | >= 4 V/V | preamp_ac, extracted |
-| comparator noise (.noise estimate), worst slice | 0.60 mV | 0.70 mV ff_hot; 0.76 mV at ss, 85 C, 1.71 V, res low | <= 0.8 mV | comp_noise, extracted |
-| comparator offset sigma, untrimmed, k = +3 | 6.61 mV | 6.88 mV ss_hot | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slices with mismatch |
-| offset sigma, k = +2, +1, 0 slices (project rows) | 7.11 / 5.35 / 5.16 mV | 7.39 / 5.67 / 5.41 mV ff_hot | <= 10 mV | comp_offset, as above |
-| worst transition error, slow ramp | 0.041 LSB | 0.043 LSB ss_cold, ff_hot | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
+| comparator noise (.noise estimate), worst slice | 0.61 mV | 0.72 mV ff_hot; 0.78 mV at ss, 85 C, 1.71 V, res low | <= 0.8 mV | comp_noise, extracted |
+| comparator offset sigma, untrimmed, k = +3 | 5.85 mV | 6.19 mV ff_hot | <= 10 mV | comp_offset, 30 fixed-seed samples a corner, extracted slices with mismatch |
+| offset sigma, k = +2, +1, 0 slices (project rows) | 6.95 / 6.46 / 5.96 mV | 7.21 / 6.92 / 6.40 mV ff_hot | <= 10 mV | comp_offset, as above |
+| worst transition error, slow ramp | 0.041 LSB | 0.043 LSB ff_hot | <= 0.35 LSB | adc_ramp, whole ADC, extracted |
 | model against transistors, worst transition level | 0.044 LSB (one ramp step) | (tt only) | <= 0.1 LSB | model_tt, model against the whole ADC (extracted) |
-| model ENOB, 119.87 MHz full-scale | 2.95 bits | 2.94 bits ff_hot | >= 2.7 bits (stretch) | model_sine, model |
+| model ENOB, 119.87 MHz full-scale | 2.94 bits | 2.94 bits ff_hot | >= 2.7 bits (stretch) | model_sine, model |
 | wake-up, worst of four PD phases | 6 cycles | 6 cycles | <= 8 cycles | adc_wake, whole ADC, extracted |
-| encoder slack, setup / hold | slow 0.005 / 0.165 ns, fast 0.814 / 0.076 ns | | >= 0 ns | enc_flow, routed and extracted |
-| input capacitance, each input | 202 fF | 202 fF ff_hot | reported | adc_cin, whole ADC, extracted |
+| encoder slack, setup / hold | slow 0.034 / 0.597 ns, fast 0.828 / 0.156 ns | | >= 0 ns | enc_flow, routed and extracted |
+| input capacitance, each input | 217 fF | 219 fF ff_hot | reported | adc_cin, whole ADC, extracted |
 | slice area | 4344 um2 (92.6 x 46.9 um), the outer variant; slice_k2 2790, slice_k1 and slice_k0 2834 um2 | | reported | CELL.area_um2, drawn layouts |
 
 Each slice variant at its threshold (extracted; tt / ss_cold / ss_hot /
@@ -149,10 +152,10 @@ ff_hot; the noise with its latch term):
 
 | variant | slices | gain (V/V) | -3 dB (MHz) | delay at 120 MHz (ps) | noise (mV) |
 |---|---|---|---|---|---|
-| slice | k = +-3 | 6.13 6.47 6.02 5.34 | 632 565 527 725 | 339 376 403 301 | 0.57 0.49 0.60 0.67 |
-| slice_k2 | k = +-2 | 6.10 6.44 5.99 5.32 | 646 580 533 733 | 337 373 405 300 | 0.60 0.51 0.64 0.71 |
-| slice_k1 | k = +-1 | 6.07 6.46 5.94 5.33 | 676 612 551 755 | 341 375 415 307 | 0.59 0.50 0.63 0.70 |
-| slice_k0 | k = 0 | 6.39 6.91 6.18 5.61 | 683 616 554 765 | 341 377 416 307 | 0.54 0.45 0.58 0.64 |
+| slice | k = +-3 | 6.13 6.47 6.02 5.34 | 603 540 504 689 | 354 392 420 315 | 0.57 0.48 0.60 0.67 |
+| slice_k2 | k = +-2 | 6.10 6.44 5.99 5.32 | 613 552 506 693 | 353 390 423 315 | 0.61 0.52 0.65 0.72 |
+| slice_k1 | k = +-1 | 6.07 6.46 5.94 5.33 | 637 581 522 708 | 359 393 434 325 | 0.61 0.51 0.65 0.72 |
+| slice_k0 | k = 0 | 6.39 6.91 6.18 5.61 | 662 603 542 735 | 350 384 424 317 | 0.56 0.47 0.61 0.67 |
 
 The full table of every row, with its worst and typical figure over the
 corners and the crossings, its netlist and its verdict, is
@@ -222,11 +225,11 @@ time: the new mode's code is on D from the fourth rising edge after it.
 | codes more than 1 LSB4 off, 121 MHz full-scale sine | 0 | printed | adc_sine4, whole ADC, extracted |
 | active power | 8.88 mW | 8 mW (not met) | adc_sine4 |
 | rising edges from a MODE4 change to the new mode's code | 3 | 4 | adc_mode, whole ADC, extracted, six changes at three clock phases |
-| CLKI4 against CLKI | -3.9 ps rising, +0.7 falling (ss_cold +1.4, +1.3) | +-20 ps | clkdrv_tran, schematic clock driver and latches |
+| CLKI4 against CLKI | -3.9 ps rising, +0.7 falling (ss_cold +1.4, +1.3; ss_hot -1.6, 0.0; ff_hot -7.4, +1.6) | +-20 ps | clkdrv_tran, schematic clock driver and latches |
 | encoder: thermometer codes and single bubbles wrong, all 2^15 inputs | 0 | 0 | enc4_bench (RTL, Icarus) |
 | encoder: worst double-bubble error | 2 codes | printed | enc4_bench |
 | model against the transistors, worst transition level | 0.088 LSB4 | 0.1 LSB4 | model_tt4 (make model4-tt; not CI): the model and adc_ramp4's deck at tt |
-| model ENOB, 120 MHz full scale, offsets from fixed-seed draws | 3.94 | 3.6 | model_sine4, model with the transistors' parameters at tt |
+| model ENOB, 120 MHz full scale, offsets from fixed-seed draws | 3.89 (eight draws of the model's offsets: worst 3.80, median 3.83) | 3.6 | model_sine4, model with the transistors' parameters at tt (extracted slices; CI's run of f13ad35) |
 
 The power trade (design review D2): the 3-bit mode reads 7.85 mW and the
 4-bit mode 8.88 mW (adc_sine and adc_sine4 at tt, the same build). The two
@@ -235,9 +238,14 @@ the encoder's 4-bit path the other 0.43 mW. The comparator noise row,
 binding in 3-bit mode, took the margin first; the 4-bit power row stays
 open in signoff/pending.
 
-The figures in this section are from `signoff sim` runs of the build that
-CI's run below checks, at tt unless named; docs/adc_ramp4.png is the 4-bit
-code transfer from the slow ramp (adc_ramp4, tt, extracted slices).
+The figures in this section are from CI's run of f13ad35 (mode4.toml and
+the clock rows of bukflash.toml), at tt unless named, but the 4-bit ramp
+and the model against the transistors, which run outside CI (`make
+ramp4-corners`, `make model4-tt`): tt, ss_cold and the model on f13ad35,
+ss_hot and ff_hot on commit 2345eb6 (docs/review.md, "The 4-bit ramp");
+docs/adc_ramp4.png is
+the 4-bit code transfer from the slow ramp (adc_ramp4, tt, extracted
+slices).
 
 ## What is not met
 

@@ -691,7 +691,10 @@ docs/review.md. The row is no longer pending.
 
 ## model_sine4: the draw check and the wide search failed again (CI's run of f3d3634; model_sine4, tt, extracted slices, schematic interp and slice_end)
 - Seen: CI's run stopped model_sine4 with "the tap of T2 changes between
-  rounds: not one mismatch draw". Run again at tt here, the nominal search
+  rounds: not one mismatch draw". Run again at tt here (`signoff sim`, on
+  a stale build/layout: the slices as drawn before a1f927c, with 2.25 um band
+  caps and the unsplit latch pair; the search and its check are the same on
+  either), the nominal search
   sent T12 to the +-80 mV search (its third round decided 0 at all nine
   levels), and that search's delay run stopped: the latch on T7 never
   toggled with +-0.5 mV about the trip point that the wide search found.
@@ -707,12 +710,14 @@ docs/review.md. The row is no longer pending.
   not toggle the latch.
 - Fix: slice_trip prints each tap difference at the run's operating point
   (optap_tj; no input level moves it) and measure/model_post.py holds those
-  to 3 uV over every round: in this run they were identical in all nine
-  rounds of each draw and 150 to 440 uV apart from one draw to the next. A
+  to 3 uV over every round: in that run and in CI's run of f13ad35 they
+  were identical in all nine rounds of each draw and 150 to 440 uV apart
+  from one draw to the next. A
   target outside its first round's levels is searched over +-80 mV without
   the delay and AC runs and then again over +-20 mV about what that found;
   a later round at one edge is accepted with a note (scripts/model_bench.py,
-  search).
+  search). CI's run of f13ad35 noted T5 in the nominal search and T13 in
+  one mismatch sample, and model4_enob read 3.89 (limit 3.6).
 
 ## model: a parameter missing from bukflash_params.svh took a default (tests/test_model.py, model in Icarus)
 - Seen: a 4-bit parameter file without BK_I_TAU4 compiled and ran.
@@ -723,3 +728,15 @@ docs/review.md. The row is no longer pending.
 - Fix: the preamp's and latch's parameters have no defaults, so an empty
   override is an error; tests/test_model.py removes one 3-bit and three
   4-bit macros in turn and expects the compile to fail.
+
+## A bench run on a stale slice layout (model_sine4, tt, `signoff sim` in a working tree)
+- Seen: the slices that a `signoff sim` of model_sine4 extracted had 2.25 um
+  band caps and the unsplit latch pair, where the tree draws 2 um and the
+  split pair; CI's run of the same commit extracted the new ones.
+- Cause: `signoff sim` extracts whatever build/layout/*.gds holds, and
+  that folder had last been built before a1f927c (the layout changed in
+  other working trees since). `make sim` and `make signoff` rebuild it
+  first; a bare `signoff sim` does not.
+- Fix: benches run through `make sim BENCH=... CORNER=...` (or after
+  `make layout`); the stale run's figures are not quoted as the design's
+  (docs/model.md quotes CI's run).

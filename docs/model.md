@@ -176,7 +176,16 @@ file without the 4-bit figures), model_tt4 and model_sine4 in 4-bit mode.
   coherent sine. Prints enob4 and sinad4_db; thr_sigma_mv, i_thr_sigma_mv,
   i_inherited_sigma_mv, i_vos_sigma_mv (the one drawn), i_residual_sigma_mv,
   e_thr_sigma_mv with their draws; writes model4_codes.csv and
-  model4_spectrum.csv.
+  model4_spectrum.csv. The model then runs the same sine on eight draws of
+  its offsets and noise (seeds 1 to 8, the first being enob4's) and prints
+  enob4_worst_draw and enob4_median_draw: enob4 is one draw.
+
+  CI's run of commit f13ad35 (`signoff run signoff/mode4.toml`, a fresh
+  clone, the slices extracted from their drawn layouts there; interp and
+  slice_end from their schematics), tt: enob4 3.891, worst of the eight
+  draws 3.803, median 3.827; threshold sigma 5.97 mV (21 slice draws),
+  interpolating latches 6.14 mV (18 draws), end slices 15.5 mV (6 draws).
+  The end slices' quarter-scale preamps set the largest sigma: 0.31 LSB4.
 
 measure/spectrum.py (SINAD, ENOB, dBFS spectrum) and measure/model_post.py
 (parameters, the model's rows, dev_lsb, wake-up) are tested by

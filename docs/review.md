@@ -176,6 +176,46 @@ meanwhile), took 79.1 minutes of wall time and 150.9 minutes of CPU, with
 the same verdicts (bukflash and slice SIGNOFF PASS, crossings SIGNOFF OPEN
 on its one pending row, faults 4 of 4), inside CI's 120 minutes.
 
+### CI's time with the 4-bit mode
+
+.ci/run of f13ad35 in a fresh clone with an empty HOME, 8 cores: green
+(bukflash SIGNOFF PASS; slice, crossings and mode4 SIGNOFF OPEN on their
+pending rows; planted faults 4 of 4 and 1 of 1), 97.4 minutes of wall time and 547 minutes of
+CPU (`time`, user). From the run folders (first file to last, summed over
+runs; runs shared the cores):
+
+| configuration | bench | core-minutes |
+|---|---|---|
+| bukflash | adc_ramp (4 runs) | 189.2 |
+| bukflash | model_tt | 55.1 |
+| bukflash | adc_wake | 49.8 |
+| bukflash | model_sine | 46.4 |
+| bukflash | clkdrv_tran | 44.6 |
+| bukflash | adc_recover | 36.5 |
+| bukflash | enc_spice | 31.7 |
+| bukflash | adc_sine | 26.8 |
+| bukflash | comp_offset (124 runs) | 26.2 |
+| mode4 | adc_sine4 | 20.4 |
+| mode4 | model_sine4 | 19.8 |
+| bukflash | adc_pd | 13.9 |
+| mode4 | adc_mode | 9.7 |
+| all others | | 35.6 |
+| all | | 605.7 |
+
+The whole-ADC decks carry the 4-bit mode's latches, end slices and an
+encoder of 125 kit cells (42 flip-flops; 14 cells before), and with eight
+of them at a time each runs several times slower than with fewer: adc_ramp
+took about 47 minutes a corner here, and adc_ramp4 at ss_cold 34.5 minutes
+with four whole-ADC runs side by side. The CPU minutes on 8 cores therefore
+overstate one core's time. The 2-core measure is CI's own run of f3d3634
+(the same benches, model_sine4 then stopping on the draw check fixed
+in f13ad35): it ended after 4983 s, 83 minutes, with every configuration
+run. The 2-core run of f13ad35 here (`taskset -c 6,7`) was stopped after 35
+minutes, in bukflash's adc_ramp (comp_offset took 19 of them), when its
+finish would have fallen after this record was due; its time is not
+measured. model_sine4 took 19.8 core-minutes above, so CI on two cores is
+expected near 93 minutes, inside the 120.
+
 ## Noted in the runs
 
 - At the first cut the clock gate was a plain NAND: PD released while CLK
@@ -214,8 +254,8 @@ on its one pending row, faults 4 of 4), inside CI's 120 minutes.
 The findings of the third review (the plan beyond the specification, D1-D5),
 the fourth (the drawn slice and the whole ADC on it, E1-E3) and the fifth
 (the slices sized by threshold, F1-F5), each with the test or run that
-answers it and its result. D2-D5 review the 4-bit interpolating mode, which
-is not built yet (the next issue); they are listed here with no answer.
+answers it and its result. D2-D5 review the 4-bit interpolating mode, built
+since; each has its answer below.
 Figures are from `signoff sim` or `signoff run` on the extracted slices (the
 four variants; ladder, bias and clock driver from their schematics) at the
 corner named, unless another netlist is named; CI's run repeats them (the
@@ -224,8 +264,8 @@ core-minutes table below is from it).
 | # | finding | answered by | result |
 |---|---|---|---|
 | D1 | the noise levers were sized as amplitude, and the bias block's power counted at half | comp_noise at ff_hot and every crossing after the levers, with its contributors (make noise-contrib); adc_sine p_mw at tt after each lever | bias lever: 7.78 -> 7.30 mW (adc_sine, tt, the first sizing's slice); the slices sized by threshold and the 10 kohm ladder then 7.41 mW with the noise at 0.705 mV at ff_hot and 0.757 mV at the worst corner of the whole ranges (ss, 85 C, 1.71 V, res low, k = +2; docs/ranges.md) against the 0.78 mV target. Contributors there (k = +2, preamp part 0.743 mV): stage 2 0.37, reference pair 0.31, input pair 0.31, R_S 0.30, RX 0.24, ladder 0.19, stage-1 tails 0.15, RL 0.10, RF 0.09, the bench's 50 ohm sources 0.05 mV (make noise-contrib); the latch term adds 0.15 mV in quadrature. The smaller latches and clock driver were not needed |
-| D2 | 4-bit power over 8 mW | adc_sine4 (the 121 MHz full-scale sine in 4-bit mode, whole ADC) beside adc_sine (3-bit) at tt, each printing the macro's VDD, the IBIAS source and the references; the end slices' supply current from end_trip | 4-bit 8.88 mW against 3-bit 7.85 mW (signoff sim, tt, extracted slices, the integration branch): VDD 8.75 against 7.73 mW, IBIAS source 0.036 and references 0.087 mW in both. Of the 1.03 mW, the two end preamps draw 0.60 (166 uA each at tt, end_trip) and the eight latches, CLKI4 and the encoder's 4-bit path 0.43. The 3-bit mode itself rose from 7.41 mW with the encoder's 4-bit path (42 flip-flops on CLKI, 15 before) and CLKI's larger load. The 4-bit power row stays in signoff/pending with its figure; the datasheet states the trade |
-| D3 | 6 fF on OP/ON for the extra latches takes the band under 500 MHz | the main latch's pair split (w=3 on the outer variant, w=2 on the inner ones, spice/strongarm.spice) so that with the interpolating halves (w=1) each preamp output keeps the w=4 of the 3-bit design; the slices export OP/ON (met4 pins over the latch, 1.0 fF extracted); 2.5 fF of estimated wire a net in spice/bukflash.spice; preamp_ac and preamp_step hang the halves and the wire on every output (benches/preamp_load4.inc) at the four corners and the twelve crossings; slice_k0 and slice_k1 band caps to the kit's 2 x 2 um MIM | preamp_ac, extracted (signoff sim of the integration branch): 603 MHz tt, 540 ss_cold, 504 ss_hot, 689 ff_hot, delay match within 14.2 ps; at the crossings 489.8 MHz at ff_hot_lo_rhi (pending), delay 24.5 ps and band spread 1.185 at ff_cold_hi_rhi (pending); three attempts in docs/failures.md |
+| D2 | 4-bit power over 8 mW | adc_sine4 (the 121 MHz full-scale sine in 4-bit mode, whole ADC) beside adc_sine (3-bit) at tt, each printing the macro's VDD, the IBIAS source and the references; the end slices' supply current from end_trip | 4-bit 8.88 mW against 3-bit 7.85 mW (signoff sim, tt, extracted slices, the integration branch; CI's run of f13ad35 reads 8.877 and 7.850): VDD 8.75 against 7.73 mW, IBIAS source 0.036 and references 0.087 mW in both. Of the 1.03 mW, the two end preamps draw 0.60 (166 uA each at tt, end_trip) and the eight latches, CLKI4 and the encoder's 4-bit path 0.43. The 3-bit mode itself rose from 7.41 mW with the encoder's 4-bit path (42 flip-flops on CLKI, 15 before) and CLKI's larger load. The 4-bit power row stays in signoff/pending with its figure; the datasheet states the trade |
+| D3 | 6 fF on OP/ON for the extra latches takes the band under 500 MHz | the main latch's pair split (w=3 on the outer variant, w=2 on the inner ones, spice/strongarm.spice) so that with the interpolating halves (w=1) each preamp output keeps the w=4 of the 3-bit design; the slices export OP/ON (met4 pins over the latch, 1.0 fF extracted); 2.5 fF of estimated wire a net in spice/bukflash.spice; preamp_ac and preamp_step hang the halves and the wire on every output (benches/preamp_load4.inc) at the four corners and the twelve crossings; slice_k0 and slice_k1 band caps to the kit's 2 x 2 um MIM | preamp_ac, extracted (signoff sim of the integration branch, and the same in CI's run of f13ad35): 603 MHz tt, 540 ss_cold, 504 ss_hot, 689 ff_hot, delay match within 14.2 ps; at the crossings 489.8 MHz at ff_hot_lo_rhi (pending), delay 24.5 ps and band spread 1.185 at ff_cold_hi_rhi (pending); three attempts in docs/failures.md |
 | D4 | a one-hot Gray-ROM encoder breaks the 3-bit rows | the 3-bit path unchanged in function (encoder_path3 in rtl/encoder.sv: majority of three and the 7-input count on T[2m], its own raw register); the 4-bit path beside it with its rule stated in the RTL header (majority of three over the 15 bits, the upper half when three of c[10:6] are 1, then a 7-input count of that half), the mode selected in the half cycle before the rising-edge retime; enc_bench in 3-bit mode; enc4_bench on all 2^15 inputs against the ideal code and the rule's reference; enc_flow with the select in place | enc_bench: 0 failures, 128 patterns; enc4_bench: the 16 thermometer codes and every single bubble exact, 0 codes unlike the rule, worst double bubble 2 codes over 1080, first new-mode code at the 3rd rising edge after a MODE4 change (RTL; 4th with a missed first flop); enc_flow: setup slack +0.034 ns slow (the mode select; the 3-bit count +0.049), +0.828 ns fast, hold +0.597 / +0.156 ns, T paths +0.548 ns slow (signoff sim of commit bcb868b, not CI's run) |
 | D5 | the extrapolated end thresholds err by about twice the first estimate | benches/end_trip.sp (signoff/end_trip.toml, `make end-trip`): trip searches of the extrapolating latch (interp_end, 3:1) on the extracted k = +3 and +2 preamps with the ladder, of two interpolating latches, and of the direct end slice, at the four corners and twelve crossings, 10 ps time step | extrapolated: -0.28 to -0.42 LSB4 (inward) at all 16, over 0.25 everywhere; so the ends are direct (spice/slice_end.spice, quarter-scale preamp_end on the ladder's split end taps): -0.07 to -0.11 LSB4, which is the ladder's scale error with the bench's 50 ohm references; interpolating latches within -0.09 LSB4 (branch h-interp's runs, before the main latch's split; the end slice's offset sigma 15.9 mV = 0.32 LSB4 over 12 samples at tt, larger than the extrapolated latch's 10.4 mV). On the integrated design (main latch split, OP/ON ports; signoff sim, tt and ss_cold): extrapolated -0.286 and -0.339, direct -0.082 and -0.079, interpolating (k = +2/+3) -0.061 and -0.058, (k = 0/+1) -0.021 and -0.025 LSB4; the end slice draws 11 nA and -27 nA with MODE4 low |
 | E1 | the drawn slice trips +1.5 to +2.8 mV early with no mismatch | the StrongARM and the SR latch redrawn as mirror pairs (layout/latch.tcl), the OP/ON feed and the latch's crossings shielded (layout/slice.tcl); row comp_trip_k0 (k = 0 slice, nominal run of comp_offset, within +-0.3 mV at every corner); comp_offset prints the mean beside each sigma (stretch rows) | comp_trip_k0 0.088 mV at tt; XP/XN 3.58/3.58 fF, OUTP/OUTN to CLKI 0.212/0.213 fF, OP/ON to CLKI 0.042/0.042 fF (signoff extract, outer variant); means over 30 samples at tt (stretch rows): -1.33 (k = +3), +0.34 (k = +2), +0.47 (k = +1), +0.03 mV (k = 0), each within 1.2 standard errors (sigma/sqrt(30)) of zero |
@@ -233,8 +273,8 @@ core-minutes table below is from it).
 | E3 | the extracted wiring stays nominal at the cap corners | make capcorner (below) | ss_hot x1.19: 499.1 MHz, under 500 (listed); ff_hot x0.81: 0.730 mV |
 | F1 | scaling the outer slice's current cuts its noise power by 6-12%, not 23%, unless its band is held | the outer variant (slice) at 1.5 x the first sizing's current with 2 x 2 um MIM caps on OP/ON; comp_noise's tot3_mv | k = +3: 0.669 mV at ff_hot, 0.736 at ss, 85 C, 1.71 V, res low (the first sizing: 0.820 and 0.885) |
 | F2 | lowering RF to hold an inner variant's gain widens its band 1.3-2.3 times | band caps on every inner variant; preamp_ac prints each variant's bandwidth and the project rows preamp_bw_spread (<= 1.15 x the outer's) | 1.14 or under at every corner of the ranges but ff, -40 C, 1.89 V, res high: 1.16 (pending, three attempts in docs/failures.md) |
-| F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | 30 samples a corner, the worst corner: 6.88 (k = +3), 7.39 (k = +2), 5.67 (k = +1), 5.41 mV (k = 0); at tt 6.61, 7.11, 5.35, 5.16 (CI, c587dfa; the first sizing: 8.15 at k = +3, tt) |
-| F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md) before the 4-bit mode; with its loads 14.2 ps at ss_hot and 24.5 ps at ff_cold_hi_rhi (pending, D3). The 4-bit sine (adc_sine4, tt, whole ADC, extracted): 0 codes more than 1 LSB4 off |
+| F3 | "the worst over the variants" on comp_offset folds the distribution | comp_offset keeps one signed value a sample a variant: vos_mv (k = +3, the locked row), vos2_mv, vos1_mv, vos0_mv, each with its sigma row | 30 samples a corner, the worst corner: 6.88 (k = +3), 7.39 (k = +2), 5.67 (k = +1), 5.41 mV (k = 0); at tt 6.61, 7.11, 5.35, 5.16 (CI, c587dfa; the first sizing: 8.15 at k = +3, tt). With the 4-bit mode's split latch pair and OP/ON pins (CI, f13ad35), worst at ff_hot: 6.19, 7.21, 6.92, 6.40 mV; at tt 5.85, 6.95, 6.46, 5.96 |
+| F4 | variants with equal gains but unequal delays move their thresholds on a fast input | preamp_ac prints each variant's phase lag at 120 MHz as a delay; project row preamp_delay_match (within 20 ps of the outer's) | within 16 ps at every corner of the ranges (docs/ranges.md) before the 4-bit mode; with its loads 14.2 ps at ss_hot and 24.5 ps at ff_cold_hi_rhi (pending, D3). The 4-bit sine (adc_sine4, tt, whole ADC, extracted; CI's run of f13ad35): 0 codes more than 1 LSB4 off |
 | F5 | only `slice` was a listed cell; the layout script had fixed names | layout/variants/ (one size file a variant), every cell named after its variant and one GDS a variant; slice, slice_k2, slice_k1 and slice_k0 listed in every configuration; each passes DRC and LVS in signoff/slice.toml, with its own bandwidth row | every whole-ADC run takes the four variants extracted (cells.spice of each run folder) |
 
 ## The 4-bit ramp (make ramp4-corners; not CI)
@@ -256,6 +296,14 @@ error (end_trip: -0.07 to -0.11 LSB4); a step is 0.088 LSB4, so most
 levels read to that grain. Runs: `signoff sim` of commit 2345eb6 for
 ss_cold, ss_hot and ff_hot (`make ramp4-corners`), of commit 319d160 for
 tt (before CLKI4's last stages were resized: 2.5/5 um, skew -31 ps).
+Run again on commit f13ad35 in a fresh clone (`make ramp4-corners
+RAMP4_CORNERS=ss_cold` and `make model4-tt`, whose transistor ramp is
+adc_ramp4's deck at tt): 0.125 LSB4 at ss_cold (transition 11) and 0.093 at
+tt (transition 1), the worst and both end transitions as listed above to
+0.001 LSB4; ss_hot
+and ff_hot were not run again. model_tt4 on the same run: the model within
+0.088 LSB4 of the transistors (limit 0.1). 34.5 and 40.7 minutes of wall
+time, the two runs side by side with two more whole-ADC runs.
 
 ## The bias block at the crossings
 
