@@ -88,13 +88,13 @@ one; the offset is untrimmed (the macro has no trim).
 | codes > 1 LSB off, 121 MHz full-scale sine (0) | 0 | | | | adc_sine, whole ADC, extracted | met |
 | wrong codes after full-scale overdrive (0, project row) | 0 | 0 | 0 | 0 | adc_recover, whole ADC, extracted, 28 samples | met |
 | active power (<= 8 mW) | 7.85 | | | | adc_sine, whole ADC, extracted | met |
-| wake-up, worst of four PD phases (<= 8 cycles) | 6 | 6 | 6 | 5 | adc_wake, whole ADC, extracted | met |
+| wake-up from a PD release, worst of four phases (<= 8 cycles) | 6 | 6 | 6 | 5 | adc_wake, whole ADC, extracted | met |
 | power-down current, VDD + IBIAS source + VREFP (<= 5 uA) | | | | 4.07 | adc_pd, whole ADC, extracted | met |
 | VBN overshoot after PD release (<= 5 mV, project row) | 0.05 | 0.06 | 0.06 | 0.05 | bias_tran, seven extracted slices | met |
 | VBN ripple, clock running (<= 1 mV, project row) | 0.22 | 0.20 | 0.20 | 0.31 | bias_tran, seven extracted slices | met |
 | VBN after a supply ramp with PD low (>= 0.6 V, project row) | 0.757 | 0.798 | 0.754 | 0.719 | bias_start, seven extracted slices | met |
 | latch decision, CLKI to Q at 0.5 mV (<= 1.05 ns, the encoder's SDC) | 0.60 | 0.89 | 0.87 | 0.48 | slice_tdec, extracted, one slice of each variant | met |
-| input capacitance, each input (reported) | 217 | 216 | 216 | 219 fF | adc_cin, whole ADC, extracted | reported |
+| input capacitance, VINP with VINN at AC ground, single-ended drive (reported; more under differential drive) | 217 | 216 | 216 | 219 fF | adc_cin, whole ADC, extracted | reported |
 | slice area (reported) | 4344 um2 (92.6 x 46.9 um); slice_k2 2790, slice_k1 and slice_k0 2834 | | | | slice.toml, drawn | reported |
 | encoder bench: failures (0), patterns (>= 128) | 0, 128 | | | | enc_bench, RTL in Icarus | met |
 | model against transistors, worst transition level (<= 0.1 LSB) | 0.044 | | | | model_tt: model, and whole ADC extracted | met (one ramp step) |
