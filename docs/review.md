@@ -248,9 +248,9 @@ expected near 93 minutes, inside the 120.
   change, 7.7 mV extracted after it).
 - A half-length RF (a layout slip LVS does not see) leaves the preamp's gain
   at 4.34 V/V at ff_hot, inside its row: no row catches it (docs/failures.md).
-- The datasheet's input capacitance is adc_cin's single-ended figure (VINN
-  at AC ground). Its wake-up count holds from a PD release: the timer node
-  is clamped only in PD, so with PD low through power-up the wake boost does
+- The datasheet's Cin is adc_cin's single-ended figure (VINN at AC ground).
+  Its wake-up count holds from a PD release: T is clamped only in PD
+  (spice/bias.spice, XMCT), so with PD low through power-up the boost does
   not run.
 
 # The noise at the same power: D1, E1-E3, F1-F5
